@@ -1,0 +1,56 @@
+"""Sizes, netlist and layout of one cell, from its sizes description."""
+
+import json
+import os
+import pathlib
+import shutil
+import subprocess
+import tempfile
+
+from . import netlist
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LAYOUT_SCRIPT = ROOT / "sugrid" / "layout" / "build.py"
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def klayout_env():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BuildError("PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2")
+    tech = pathlib.Path(pdk) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not tech.is_dir():
+        raise BuildError(f"no ihp-sg13g2 KLayout technology under {tech}")
+    env = dict(os.environ, KLAYOUT_PATH=str(tech))
+    return env
+
+
+def layout(sizes_path, gds_path):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise BuildError("klayout is not on PATH")
+    command = [
+        klayout, "-zz", "-r", str(LAYOUT_SCRIPT),
+        "-rd", f"root={ROOT}", "-rd", f"sizes={sizes_path}", "-rd", f"gds={gds_path}",
+    ]
+    result = subprocess.run(command, env=klayout_env(), capture_output=True, text=True, timeout=600)
+    if result.returncode != 0 or not pathlib.Path(gds_path).is_file():
+        raise BuildError(f"layout of {sizes_path} failed:\n{result.stdout}{result.stderr}")
+
+
+def cell(sizes, sizes_path, spice_path, gds_path):
+    """Writes the three views through a scratch folder, so a failure leaves none of them."""
+    targets = [pathlib.Path(sizes_path), pathlib.Path(spice_path), pathlib.Path(gds_path)]
+    with tempfile.TemporaryDirectory(prefix="sugrid-") as scratch:
+        scratch = pathlib.Path(scratch)
+        staged = [scratch / f"{index}{target.suffix}" for index, target in enumerate(targets)]
+        staged[0].write_text(json.dumps(sizes, indent=1) + "\n")
+        netlist.write(staged[0], staged[1])
+        layout(staged[0], staged[2])
+        for source, target in zip(staged, targets):
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, target)
+    return targets

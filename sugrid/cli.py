@@ -1,0 +1,117 @@
+import argparse
+import re
+import sys
+
+from . import build, prims, sizing
+
+UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3}
+
+
+class UsageError(ValueError):
+    pass
+
+
+def micron(text):
+    """A length such as 24u, 500n or 0.5 (um)."""
+    match = re.fullmatch(r"\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*([unm]?)\s*", str(text))
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a length such as 24u or 500n")
+    value = float(match.group(1)) * UNITS.get(match.group(2) or "u")
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"a size must be positive, got {text!r}")
+    return value
+
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"a count must not be negative, got {text!r}")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="sugrid", description="layout primitives and blocks for IHP SG13G2")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    build_command = commands.add_parser("build", help="sizes, netlist and layout of every cell")
+    build_command.add_argument("cells", nargs="*", default=list(sizing.CELLS))
+    build_command.add_argument("--out", default="build")
+    build_command.add_argument("--kit", default=prims.KIT)
+
+    prim = commands.add_parser("prim", help="one primitive, GDS and SPICE").add_subparsers(dest="primitive", required=True)
+
+    pair = prim.add_parser("pair", help="matched devices in a common-centroid order, with dummies and a guard ring")
+    pair.add_argument("--w", type=micron, required=True, help="width of each device, such as 24u")
+    pair.add_argument("--l", type=micron, required=True, help="length, such as 1u")
+    pair.add_argument("--fingers", type=count, required=True, help="fingers of each device")
+    pair.add_argument("--centroid", default="ABBA", help="finger pattern, such as ABBA or ABCDDCBA")
+    pair.add_argument("--devices", type=count, default=None, help="number of devices (default: the letters of the pattern)")
+    pair.add_argument("--dummies", type=count, default=2, help="dummy fingers at each end")
+    pair.add_argument("--type", choices=sorted(prims.BULK), default="nmos")
+
+    mirror = prim.add_parser("mirror", help="a current mirror, interdigitated, with dummies and a guard ring")
+    mirror.add_argument("--ratio", required=True, help="OUTPUT:REFERENCE, such as 3:1")
+    mirror.add_argument("--w", type=micron, default=4.0, help="width of one unit of the ratio (default 4u)")
+    mirror.add_argument("--l", type=micron, default=1.0, help="length (default 1u)")
+    mirror.add_argument("--cascode", action="store_true", help="cascode both sides, the reference inside its loop")
+    mirror.add_argument("--cascode-w", type=micron, default=None, help="cascode width (default: --w)")
+    mirror.add_argument("--cascode-l", type=micron, default=0.5, help="cascode length (default 0.5u)")
+    mirror.add_argument("--interdigitate", action="store_true", help="mirrored, interdigitated finger order")
+    mirror.add_argument("--dummies", type=count, default=2, help="dummy fingers at each end")
+    mirror.add_argument("--type", choices=sorted(prims.BULK), default="nmos")
+
+    for command in (pair, mirror):
+        command.add_argument("--name", default=None, help="cell name (default: the primitive's)")
+        command.add_argument("--out", default="build/prim")
+        command.add_argument("--kit", default=prims.KIT)
+    return top
+
+
+def primitive_sizes(args):
+    name = args.name or args.primitive
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise UsageError(f"cell name {name!r} must be a plain identifier")
+    if args.primitive == "pair":
+        devices = args.devices if args.devices is not None else len(set(args.centroid))
+        return prims.pair(name, args.type, args.w, args.l, args.fingers, args.centroid, args.dummies, count=devices)
+    return prims.mirror(
+        name, args.type, args.w, args.l, args.ratio, args.cascode, args.interdigitate, args.dummies,
+        cascode_w=args.cascode_w, cascode_l=args.cascode_l,
+    )
+
+
+def run(args):
+    prims.check_kit(args.kit)
+    if args.command == "prim":
+        sizes = primitive_sizes(args)
+        folder = args.out
+        written = build.cell(sizes, f"{folder}/{sizes['cell']}.json", f"{folder}/{sizes['cell']}.spice",
+                             f"{folder}/{sizes['cell']}.gds")
+    else:
+        unknown = [cell for cell in args.cells if cell not in sizing.CELLS]
+        if unknown:
+            raise UsageError(f"unknown cells {unknown}; cells: {', '.join(sizing.CELLS)}")
+        plans = [(cell, sizing.CELLS[cell]()) for cell in args.cells]
+        written = []
+        for cell, sizes in plans:
+            written += build.cell(sizes, f"{args.out}/sizes/{cell}.json", f"{args.out}/spice/{cell}.spice",
+                                  f"{args.out}/gds/{cell}.gds")
+    for path in written:
+        print(f"wrote {path}")
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        run(args)
+    except (prims.SizeError, UsageError, build.BuildError) as error:
+        print(f"sugrid: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""klayout.db generators, run inside KLayout; nothing here imports beyond the standard library and pya."""

@@ -1,0 +1,23 @@
+import json
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, root)  # noqa: F821  (given by klayout -rd)
+
+from sugrid.layout import array  # noqa: E402
+
+
+def main(sizes_path, gds_path):
+    with open(sizes_path) as handle:
+        sizes = json.load(handle)
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    top = array.build(layout, sizes)
+    os.makedirs(os.path.dirname(os.path.abspath(gds_path)), exist_ok=True)
+    top.write(gds_path)
+
+
+main(sizes, gds)  # noqa: F821  (given by klayout -rd)

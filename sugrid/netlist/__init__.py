@@ -1,0 +1,24 @@
+"""Hdl21 netlist generators; each reads a sizes file and writes build/spice/CELL.spice."""
+
+import io
+import json
+import pathlib
+
+import hdl21 as h
+
+from . import array
+
+
+def spice(module):
+    text = io.StringIO()
+    h.netlist(module, text, fmt="spice")
+    return text.getvalue()
+
+
+def write(sizes_path, path):
+    sizes = json.loads(pathlib.Path(sizes_path).read_text())
+    module = array.array(sizes)
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(spice(module))
+    return path

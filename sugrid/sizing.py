@@ -1,0 +1,105 @@
+"""First sizes of the CVC amplifier, written to build/sizes/CELL.json for the netlist and layout generators."""
+
+import argparse
+import json
+import pathlib
+
+from . import prims
+
+TAIL_CURRENT = 20e-6
+MIRROR_RATIO = 3
+VCM = 0.6
+
+HALF_INPUT_W = 96.0
+HALF_INPUT_L = 1.0
+HALF_INPUT_FINGERS = 16
+QUAD_PATTERN = "ABCDDCBA"
+
+MIRROR_UNIT_W = 16.0
+MIRROR_L = 5.0
+CASCODE_W = 8.0
+CASCODE_L = 0.5
+DUMMIES = 2
+
+
+def currents():
+    """Branch currents of the recycling folded cascode, in A."""
+    half = TAIL_CURRENT / 4
+    return {
+        "tail": TAIL_CURRENT,
+        "half_input": half,
+        "mirror_reference": half,
+        "mirror_output": MIRROR_RATIO * half,
+        "output_branch": (MIRROR_RATIO - 1) * half,
+        "core_supply": 2 * TAIL_CURRENT,
+    }
+
+
+def rfc_quad():
+    """M1a, M1b on inp and M2a, M2b on inn; each pair of halves and each side share the centre."""
+    nets = [
+        ("M1a", "a", "inp", "tail"),
+        ("M2a", "b", "inn", "tail"),
+        ("M1b", "mirror4", "inp", "tail"),
+        ("M2b", "mirror3", "inn", "tail"),
+    ]
+    return prims.pair(
+        "rfc_quad",
+        "nmos",
+        HALF_INPUT_W,
+        HALF_INPUT_L,
+        HALF_INPUT_FINGERS,
+        QUAD_PATTERN,
+        DUMMIES,
+        count=4,
+        nets=nets,
+        ports=["inp", "inn", "a", "b", "mirror3", "mirror4", "tail", "vss"],
+    )
+
+
+def rfc_mirror():
+    """M3a : M3b and M4a : M4b at K : 1, each diode closed through its cascode MX or MY."""
+    groups = [
+        ({"output": "M3a", "reference": "M3b", "reference_cascode": "MX", "in": "mirror3", "out": "a",
+          "reference_inner": "cascode3"}, MIRROR_RATIO, 1),
+        ({"output": "M4a", "reference": "M4b", "reference_cascode": "MY", "in": "mirror4", "out": "b",
+          "reference_inner": "cascode4"}, MIRROR_RATIO, 1),
+    ]
+    return prims.mirror_array(
+        "rfc_mirror",
+        "pmos",
+        MIRROR_UNIT_W,
+        MIRROR_L,
+        groups,
+        True,
+        DUMMIES,
+        CASCODE_W,
+        CASCODE_L,
+        ports=["a", "b", "mirror3", "mirror4", "vcas", "vdd"],
+    )
+
+
+CELLS = {"rfc_quad": rfc_quad, "rfc_mirror": rfc_mirror}
+
+
+def write(cell, folder):
+    sizes = CELLS[cell]()
+    path = pathlib.Path(folder) / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(sizes, indent=1) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sugrid-sizing", description="write the sizes file of each cell")
+    parser.add_argument("--out", default="build/sizes")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        if cell not in CELLS:
+            parser.error(f"unknown cell {cell!r}; cells: {', '.join(CELLS)}")
+        print(write(cell, args.out))
+
+
+if __name__ == "__main__":
+    main()
