@@ -41,16 +41,26 @@ def layout(sizes_path, gds_path):
         raise BuildError(f"layout of {sizes_path} failed:\n{result.stdout}{result.stderr}")
 
 
-def cell(sizes, sizes_path, spice_path, gds_path):
-    """Writes the three views through a scratch folder, so a failure leaves none of them."""
-    targets = [pathlib.Path(sizes_path), pathlib.Path(spice_path), pathlib.Path(gds_path)]
+def cells(plans):
+    """Writes the views of every (sizes, sizes path, spice path, gds path) plan through a scratch
+    folder, so a failure in any cell leaves none of them."""
+    written = []
     with tempfile.TemporaryDirectory(prefix="sugrid-") as scratch:
         scratch = pathlib.Path(scratch)
-        staged = [scratch / f"{index}{target.suffix}" for index, target in enumerate(targets)]
-        staged[0].write_text(json.dumps(sizes, indent=1) + "\n")
-        netlist.write(staged[0], staged[1])
-        layout(staged[0], staged[2])
-        for source, target in zip(staged, targets):
+        moves = []
+        for number, (sizes, *paths) in enumerate(plans):
+            targets = [pathlib.Path(path) for path in paths]
+            staged = [scratch / f"{number}-{index}{target.suffix}" for index, target in enumerate(targets)]
+            staged[0].write_text(json.dumps(sizes, indent=1) + "\n")
+            netlist.write(staged[0], staged[1])
+            layout(staged[0], staged[2])
+            moves += zip(staged, targets)
+        for source, target in moves:
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(source, target)
-    return targets
+            written.append(target)
+    return written
+
+
+def cell(sizes, sizes_path, spice_path, gds_path):
+    return cells([(sizes, sizes_path, spice_path, gds_path)])

@@ -94,17 +94,37 @@ def run(args):
         unknown = [cell for cell in args.cells if cell not in sizing.CELLS]
         if unknown:
             raise UsageError(f"unknown cells {unknown}; cells: {', '.join(sizing.CELLS)}")
-        plans = [(cell, sizing.CELLS[cell]()) for cell in args.cells]
-        written = []
-        for cell, sizes in plans:
-            written += build.cell(sizes, f"{args.out}/sizes/{cell}.json", f"{args.out}/spice/{cell}.spice",
-                                  f"{args.out}/gds/{cell}.gds")
+        plans = [
+            (sizing.CELLS[cell](), f"{args.out}/sizes/{cell}.json", f"{args.out}/spice/{cell}.spice",
+             f"{args.out}/gds/{cell}.gds")
+            for cell in args.cells
+        ]
+        written = build.cells(plans)
     for path in written:
         print(f"wrote {path}")
 
 
+SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l")
+
+
+def join_values(argv):
+    """Keeps a negative size such as --w -1u as a value, which argparse would take for an option."""
+    joined = []
+    index = 0
+    while index < len(argv):
+        token = argv[index]
+        if token in SIZE_OPTIONS and index + 1 < len(argv) and argv[index + 1].startswith("-"):
+            joined.append(f"{token}={argv[index + 1]}")
+            index += 2
+        else:
+            joined.append(token)
+            index += 1
+    return joined
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    args = parser().parse_args(join_values(argv))
     try:
         run(args)
     except (prims.SizeError, UsageError, build.BuildError) as error:

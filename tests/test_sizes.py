@@ -1,0 +1,82 @@
+import pytest
+
+from sugrid import prims, sizing
+
+
+def by_name(sizes):
+    return {entry["name"]: entry for entry in sizes["devices"]}
+
+
+def test_quad_devices():
+    sizes = sizing.rfc_quad()
+    devices = by_name(sizes)
+
+    assert sizes["kit"] == "ihp-sg13g2"
+    assert (sizes["mos"], sizes["bulk"]) == ("nmos", "vss")
+    assert sorted(devices) == ["M1a", "M1b", "M2a", "M2b"]
+    for entry in devices.values():
+        assert (entry["w"], entry["l"], entry["s"]) == (96.0, 1.0, "tail")
+    assert devices["M1a"]["g"] == devices["M1b"]["g"] == "inp"
+    assert devices["M2a"]["g"] == devices["M2b"]["g"] == "inn"
+
+
+def test_mirror_ratio_and_length():
+    devices = by_name(sizing.rfc_mirror())
+
+    for output, reference in (("M3a", "M3b"), ("M4a", "M4b")):
+        assert devices[output]["w"] == pytest.approx(3 * devices[reference]["w"])
+        assert devices[output]["l"] == devices[reference]["l"] == 5.0
+        assert devices[output]["g"] == devices[reference]["g"]
+        assert devices[output]["s"] == devices[reference]["s"] == "vdd"
+
+
+@pytest.mark.parametrize("cascode, reference, diode", [("MX", "M3b", "mirror3"), ("MY", "M4b", "mirror4")])
+def test_mirror_cascode_closes_the_diode(cascode, reference, diode):
+    devices = by_name(sizing.rfc_mirror())
+
+    assert devices[reference]["g"] == diode
+    assert devices[cascode]["g"] == "vcas"
+    assert {devices[cascode]["d"], devices[cascode]["s"]} == {diode, devices[reference]["d"]}
+    assert devices[reference]["d"] != diode
+
+
+def test_mirror_outputs():
+    devices = by_name(sizing.rfc_mirror())
+    assert (devices["M3a"]["d"], devices["M4a"]["d"]) == ("a", "b")
+
+
+def test_currents():
+    currents = sizing.currents()
+    tail = currents["tail"]
+
+    assert tail == pytest.approx(20e-6)
+    assert currents["output_branch"] == pytest.approx((sizing.MIRROR_RATIO - 1) * tail / 4)
+    assert currents["output_branch"] == pytest.approx(10e-6)
+    assert currents["core_supply"] == pytest.approx(2 * tail)
+    assert currents["core_supply"] == pytest.approx(40e-6)
+
+
+@pytest.mark.parametrize("cell", sizing.CELLS)
+def test_ports_reach_devices(cell):
+    sizes = sizing.CELLS[cell]()
+    nets = {entry[terminal] for entry in sizes["devices"] for terminal in "dgs"} | {sizes["bulk"]}
+
+    assert sizes["bulk"] in sizes["ports"]
+    assert set(sizes["ports"]) <= nets
+
+
+@pytest.mark.parametrize("text, ratio", [("3:1", (3, 1)), ("1:1", (1, 1)), ("4:3", (4, 3))])
+def test_parse_ratio(text, ratio):
+    assert prims.parse_ratio(text) == ratio
+
+
+@pytest.mark.parametrize("text", ["0:1", "1:0", "-3:1", "3", "3:1:1", "a:b"])
+def test_parse_ratio_refuses(text):
+    with pytest.raises(prims.SizeError):
+        prims.parse_ratio(text)
+
+
+def test_wrong_kit_refused():
+    prims.check_kit("ihp-sg13g2")
+    with pytest.raises(prims.SizeError, match="nokit"):
+        prims.check_kit("nokit")
