@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan of the CVC was reviewed once before design work, and a second review of the plan followed. This table holds every serious finding of the first and every case of the second that held for the plan. Each row gives the failing case, its severity, the fix, and the test, row or run that covers it. Where the cover is not built yet, the row names the part that will carry it, and that part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Noise at ss, 125 °C, res wcs with the recycling mirrors at L = 2 um: 29 to 35 nV/sqrt(Hz) against 25.
+     - serious
+     - Budget taken at the worst corner, split 45 % quad, 40 % mirrors, 15 % rest. The recycling mirrors are drawn at L = 5 um (``rfc_mirror``), with degeneration and IT as further knobs.
+     - ``tests/test_sizes.py`` holds the mirror length at 5 um. Row noise at all ten corners and the sizing test that prints each source's noise at ss_hot_low come with ``rfc_ota`` and ``ota_noise`` (pending ``cvc:spec:noise``, ``sugrid:block:rfc_ota``).
+   * - 2
+     - Eq. (8) of the reference paper used with a real open-loop gain, so a factor of 2 in A could not be caught at 20 kHz.
+     - serious
+     - ``ota_ac`` prints the phase at 20 kHz; eq. (8) takes the complex A and CT from the operating point, and is compared again near the loop crossover.
+     - Proof ``sugrid:proof:gain_equation`` and bench ``ota_ac`` (pending).
+   * - 3
+     - The loop benches held other cells than their rows named, and a gain comparison at 20 kHz cannot see a second pole at the crossover.
+     - serious
+     - ``cvc_amp`` brings the common-mode loop out on cmfb_out and cmfb_in; both loop benches hold the extracted ``cvc_amp``, ``cvc_cfb``, ``cvc_rb``, the sensor model and CL; row loop_match bounds the top-level wiring.
+     - Rows loop_pm, cm_loop_pm and loop_match (pending ``cvc:spec:*``).
+   * - 4
+     - A mirror ratio of 1 : 1 set in the sizes makes the output branch current zero, and the sizing crashes instead of starving the branch.
+     - serious
+     - The fault patch draws and netlists M3a and M4a with one unit (two fingers) instead of three and keeps every other size. Each unit of the ratio is two fingers in the sizes file, so the patch changes finger counts only.
+     - The ``[[fault]]`` entry on spec:ota_a0, dry-run once on a copy (pending ``sugrid:fault:mirror_ratio_1to1``).
+   * - 5
+     - VCM at its lowest, res wcs and -40 °C, leaves the tail M0 about 0.18 V with a 3 mV core amplifier offset.
+     - serious
+     - VCM of 0.6 V nominal, headroom taken at VCM = 0.52 V, core amplifier offset under 1 mV at 3 sigma.
+     - Rows at ss_cold_low and ss_cold_low_bcs, one mismatch set at ss_cold_low outside CI (pending ``sugrid:block:bias_gen``, ``sugrid:sim:crossings``).
+   * - 6
+     - The RFC has an all-low DC state, in which idd would pass on a dead circuit.
+     - serious
+     - A fixed PMOS start current into A and B, larger than the fixed part of the sinks.
+     - Row cvc_start, supply ramps and two operating points from different ``.nodeset`` values (pending ``cvc:spec:cvc_start``).
+   * - 7
+     - The reference paper's pseudo-resistor gives 0.35 GOhm at ff, 125 °C against 1.59 GOhm, and its 20 um devices lie outside the model's range.
+     - serious
+     - No device longer than 10 um; a longer request becomes series segments. First choice 0.5 um / 10 um, 8 big devices. ``rb_dc`` measures by AC.
+     - ``tests/test_length_range.py`` holds every generated device within 0.13 um to 10 um and refuses a longer request. Row rb and the pseudo-resistor primitive are pending (``sugrid:stretch:rb``, ``sugrid:prim:pseudores``).
+   * - 8
+     - Gate leakage of the input quad moves the inputs 0.46 V below VCM at ss and tt, -40 °C in a one-stage run, which turns the quad off.
+     - serious
+     - Row in_cm holds every input within 100 mV of VCM; a schematic study tries the chains as drawn, cascoded M1a and M2a, replica-biased chains and an input common-mode servo.
+     - Row in_cm, study ``sugrid:study:input_leakage`` and the mismatch rows (pending).
+   * - 9
+     - The RFC was compared with a folded cascode on unity-gain frequency, where the recycled part of Gm is lost.
+     - serious
+     - Both amplifiers are compared on \|A(20 kHz)\| times 20 kHz, ratio between 1.7 and 2.3.
+     - Proof ``sugrid:proof:rfc_vs_fc`` (pending).
+
+Second review
+-------------
+
+All three cases concern parts that are not built yet, so none was simulated on the block. Each holds for the plan as written and is kept as stretch rows of ``signoff/cvc.toml`` and a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Failing case
+     - Rule
+     - Covered by
+   * - 1
+     - At -40 °C a 10 % mismatch of the input gate currents leaves a difference that only the pseudo-resistors can carry, since the amplifier holds inp and inn equal. The mismatch rows run only at tt, 27 °C, where the chains conduct far more, so the outputs can separate past their range unseen.
+     - Before the leakage remedy is chosen, ``cvc_supply`` and ``cvc_ac`` run under 20 mismatch samples at every -40 °C corner. Both outputs stay at least 0.25 V above vss and 0.3 V below vdd, and the gain stays at 30 dB or more.
+     - Rows cl_gain_cold_mc, out_floor_cold_mc and out_room_cold_mc; ``sugrid:miss:cold_input_mismatch``.
+   * - 2
+     - ``ref_start`` counts a start when itest passes 1 uA once, so a reference that pulses and collapses passes; ``cvc_start`` compares the outputs with the instantaneous VCM, which collapses with it.
+     - ``ref_start`` also prints held, which needs itest within 10 % of its operating-point value from 200 us after each ramp to the end of a longer run. ``cvc_start`` compares the output common mode with the operating-point VCM.
+     - Row ref_hold; ``sugrid:miss:reference_hold``.
+   * - 3
+     - ``cm_loop`` cuts the loop inside ``cvc_amp`` and so omits the strap that ``cvc`` adds on the sink gate line, while loop_match compares only the differential gain, which does not depend on the common-mode loop.
+     - ``cm_loop`` injects equal AC currents into outp and outn of the assembled loop and of the extracted ``cvc``, and prints the largest difference of their output common-mode responses up to twice the common-mode crossover.
+     - Row cm_match; ``sugrid:miss:cm_loop_match``.
