@@ -96,11 +96,13 @@ def build(layout, sizes):
     outer = ring.guard_ring(top, f"{sizes['cell']}_ring", inner, kind)
 
     ports = sizes["ports"]
+    if bulk not in ports:
+        raise ValueError(f"{sizes['cell']}: the bulk net {bulk} must be a port")
     for net in ports:
         if net in low_y or net in high_y:
             draw.label(top, "Metal2", net, label_x, low_y.get(net, high_y.get(net)))
-    if bulk not in ports:
-        raise ValueError(f"{sizes['cell']}: the bulk net {bulk} must be a port")
+        elif net != bulk:
+            raise ValueError(f"{sizes['cell']}: port {net} is on no device")
     draw.label(top, "Metal1", bulk, outer.left + ring.WIDTH // 2, (outer.bottom + outer.top) // 2, half=200)
     return top
 

@@ -38,7 +38,7 @@ def finger(cell, mos, width, length, x):
     draw.box(cell, tech.GATPOLY, gate_centre - pad_half, top, gate_centre + pad_half, top + GATE_PAD_TOP)
     contact_y = top + GATE_CONTACT_BOTTOM + tech.CONT_SIZE // 2
     inset = tech.POLY_CONT_ENCLOSURE
-    draw.contact_row(cell, gate_centre - pad_half + inset, gate_centre + pad_half - inset, contact_y)
+    draw.contacts(cell, gate_centre - pad_half + inset, gate_centre + pad_half - inset, contact_y)
     metal_half = max(pad_half - 20, 130)
     draw.box(
         cell,

@@ -35,27 +35,19 @@ def via2(cell, x, y):
     via_pad(cell, x, y, tech.METAL2, tech.METAL3, tech.VIA2)
 
 
-def contact_row(cell, left, right, y):
-    """Contacts centred on y, spread evenly from left to right."""
+def contacts(cell, start, end, across, vertical=False):
+    """Contacts spread evenly from start to end along a line at across, horizontal unless vertical."""
     pitch = tech.CONT_SIZE + tech.CONT_SPACE
-    count = max(1, (right - left - tech.CONT_SIZE) // pitch + 1)
+    count = max(1, (end - start - tech.CONT_SIZE) // pitch + 1)
     used = (count - 1) * pitch + tech.CONT_SIZE
-    start = left + snap((right - left - used) / 2)
+    first = start + snap((end - start - used) / 2)
     half = tech.CONT_SIZE // 2
     for index in range(count):
-        x = start + index * pitch
-        box(cell, tech.CONT, x, y - half, x + tech.CONT_SIZE, y + half)
-
-
-def contact_column(cell, bottom, top, x):
-    pitch = tech.CONT_SIZE + tech.CONT_SPACE
-    count = max(1, (top - bottom - tech.CONT_SIZE) // pitch + 1)
-    used = (count - 1) * pitch + tech.CONT_SIZE
-    start = bottom + snap((top - bottom - used) / 2)
-    half = tech.CONT_SIZE // 2
-    for index in range(count):
-        y = start + index * pitch
-        box(cell, tech.CONT, x - half, y, x + half, y + tech.CONT_SIZE)
+        along = first + index * pitch
+        if vertical:
+            box(cell, tech.CONT, across - half, along, across + half, along + tech.CONT_SIZE)
+        else:
+            box(cell, tech.CONT, along, across - half, along + tech.CONT_SIZE, across + half)
 
 
 def label(cell, metal, text, x, y, half=150):

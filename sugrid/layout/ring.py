@@ -27,10 +27,10 @@ def guard_ring(parent, name, inner, kind):
         draw.box(ring, tech.METAL1, *side)
 
     inset = tech.ACTIV_CONT_ENCLOSURE
-    draw.contact_row(ring, outer.left + inset, outer.right - inset, bottom - WIDTH // 2)
-    draw.contact_row(ring, outer.left + inset, outer.right - inset, top + WIDTH // 2)
-    draw.contact_column(ring, bottom + inset, top - inset, left - WIDTH // 2)
-    draw.contact_column(ring, bottom + inset, top - inset, right + WIDTH // 2)
+    draw.contacts(ring, outer.left + inset, outer.right - inset, bottom - WIDTH // 2)
+    draw.contacts(ring, outer.left + inset, outer.right - inset, top + WIDTH // 2)
+    draw.contacts(ring, bottom + inset, top - inset, left - WIDTH // 2, vertical=True)
+    draw.contacts(ring, bottom + inset, top - inset, right + WIDTH // 2, vertical=True)
 
     if kind == "ptap":
         grow = tech.PSD_ACTIV_ENCLOSURE
