@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the CVC was reviewed once before design work, and a second review of the plan followed. This table holds every serious finding of the first and every case of the second that held for the plan. Each row gives the failing case, its severity, the fix, and the test, row or run that covers it. Where the cover is not built yet, the row names the part that will carry it, and that part stands in ``signoff/pending``.
+This table holds every serious finding of the design review of the CVC plan and every case of the second review of the plan that held. Each row gives the failing case, its severity, the fix, and the test, row or run that covers it. Where the cover is not built yet, the row names the part that will carry it, and that part stands in ``signoff/pending``.
 
 First review
 ------------
