@@ -2,7 +2,7 @@ import argparse
 import re
 import sys
 
-from . import build, prims, sizing
+from . import build, netlist, prims, sizing
 
 UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3}
 
@@ -127,7 +127,7 @@ def main(argv=None):
     args = parser().parse_args(join_values(argv))
     try:
         run(args)
-    except (prims.SizeError, UsageError, build.BuildError) as error:
+    except (prims.SizeError, UsageError, build.BuildError, netlist.NetlistError) as error:
         print(f"sugrid: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -73,6 +73,7 @@ def _sizes(cell, mos, devices, row, dummy_count, ports):
         raise SizeError(f"{cell}: ports {missing} are on no device")
     return {
         "cell": cell,
+        "kind": "mos_row",
         "kit": KIT,
         "unit": "um",
         "mos": mos,

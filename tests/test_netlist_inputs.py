@@ -29,6 +29,18 @@ def with_unknown_mos(text):
     return json.dumps(sizes)
 
 
+def with_kind(kind):
+    def garble(text):
+        sizes = json.loads(text)
+        if kind is None:
+            del sizes["kind"]
+        else:
+            sizes["kind"] = kind
+        return json.dumps(sizes)
+
+    return garble
+
+
 GARBLED = {
     "truncated": lambda text: text[: len(text) // 2],
     "not json": lambda text: "cell rfc_quad\nM1a 96u 1u\n",
@@ -36,6 +48,8 @@ GARBLED = {
     "a list": lambda text: json.dumps([json.loads(text)]),
     "device without gate": without_gate,
     "unknown device type": with_unknown_mos,
+    "unknown cell kind": with_kind("nokind"),
+    "no cell kind": with_kind(None),
 }
 
 

@@ -8,6 +8,8 @@ sys.path.insert(0, root)  # noqa: F821  (given by klayout -rd)
 
 from sugrid.layout import array  # noqa: E402
 
+GENERATORS = {"mos_row": array.build}
+
 
 def main(sizes_path, gds_path):
     with open(sizes_path) as handle:
@@ -15,7 +17,10 @@ def main(sizes_path, gds_path):
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    top = array.build(layout, sizes)
+    kind = sizes.get("kind")
+    if kind not in GENERATORS:
+        raise SystemExit(f"{sizes_path}: unknown cell kind {kind!r}; kinds: {', '.join(GENERATORS)}")
+    top = GENERATORS[kind](layout, sizes)
     os.makedirs(os.path.dirname(os.path.abspath(gds_path)), exist_ok=True)
     top.write(gds_path)
 

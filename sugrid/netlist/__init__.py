@@ -8,6 +8,12 @@ import hdl21 as h
 
 from . import array
 
+GENERATORS = {"mos_row": array.array}
+
+
+class NetlistError(ValueError):
+    pass
+
 
 def spice(module):
     text = io.StringIO()
@@ -17,7 +23,10 @@ def spice(module):
 
 def write(sizes_path, path):
     sizes = json.loads(pathlib.Path(sizes_path).read_text())
-    module = array.array(sizes)
+    kind = sizes.get("kind")
+    if kind not in GENERATORS:
+        raise NetlistError(f"{sizes_path}: unknown cell kind {kind!r}; kinds: {', '.join(GENERATORS)}")
+    module = GENERATORS[kind](sizes)
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(spice(module))
