@@ -1,8 +1,9 @@
 """Primitive descriptions: the devices, nets and finger order that the netlist and layout generators read."""
 
+import re
 import string
 
-from . import order
+from . import grid, order
 
 KIT = "ihp-sg13g2"
 LENGTH_RANGE = (0.13, 10.0)
@@ -167,3 +168,55 @@ def mirror_array(cell, mos, w, l, groups, interdigitate, dummy_count, cascode_w,
     port_list.append(rail)
     row = order.mirrors(row_groups, interdigitate, cascodes)
     return _sizes(cell, mos, devices, row, dummy_count, ports or port_list)
+
+
+HBT = "npn13G2"
+HBT_MAX_UNITS = 64
+
+
+def parse_hbt_ratio(text):
+    match = re.fullmatch(r"\s*(\d+)\s*:\s*(\d+)\s*", str(text))
+    if not match:
+        raise SizeError(f"an HBT ratio is written UNIT:ARRAY in whole numbers, such as 1:8, got {text!r}")
+    unit, array = int(match.group(1)), int(match.group(2))
+    if unit <= 0 or array <= 0:
+        raise SizeError(f"both sides of an HBT ratio must be positive, got {text!r}")
+    if unit + array > HBT_MAX_UNITS:
+        raise SizeError(f"{text!r} asks for {unit + array} npn13G2 units; an HBT array holds at most {HBT_MAX_UNITS}")
+    return unit, array
+
+
+def hbt_array(cell, ratio, centroid, ports=("unit", "array", "vss")):
+    """Diode-connected npn13G2 units (collector on base, emitter on vss) in the ratio UNIT:ARRAY.
+
+    With centroid, the unit side QU and the array side QA share the centre of the grid.
+    """
+    unit, array = parse_hbt_ratio(ratio)
+    try:
+        if centroid:
+            rows = grid.common_centroid("QU", unit, "QA", array)
+        else:
+            rows = grid.plain("QU", unit, "QA", array)
+    except grid.GridError as error:
+        raise SizeError(f"HBT ratio {ratio} has no common-centroid grid: {error}") from None
+    devices = [
+        {"name": "QU", "units": unit, "c": "unit", "b": "unit", "e": "vss"},
+        {"name": "QA", "units": array, "c": "array", "b": "array", "e": "vss"},
+    ]
+    nets = {entry[terminal] for entry in devices for terminal in "cbe"}
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise SizeError(f"{cell}: ports {missing} are on no device")
+    return {
+        "cell": cell,
+        "kind": "hbt_array",
+        "kit": KIT,
+        "unit": "um",
+        "device": HBT,
+        "substrate": "vss",
+        "ports": list(ports),
+        "devices": devices,
+        "order": rows,
+        "centroid": [["QU", "QA"]] if centroid else [],
+        "ring": "vss",
+    }
