@@ -6,9 +6,9 @@ import pathlib
 
 import hdl21 as h
 
-from . import array
+from . import array, hbt
 
-GENERATORS = {"mos_row": array.array}
+GENERATORS = {"mos_row": array.array, "hbt_array": hbt.hbt_array}
 
 
 class NetlistError(ValueError):
