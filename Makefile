@@ -16,6 +16,7 @@ build: $(SUGRID)
 	$(SUGRID) build
 	$(SUGRID) prim pair --w 24u --l 1u --fingers 8 --centroid ABBA --dummies 2
 	$(SUGRID) prim mirror --ratio 3:1 --cascode --interdigitate
+	$(SUGRID) prim hbt-array --ratio 1:8 --centroid
 
 test: $(SUGRID)
 	$(BIN)/pytest -q

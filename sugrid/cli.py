@@ -63,7 +63,11 @@ def parser():
     mirror.add_argument("--dummies", type=count, default=2, help="dummy fingers at each end")
     mirror.add_argument("--type", choices=sorted(prims.BULK), default="nmos")
 
-    for command in (pair, mirror):
+    hbt = prim.add_parser("hbt-array", help="diode-connected npn13G2 units in a ratio, with a guard ring")
+    hbt.add_argument("--ratio", required=True, help="UNIT:ARRAY, such as 1:8")
+    hbt.add_argument("--centroid", action="store_true", help="unit and array share one centroid")
+
+    for command in (pair, mirror, hbt):
         command.add_argument("--name", default=None, help="cell name (default: the primitive's)")
         command.add_argument("--out", default="build/prim")
         command.add_argument("--kit", default=prims.KIT)
@@ -71,12 +75,14 @@ def parser():
 
 
 def primitive_sizes(args):
-    name = args.name or args.primitive
+    name = args.name or args.primitive.replace("-", "_")
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
         raise UsageError(f"cell name {name!r} must be a plain identifier")
     if args.primitive == "pair":
         devices = args.devices if args.devices is not None else len(set(args.centroid))
         return prims.pair(name, args.type, args.w, args.l, args.fingers, args.centroid, args.dummies, count=devices)
+    if args.primitive == "hbt-array":
+        return prims.hbt_array(name, args.ratio, args.centroid)
     return prims.mirror(
         name, args.type, args.w, args.l, args.ratio, args.cascode, args.interdigitate, args.dummies,
         cascode_w=args.cascode_w, cascode_l=args.cascode_l,
@@ -104,7 +110,7 @@ def run(args):
         print(f"wrote {path}")
 
 
-SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l")
+SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l", "--ratio")
 
 
 def join_values(argv):
