@@ -21,6 +21,8 @@ CASCODE_W = 8.0
 CASCODE_L = 0.5
 DUMMIES = 2
 
+PTAT_RATIO = "1:8"
+
 
 def currents():
     """Branch currents of the recycling folded cascode, in A."""
@@ -79,7 +81,12 @@ def rfc_mirror():
     )
 
 
-CELLS = {"rfc_quad": rfc_quad, "rfc_mirror": rfc_mirror}
+def ptat_hbt():
+    """The npn13G2 diodes of the PTAT core, 3 x 3 with the single unit in the centre."""
+    return prims.hbt_array("ptat_hbt", PTAT_RATIO, True)
+
+
+CELLS = {"rfc_quad": rfc_quad, "rfc_mirror": rfc_mirror, "ptat_hbt": ptat_hbt}
 
 
 def write(cell, folder):
