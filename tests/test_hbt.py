@@ -84,6 +84,17 @@ def test_ptat_array_has_the_unit_in_the_centre():
     assert sizes["ports"] == ["unit", "array", "vss"]
 
 
+@pytest.mark.parametrize("cell", HBT_CELLS)
+def test_ports_reach_devices(cell, built):
+    sizes = json.loads((built / HBT_CELLS[cell][0]).read_text())
+    nets = {entry[terminal] for entry in sizes["devices"] for terminal in "cbe"}
+
+    assert sizes["ring"] in sizes["ports"]
+    assert set(sizes["ports"]) == nets
+    for entry in sizes["devices"]:
+        assert sum(line.count(entry["name"]) for line in sizes["order"]) == entry["units"], entry["name"]
+
+
 def test_limit_of_units():
     assert len(prims.hbt_array("hbt", "1:63", False)["order"]) == 8
     with pytest.raises(prims.SizeError, match="at most 64"):
