@@ -6,7 +6,7 @@ import pytest
 from conftest import HBT_ARGS
 from spice_reader import read_spice
 
-from sugrid import cli, grid, netlist, prims, sizing
+from sugrid import build, cli, grid, netlist, prims, sizing
 
 METAL_TEXT = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
 STACK = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0)]
@@ -247,3 +247,30 @@ def test_prim_run_prints_what_it_wrote(tmp_path, capsys):
     printed = capsys.readouterr().out.split("\n")
     for suffix in ("json", "spice", "gds"):
         assert f"wrote {out / f'hbt_array.{suffix}'}" in printed
+
+
+def test_netlist_of_a_device_without_emitter_fails(tmp_path):
+    sizes = prims.hbt_array("hbt", "1:8", True)
+    del sizes["devices"][1]["e"]
+    sizes_path = tmp_path / "hbt.json"
+    sizes_path.write_text(json.dumps(sizes))
+    spice = tmp_path / "out" / "hbt.spice"
+
+    with pytest.raises(KeyError):
+        netlist.write(sizes_path, spice)
+    assert not spice.exists()
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda sizes: sizes["order"][1].pop(), "rows of the order differ"),
+    (lambda sizes: sizes["devices"][1].update(e="gnd"), "every emitter and the ring must be on one port"),
+    (lambda sizes: sizes["devices"][1].update(c="unit", b="unit"), "two collector nets"),
+])
+def test_layout_of_a_damaged_sizes_file_fails(damage, message, tmp_path):
+    sizes = prims.hbt_array("hbt", "1:8", True)
+    damage(sizes)
+    out = tmp_path / "out"
+
+    with pytest.raises(build.BuildError, match=message):
+        build.cell(sizes, out / "hbt.json", out / "hbt.spice", out / "hbt.gds")
+    assert not out.exists()

@@ -14,8 +14,9 @@ VIA_PITCH = tech.VIA_SIZE + tech.VIA_SPACE
 def unit_cell(layout):
     """The kit's npn13G2, one emitter of 0.07 um by 0.9 um, and its geometry.
 
-    Returns the cell, the hole of its own substrate-tie ring, the ring width and the
-    emitter plate on Metal2, all relative to the emitter centre.
+    Returns the cell, the hole of its own substrate-tie ring, the ring width, the
+    emitter plate on Metal2 and the span of the base and collector bars on Metal1, all
+    relative to the emitter centre.
     """
     device = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
     if device is None:
@@ -27,13 +28,14 @@ def unit_cell(layout):
     hole = holes.bbox()
     width = activ.bbox().right - hole.right
     plate = device.bbox_per_layer(draw.layer(layout, tech.METAL2))
-    return device, hole, width, plate
+    bars = device.bbox_per_layer(draw.layer(layout, tech.METAL1))
+    return device, hole, width, plate, bars
 
 
-def diode(cell, x, y):
+def diode(cell, x, y, bars):
     """Collector tied to base by a Metal1 strap on each side of the emitter."""
     for sign in (-1, 1):
-        draw.box(cell, tech.METAL1, x + sign * STRAP_INNER, y - 1260, x + sign * STRAP_OUTER, y + 1250)
+        draw.box(cell, tech.METAL1, x + sign * STRAP_INNER, y + bars.bottom, x + sign * STRAP_OUTER, y + bars.top)
 
 
 def stub(cell, x, y, side):
@@ -64,12 +66,12 @@ def build(layout, sizes):
     """npn13G2 units on a grid in the order of the sizes file, their substrate-tie rings shared.
 
     Every emitter row is one Metal2 bar tied to the ring lines it crosses. Each net of
-    collector and base has one Metal3 track in each column, the array side on the left
-    running up to a bus above the ring and the unit side on the right running down to
-    a bus below it.
+    collector and base has one Metal3 track in each column, the first device's on the
+    right running down to a bus below the ring and the second device's on the left
+    running up to a bus above it.
     """
     top = layout.create_cell(sizes["cell"])
-    device, hole, ring_width, plate = unit_cell(layout)
+    device, hole, ring_width, plate, bars = unit_cell(layout)
     if ring_width != ring.WIDTH:
         raise ValueError(f"the npn13G2 tie ring is {ring_width} nm wide, the guard ring {ring.WIDTH} nm")
     pitch_x = hole.width() + ring_width
@@ -81,11 +83,13 @@ def build(layout, sizes):
         raise ValueError(f"{sizes['cell']}: the rows of the order differ in length")
 
     nets = {entry["name"]: entry for entry in sizes["devices"]}
-    sides = {sizes["devices"][0]["c"]: 1}
-    for entry in sizes["devices"][1:]:
-        sides.setdefault(entry["c"], -1)
-    if len(sides) != 2:
-        raise ValueError(f"{sizes['cell']}: an HBT array joins exactly two collector nets")
+    collectors = [entry["c"] for entry in sizes["devices"]]
+    if len(set(collectors)) != 2 or len(collectors) != 2:
+        raise ValueError(f"{sizes['cell']}: an HBT array has two devices on two collector nets, got {collectors}")
+    sides = dict(zip(collectors, (1, -1)))
+    emitters = {entry["e"] for entry in sizes["devices"]}
+    if emitters != {sizes["ring"]} or sizes["ring"] not in sizes["ports"]:
+        raise ValueError(f"{sizes['cell']}: every emitter and the ring must be on one port, got {sorted(emitters)}")
 
     spans = {}
     for row, line in enumerate(order):
@@ -93,7 +97,7 @@ def build(layout, sizes):
         for column, name in enumerate(line):
             x = column * pitch_x
             top.insert(pya.CellInstArray(device.cell_index(), pya.Trans(pya.Point(x, y))))
-            diode(top, x, y)
+            diode(top, x, y, bars)
             net = nets[name]["c"]
             stub(top, x, y, sides[net])
             spans.setdefault((net, column), []).append(y + STUB_Y)
@@ -101,7 +105,6 @@ def build(layout, sizes):
     inner = pya.Box(hole.left, hole.bottom, (columns - 1) * pitch_x + hole.right, (rows - 1) * pitch_y + hole.top)
     outer = ring.guard_ring(top, f"{sizes['cell']}_ring", inner, "ptap")
 
-    emitter = sizes["devices"][0]["e"]
     line_x = [inner.left - ring_width // 2] + [
         column * pitch_x + hole.right + ring_width // 2 for column in range(columns - 1)
     ] + [inner.right + ring_width // 2]
@@ -125,8 +128,7 @@ def build(layout, sizes):
         draw.box(top, tech.METAL3, min(xs) - half, y - half, max(xs) + half, y + half)
         draw.label(top, "Metal3", net, min(xs), y)
 
-    if emitter not in sizes["ports"] or sizes["ring"] != emitter:
-        raise ValueError(f"{sizes['cell']}: the emitters and the ring must share one port")
+    emitter = sizes["ring"]
     draw.label(top, "Metal1", emitter, outer.left + ring.WIDTH // 2, (outer.bottom + outer.top) // 2, half=200)
     for port in sizes["ports"]:
         if port not in bus_ends and port != emitter:
