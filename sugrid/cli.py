@@ -32,6 +32,13 @@ def count(text):
     return value
 
 
+def size_pair(text):
+    try:
+        return prims.parse_size(text)
+    except prims.SizeError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
 def parser():
     top = argparse.ArgumentParser(prog="sugrid", description="layout primitives and blocks for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -63,7 +70,12 @@ def parser():
     mirror.add_argument("--dummies", type=count, default=2, help="dummy fingers at each end")
     mirror.add_argument("--type", choices=sorted(prims.BULK), default="nmos")
 
-    for command in (pair, mirror):
+    pseudores = prim.add_parser("pseudores", help="a pseudo-resistor, two anti-parallel diode-connected PMOS chains")
+    pseudores.add_argument("--big", type=size_pair, required=True, help="W/L of each big device, such as 5u/20u")
+    pseudores.add_argument("--end", type=size_pair, required=True, help="W/L of each end device, such as 0.25u/0.25u")
+    pseudores.add_argument("--stages", type=count, required=True, help="big devices in each chain")
+
+    for command in (pair, mirror, pseudores):
         command.add_argument("--name", default=None, help="cell name (default: the primitive's)")
         command.add_argument("--out", default="build/prim")
         command.add_argument("--kit", default=prims.KIT)
@@ -74,6 +86,8 @@ def primitive_sizes(args):
     name = args.name or args.primitive
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
         raise UsageError(f"cell name {name!r} must be a plain identifier")
+    if args.primitive == "pseudores":
+        return prims.pseudores(name, args.big, args.end, args.stages)
     if args.primitive == "pair":
         devices = args.devices if args.devices is not None else len(set(args.centroid))
         return prims.pair(name, args.type, args.w, args.l, args.fingers, args.centroid, args.dummies, count=devices)
@@ -104,7 +118,7 @@ def run(args):
         print(f"wrote {path}")
 
 
-SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l")
+SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l", "--big", "--end")
 
 
 def join_values(argv):

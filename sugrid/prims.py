@@ -1,5 +1,6 @@
 """Primitive descriptions: the devices, nets and finger order that the netlist and layout generators read."""
 
+import re
 import string
 
 from . import order
@@ -167,3 +168,116 @@ def mirror_array(cell, mos, w, l, groups, interdigitate, dummy_count, cascode_w,
     port_list.append(rail)
     row = order.mirrors(row_groups, interdigitate, cascodes)
     return _sizes(cell, mos, devices, row, dummy_count, ports or port_list)
+
+
+MAX_SEGMENTS = 10
+
+
+def segment_lengths(l):
+    """Lengths of the series segments of one device of length l, none over the model's limit."""
+    low, high = LENGTH_RANGE
+    if not l > 0:
+        raise SizeError(f"the length must be positive, got {l} um")
+    count = -(-round(l / GRID) // round(high / GRID))
+    if count > MAX_SEGMENTS:
+        raise SizeError(
+            f"L = {l:g} um would take {count} segments of at most {high:g} um; a device may have {MAX_SEGMENTS} at most"
+        )
+    units = round(l / GRID)
+    if abs(units * GRID - l) > 1e-6:
+        raise SizeError(f"length {l:g} um must be a multiple of {GRID:g} um")
+    base, extra = divmod(units, count)
+    return [round((base + (1 if index < extra else 0)) * GRID, 4) for index in range(count)]
+
+
+def parse_size(text):
+    """A W/L pair such as 5u/20u, in um."""
+    parts = str(text).split("/")
+    if len(parts) != 2:
+        raise SizeError(f"a size is written W/L, such as 5u/20u, got {text!r}")
+    values = []
+    for part in parts:
+        match = re.fullmatch(r"\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*([unm]?)\s*", part)
+        if not match:
+            raise SizeError(f"a size is written W/L, such as 5u/20u, got {text!r}")
+        values.append(float(match.group(1)) * {"u": 1.0, "n": 1e-3, "m": 1e3}[match.group(2) or "u"])
+    if not all(value > 0 for value in values):
+        raise SizeError(f"width and length must be positive, got {text!r}")
+    return tuple(values)
+
+
+def chain(prefix, start, end, sizes):
+    """Diode-connected PMOS in series from start to end, each with its bulk on its own source.
+
+    sizes gives (w, l) of each device from start to end. A device longer than the
+    model's limit is split into series segments that share its gate and bulk.
+    """
+    entries = []
+    names = []
+    source = start
+    for index, (w, l) in enumerate(sizes):
+        device_name = f"{prefix}{index}"
+        drain = end if index == len(sizes) - 1 else f"{prefix.lower()}{index + 1}"
+        lengths = segment_lengths(l)
+        node = source
+        for number, length in enumerate(lengths):
+            last = number == len(lengths) - 1
+            name = device_name if len(lengths) == 1 else f"{device_name}s{number + 1}"
+            segment_drain = drain if last else f"{device_name.lower()}s{number + 1}"
+            entry = device(name, w, length, 1, segment_drain, drain, node)
+            entry["b"] = source
+            entry["device"] = device_name
+            entries.append(entry)
+            node = segment_drain
+        names.append(device_name)
+        source = drain
+    return entries, names
+
+
+def pseudores(cell, big, end, stages, resistors=(("R", "a", "b"),), ring="vss", ports=None):
+    """Pseudo-resistors, each two anti-parallel chains of an end device, stages big devices and an end device.
+
+    big and end are (w, l) in um; resistors gives (name, a, b) for each resistor.
+    """
+    if not isinstance(stages, int) or isinstance(stages, bool) or stages < 1:
+        raise SizeError(f"a chain needs at least one big device, got stages = {stages!r}")
+    for label, (w, l) in (("big", big), ("end", end)):
+        if not w > 0 or not l > 0:
+            raise SizeError(f"the {label} device's width and length must be positive, got {w:g} um / {l:g} um")
+    sizes = [end] + [big] * stages + [end]
+
+    devices = []
+    chains = []
+    rows = []
+    for name, a, b in resistors:
+        for letter, start, finish, mirrored in (("A", a, b, False), ("B", b, a, True)):
+            entries, names = chain(f"M{name}{letter}", start, finish, sizes)
+            devices += entries
+            chains.append({"name": f"{name}{letter}", "start": start, "end": finish, "mirrored": mirrored,
+                           "devices": names})
+            row = [entry["name"] for entry in entries]
+            rows.append(row[::-1] if mirrored else row)
+
+    if ports is None:
+        ports = [net for _, a, b in resistors for net in (a, b)] + [ring]
+    nets = {entry[terminal] for entry in devices for terminal in "dgsb"} | {ring}
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise SizeError(f"{cell}: ports {missing} are on no device")
+    return {
+        "cell": cell,
+        "kind": "pseudores",
+        "kit": KIT,
+        "unit": "um",
+        "mos": "pmos",
+        "ports": list(ports),
+        "big": {"w": big[0], "l": big[1]},
+        "end": {"w": end[0], "l": end[1]},
+        "stages": stages,
+        "devices": devices,
+        "dummies": {"left": [], "right": []},
+        "chains": chains,
+        "order": rows,
+        "centroid": [],
+        "ring": ring,
+    }

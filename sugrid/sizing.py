@@ -21,6 +21,10 @@ CASCODE_W = 8.0
 CASCODE_L = 0.5
 DUMMIES = 2
 
+RB_BIG = (0.5, 10.0)
+RB_END = (0.25, 0.5)
+RB_STAGES = 8
+
 
 def currents():
     """Branch currents of the recycling folded cascode, in A."""
@@ -79,7 +83,19 @@ def rfc_mirror():
     )
 
 
-CELLS = {"rfc_quad": rfc_quad, "rfc_mirror": rfc_mirror}
+def cvc_rb():
+    """Rb across each feedback capacitor, from inp to outn and from inn to outp."""
+    return prims.pseudores(
+        "cvc_rb",
+        RB_BIG,
+        RB_END,
+        RB_STAGES,
+        resistors=[("P", "inp", "outn"), ("N", "inn", "outp")],
+        ports=["inp", "outn", "inn", "outp", "vss"],
+    )
+
+
+CELLS = {"rfc_quad": rfc_quad, "rfc_mirror": rfc_mirror, "cvc_rb": cvc_rb}
 
 
 def write(cell, folder):

@@ -35,7 +35,8 @@ def check_netlist(sizes, text):
         assert micron(parameters["l"]) == pytest.approx(entry["l"]), name
         assert int(parameters["ng"]) == entry["fingers"], name
         assert int(parameters.get("m", "1")) == 1, name
-        assert instance["nets"] == [entry["d"], entry["g"], entry["s"], sizes["bulk"]], name
+        bulk = entry.get("b", sizes.get("bulk"))
+        assert instance["nets"] == [entry["d"], entry["g"], entry["s"], bulk], name
 
 
 @pytest.mark.parametrize("cell", BUILT)

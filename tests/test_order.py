@@ -85,7 +85,10 @@ def test_quad_order():
         assert centre_of(row, group) == pytest.approx(centre), sorted(group)
 
 
-@pytest.mark.parametrize("cell", sizing.CELLS)
+ROW_CELLS = [name for name, make in sizing.CELLS.items() if make()["kind"] == "mos_row"]
+
+
+@pytest.mark.parametrize("cell", ROW_CELLS)
 def test_order_gives_each_device_its_fingers(cell):
     sizes = sizing.CELLS[cell]()
     row = sizes["order"]

@@ -59,9 +59,11 @@ def test_currents():
 @pytest.mark.parametrize("cell", sizing.CELLS)
 def test_ports_reach_devices(cell):
     sizes = sizing.CELLS[cell]()
-    nets = {entry[terminal] for entry in sizes["devices"] for terminal in "dgs"} | {sizes["bulk"]}
+    bulks = {entry.get("b", sizes.get("bulk")) for entry in sizes["devices"]}
+    rail = sizes.get("bulk", sizes.get("ring"))
+    nets = {entry[terminal] for entry in sizes["devices"] for terminal in "dgs"} | bulks | {rail}
 
-    assert sizes["bulk"] in sizes["ports"]
+    assert rail in sizes["ports"]
     assert set(sizes["ports"]) <= nets
 
 

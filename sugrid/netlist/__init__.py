@@ -6,9 +6,9 @@ import pathlib
 
 import hdl21 as h
 
-from . import array
+from . import array, pseudores
 
-GENERATORS = {"mos_row": array.array}
+GENERATORS = {"mos_row": array.array, "pseudores": pseudores.pseudores}
 
 
 class NetlistError(ValueError):

@@ -1,0 +1,198 @@
+import json
+import re
+
+import pytest
+from spice_reader import micron, read_spice
+from test_cli_errors import assert_nothing_written, run
+from test_netlist import check_netlist
+
+from sugrid import netlist, prims, sizing
+
+LOW, HIGH = prims.LENGTH_RANGE
+PSEUDORES_ARGS = ["prim", "pseudores", "--big", "5u/20u", "--end", "0.25u/0.25u", "--stages", "4"]
+
+
+def with_option(option, value):
+    argv = list(PSEUDORES_ARGS)
+    argv[argv.index(option) + 1] = value
+    return argv
+
+
+def devices_of(sizes):
+    groups = {}
+    for entry in sizes["devices"]:
+        groups.setdefault(entry["device"], []).append(entry)
+    return groups
+
+
+def walk(sizes, chain):
+    """The nets met from the chain's start to its end, checking that every device sits in series."""
+    groups = devices_of(sizes)
+    net = chain["start"]
+    for name in chain["devices"]:
+        segments = groups[name]
+        drain = segments[-1]["d"]
+        assert segments[0]["s"] == net, name
+        for before, after in zip(segments, segments[1:]):
+            assert after["s"] == before["d"], name
+        for segment in segments:
+            assert segment["g"] == drain, f"{segment['name']} is not diode-connected"
+            assert segment["b"] == net, f"{segment['name']} has its bulk off its source"
+        net = drain
+    assert net == chain["end"]
+
+
+# bad command lines
+
+BAD_INPUTS = {
+    "stages 0": (with_option("--stages", "0"), r"at least one big device.*stages = 0"),
+    "stages negative": (with_option("--stages", "-1"), r"--stages"),
+    "big without length": (with_option("--big", "5u"), r"--big.*W/L.*'5u'"),
+    "big with three parts": (with_option("--big", "5u/20u/1u"), r"--big.*W/L"),
+    "garbled end": (with_option("--end", "0.25u/abc"), r"--end.*W/L.*0\.25u/abc"),
+    "zero width": (with_option("--big", "0u/20u"), r"--big.*positive"),
+    "zero length": (with_option("--end", "0.25u/0"), r"--end.*positive"),
+    "negative width": (with_option("--big", "-5u/20u"), r"--big.*positive"),
+    "negative length": (with_option("--end", "0.25u/-1u"), r"--end.*positive"),
+    "end too short": (with_option("--end", "0.25u/0.1u"), r"L = 0\.1 um.*range of 0\.13 um to 10 um"),
+    "width too narrow": (with_option("--end", "0.1u/0.25u"), r"narrower than 0\.15 um"),
+    "end needs too many segments": (with_option("--end", "0.25u/100.01u"), r"11 segments.*10 at most"),
+    "kit": (PSEUDORES_ARGS + ["--kit", "nokit"], r"kit 'nokit'"),
+    "name": (PSEUDORES_ARGS + ["--name", "9rb"], r"'9rb'.*identifier"),
+}
+
+
+@pytest.mark.parametrize("argv, message", BAD_INPUTS.values(), ids=BAD_INPUTS.keys())
+def test_bad_input_fails_cleanly(argv, message, tmp_path, capsys):
+    out = tmp_path / "out"
+    code, error = run(argv + ["--out", str(out)], capsys)
+
+    assert code == 2
+    assert re.search(message, error), error
+    assert_nothing_written(out)
+
+
+# sizes
+
+@pytest.mark.parametrize("text, size", [("5u/20u", (5.0, 20.0)), ("250n/0.25", (0.25, 0.25)), (" 1u / 2u ", (1.0, 2.0))])
+def test_parse_size(text, size):
+    assert prims.parse_size(text) == pytest.approx(size)
+
+
+@pytest.mark.parametrize("text", ["5u", "5u/", "/20u", "5u/20u/1u", "a/b", "", "0/1u", "1u/0", "-1u/1u"])
+def test_parse_size_refuses(text):
+    with pytest.raises(prims.SizeError):
+        prims.parse_size(text)
+
+
+@pytest.mark.parametrize("length, segments", [
+    (10.0, [10.0]),
+    (10.01, [5.01, 5.0]),
+    (20.0, [10.0, 10.0]),
+    (20.05, [6.69, 6.68, 6.68]),
+    (100.0, [10.0] * 10),
+])
+def test_segment_lengths(length, segments):
+    assert prims.segment_lengths(length) == pytest.approx(segments)
+
+
+@pytest.mark.parametrize("length", [100.01, 0.0, -1.0, 20.005])
+def test_segment_lengths_refused(length):
+    with pytest.raises(prims.SizeError):
+        prims.segment_lengths(length)
+
+
+def test_big_device_becomes_two_segments_on_one_gate():
+    sizes = prims.pseudores("pseudores", (5.0, 20.0), (0.25, 0.25), 4)
+    groups = devices_of(sizes)
+
+    big = [name for name, segments in groups.items() if len(segments) > 1]
+    assert len(big) == 2 * 4
+    for name in big:
+        first, second = groups[name]
+        assert (first["w"], first["l"]) == (second["w"], second["l"]) == (5.0, 10.0)
+        assert first["g"] == second["g"] == second["d"]
+        assert first["b"] == second["b"] == first["s"]
+        assert second["s"] == first["d"]
+    for name in set(groups) - set(big):
+        (entry,) = groups[name]
+        assert (entry["w"], entry["l"]) == (0.25, 0.25)
+
+
+def test_long_end_device_becomes_segments():
+    sizes = prims.pseudores("pseudores", (0.5, 10.0), (0.25, 12.0), 2)
+    groups = devices_of(sizes)
+
+    for chain in sizes["chains"]:
+        for name in (chain["devices"][0], chain["devices"][-1]):
+            assert [entry["l"] for entry in groups[name]] == [6.0, 6.0]
+        walk(sizes, chain)
+
+
+@pytest.mark.parametrize("stages", [0, -1, 1.5, True])
+def test_stage_count_refused(stages):
+    with pytest.raises(prims.SizeError, match="at least one big device"):
+        prims.pseudores("pseudores", (5.0, 20.0), (0.25, 0.25), stages)
+
+
+def test_chains_are_anti_parallel():
+    sizes = prims.pseudores("pseudores", (5.0, 20.0), (0.25, 0.25), 4)
+    first, second = sizes["chains"]
+
+    assert (first["start"], first["end"]) == ("a", "b")
+    assert (second["start"], second["end"]) == ("b", "a")
+    for chain in sizes["chains"]:
+        assert len(chain["devices"]) == 4 + 2
+        walk(sizes, chain)
+    assert sizes["ports"] == ["a", "b", "vss"]
+    assert (sizes["centroid"], sizes["ring"]) == ([], "vss")
+
+
+def test_every_device_has_its_own_bulk():
+    sizes = sizing.cvc_rb()
+    bulks = {}
+    for entry in sizes["devices"]:
+        bulks.setdefault(entry["b"], set()).add(entry["device"])
+    assert all(len(devices) == 1 for devices in bulks.values())
+
+
+def test_cvc_rb_sizes():
+    sizes = sizing.cvc_rb()
+    groups = devices_of(sizes)
+
+    assert sizes["ports"] == ["inp", "outn", "inn", "outp", "vss"]
+    ends = {(chain["start"], chain["end"]) for chain in sizes["chains"]}
+    assert ends == {("inp", "outn"), ("outn", "inp"), ("inn", "outp"), ("outp", "inn")}
+    for chain in sizes["chains"]:
+        names = chain["devices"]
+        assert len(names) == 8 + 2
+        for name in (names[0], names[-1]):
+            assert [(entry["w"], entry["l"]) for entry in groups[name]] == [(0.25, 0.5)]
+        for name in names[1:-1]:
+            assert [(entry["w"], entry["l"]) for entry in groups[name]] == [(0.5, 10.0)]
+        walk(sizes, chain)
+
+
+def test_order_holds_every_device_once():
+    for sizes in (sizing.cvc_rb(), prims.pseudores("pseudores", (5.0, 20.0), (0.25, 0.25), 4)):
+        placed = [name for row in sizes["order"] for name in row]
+        assert sorted(placed) == sorted(entry["name"] for entry in sizes["devices"])
+        assert len(sizes["order"]) == len(sizes["chains"])
+
+
+# netlist
+
+@pytest.mark.parametrize("make", [
+    sizing.cvc_rb,
+    lambda: prims.pseudores("pseudores", (5.0, 20.0), (0.25, 0.25), 4),
+    lambda: prims.pseudores("pseudores", (0.5, 25.0), (0.25, 10.5), 1),
+], ids=["cvc_rb", "5u/20u", "long ends"])
+def test_netlist_matches_sizes(make, tmp_path):
+    sizes = make()
+    sizes_path = tmp_path / "sizes.json"
+    sizes_path.write_text(json.dumps(sizes))
+    text = netlist.write(sizes_path, tmp_path / "cell.spice").read_text()
+
+    check_netlist(sizes, text)
+    for instance in read_spice(text)[sizes["cell"]]["instances"].values():
+        assert LOW <= micron(instance["parameters"]["l"]) <= HIGH, instance
