@@ -16,6 +16,7 @@ build: $(SUGRID)
 	$(SUGRID) build
 	$(SUGRID) prim pair --w 24u --l 1u --fingers 8 --centroid ABBA --dummies 2
 	$(SUGRID) prim mirror --ratio 3:1 --cascode --interdigitate
+	$(SUGRID) prim pseudores --big 5u/20u --end 0.25u/0.25u --stages 4
 
 test: $(SUGRID)
 	$(BIN)/pytest -q

@@ -9,6 +9,7 @@ BUILD = ROOT / "build"
 
 PAIR_ARGS = ["prim", "pair", "--w", "24u", "--l", "1u", "--fingers", "8", "--centroid", "ABBA", "--dummies", "2"]
 MIRROR_ARGS = ["prim", "mirror", "--ratio", "3:1", "--cascode", "--interdigitate"]
+PSEUDORES_ARGS = ["prim", "pseudores", "--big", "5u/20u", "--end", "0.25u/0.25u", "--stages", "4"]
 
 
 def outputs(folder):
@@ -16,7 +17,7 @@ def outputs(folder):
     files = []
     for cell in sizing.CELLS:
         files += [folder / "sizes" / f"{cell}.json", folder / "spice" / f"{cell}.spice", folder / "gds" / f"{cell}.gds"]
-    for primitive in ("pair", "mirror"):
+    for primitive in ("pair", "mirror", "pseudores"):
         files += [folder / "prim" / f"{primitive}.{suffix}" for suffix in ("json", "spice", "gds")]
     return files
 
@@ -26,6 +27,7 @@ def build_all(folder):
     assert cli.main(["build", "--out", str(folder)]) == 0
     assert cli.main(PAIR_ARGS + ["--out", str(folder / "prim")]) == 0
     assert cli.main(MIRROR_ARGS + ["--out", str(folder / "prim")]) == 0
+    assert cli.main(PSEUDORES_ARGS + ["--out", str(folder / "prim")]) == 0
     return folder
 
 

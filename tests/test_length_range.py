@@ -6,8 +6,10 @@ from spice_reader import micron, read_spice
 from sugrid import prims, sizing
 
 LOW, HIGH = prims.LENGTH_RANGE
-SIZES_FILES = ["sizes/rfc_quad.json", "sizes/rfc_mirror.json", "prim/pair.json", "prim/mirror.json"]
-SPICE_FILES = ["spice/rfc_quad.spice", "spice/rfc_mirror.spice", "prim/pair.spice", "prim/mirror.spice"]
+SIZES_FILES = ["sizes/rfc_quad.json", "sizes/rfc_mirror.json", "prim/pair.json", "prim/mirror.json",
+               "sizes/cvc_rb.json", "prim/pseudores.json"]
+SPICE_FILES = ["spice/rfc_quad.spice", "spice/rfc_mirror.spice", "prim/pair.spice", "prim/mirror.spice",
+               "spice/cvc_rb.spice", "prim/pseudores.spice"]
 
 
 def test_range_is_the_kit_model_range():

@@ -10,6 +10,8 @@ BUILT = {
     "rfc_mirror": ("sizes/rfc_mirror.json", "spice/rfc_mirror.spice"),
     "pair": ("prim/pair.json", "prim/pair.spice"),
     "mirror": ("prim/mirror.json", "prim/mirror.spice"),
+    "cvc_rb": ("sizes/cvc_rb.json", "spice/cvc_rb.spice"),
+    "pseudores": ("prim/pseudores.json", "prim/pseudores.spice"),
 }
 
 

@@ -1,15 +1,18 @@
 import json
 import re
 
+import klayout.db as db
 import pytest
+from conftest import PSEUDORES_ARGS
 from spice_reader import micron, read_spice
 from test_cli_errors import assert_nothing_written, run
+from test_layout import METAL_TEXT, labels
 from test_netlist import check_netlist
 
-from sugrid import netlist, prims, sizing
+from sugrid import build, cli, netlist, prims, sizing
 
 LOW, HIGH = prims.LENGTH_RANGE
-PSEUDORES_ARGS = ["prim", "pseudores", "--big", "5u/20u", "--end", "0.25u/0.25u", "--stages", "4"]
+NWELL = (31, 0)
 
 
 def with_option(option, value):
@@ -196,3 +199,75 @@ def test_netlist_matches_sizes(make, tmp_path):
     check_netlist(sizes, text)
     for instance in read_spice(text)[sizes["cell"]]["instances"].values():
         assert LOW <= micron(instance["parameters"]["l"]) <= HIGH, instance
+
+
+# layout
+
+def wells(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return layout, top, db.Region(top.begin_shapes_rec(layout.layer(*NWELL))).merged()
+
+
+@pytest.mark.parametrize("sizes_file, gds_file", [
+    ("sizes/cvc_rb.json", "gds/cvc_rb.gds"),
+    ("prim/pseudores.json", "prim/pseudores.gds"),
+])
+def test_one_well_for_each_device(sizes_file, gds_file, built):
+    sizes = json.loads((built / sizes_file).read_text())
+    layout, top, region = wells(built / gds_file)
+
+    assert top.name == sizes["cell"]
+    assert region.count() == len(devices_of(sizes))
+    assert layout.cell(f"{sizes['cell']}_ring") is not None
+
+
+def assert_ports_on_metal(layout, top, ports):
+    found = labels(layout, top)
+    for port in ports:
+        places = [(key, point) for key, point in found.get(port, []) if key in METAL_TEXT]
+        assert places, f"{port} has no metal label"
+        for key, point in places:
+            metal = db.Region(top.begin_shapes_rec(layout.layer(*METAL_TEXT[key])))
+            spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            assert not spot.interacting(metal).is_empty(), f"{port} label at {point} is off its metal"
+
+
+def test_prim_pseudores_run(tmp_path, capsys):
+    out = tmp_path / "prim"
+    assert cli.main(PSEUDORES_ARGS + ["--name", "rb", "--out", str(out)]) == 0
+
+    printed = capsys.readouterr().out.split()
+    for suffix in ("json", "spice", "gds"):
+        assert (out / f"rb.{suffix}").is_file()
+        assert str(out / f"rb.{suffix}") in printed
+    layout, top, region = wells(out / "rb.gds")
+    assert [cell.name for cell in layout.top_cells()] == ["rb"]
+    assert layout.cell("rb_ring") is not None
+    assert_ports_on_metal(layout, top, ["a", "b", "vss"])
+
+
+def test_prim_long_end_devices(tmp_path):
+    out = tmp_path / "prim"
+    argv = ["prim", "pseudores", "--big", "0.5u/10u", "--end", "0.25u/12u", "--stages", "1", "--out", str(out)]
+    assert cli.main(argv) == 0
+
+    sizes = json.loads((out / "pseudores.json").read_text())
+    lengths = sorted(entry["l"] for entry in sizes["devices"])
+    assert lengths == [6.0] * 8 + [10.0] * 2
+    check_netlist(sizes, (out / "pseudores.spice").read_text())
+    layout, top, region = wells(out / "pseudores.gds")
+    assert region.count() == 6
+    assert_ports_on_metal(layout, top, sizes["ports"])
+
+
+def test_ends_that_would_share_a_bar_refused(tmp_path):
+    sizes = prims.pseudores("crossed", (0.5, 10.0), (0.25, 0.5), 1,
+                            resistors=[("P", "x", "y"), ("N", "z", "y"), ("Q", "x", "w")])
+    sizes_path = tmp_path / "crossed.json"
+    sizes_path.write_text(json.dumps(sizes))
+
+    with pytest.raises(build.BuildError, match="nets z and x would share a bar|nets x and z would share a bar"):
+        build.layout(sizes_path, tmp_path / "crossed.gds")
+    assert not (tmp_path / "crossed.gds").exists()

@@ -35,7 +35,9 @@ def finger(cell, mos, width, length, x):
     top = activ.top
 
     pad_half = max(gate_right - gate_left, 300) // 2
-    draw.box(cell, tech.GATPOLY, gate_centre - pad_half, top, gate_centre + pad_half, top + GATE_PAD_TOP)
+    # a pad wider than the gate starts clear of the diffusion (Gat.d) and meets the gate's own end cap
+    pad_bottom = top if 2 * pad_half <= gate_right - gate_left else top + tech.GATPOLY_ACTIV_SPACE + 30
+    draw.box(cell, tech.GATPOLY, gate_centre - pad_half, pad_bottom, gate_centre + pad_half, top + GATE_PAD_TOP)
     contact_y = top + GATE_CONTACT_BOTTOM + tech.CONT_SIZE // 2
     inset = tech.POLY_CONT_ENCLOSURE
     draw.contacts(cell, gate_centre - pad_half + inset, gate_centre + pad_half - inset, contact_y)
