@@ -271,3 +271,15 @@ def test_ends_that_would_share_a_bar_refused(tmp_path):
     with pytest.raises(build.BuildError, match="nets z and x would share a bar|nets x and z would share a bar"):
         build.layout(sizes_path, tmp_path / "crossed.gds")
     assert not (tmp_path / "crossed.gds").exists()
+
+
+@pytest.mark.parametrize("gds_file", ["gds/cvc_rb.gds", "prim/pseudores.gds"])
+def test_gate_pads_clear_of_diffusion(gds_file, built):
+    # the gate pad of a 0.25 um gate is wider than the gate and must stay 70 nm from the diffusion (Gat.d)
+    layout = db.Layout()
+    layout.read(str(built / gds_file))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0))).merged()
+    activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0))).merged()
+
+    assert poly.separation_check(activ, 70).is_empty()
