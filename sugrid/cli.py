@@ -32,6 +32,13 @@ def count(text):
     return value
 
 
+def size_pair(text):
+    try:
+        return prims.parse_size(text)
+    except prims.SizeError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
 def parser():
     top = argparse.ArgumentParser(prog="sugrid", description="layout primitives and blocks for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -67,7 +74,12 @@ def parser():
     hbt.add_argument("--ratio", required=True, help="UNIT:ARRAY, such as 1:8")
     hbt.add_argument("--centroid", action="store_true", help="unit and array share one centroid")
 
-    for command in (pair, mirror, hbt):
+    pseudores = prim.add_parser("pseudores", help="a pseudo-resistor, two anti-parallel diode-connected PMOS chains")
+    pseudores.add_argument("--big", type=size_pair, required=True, help="W/L of each big device, such as 5u/20u")
+    pseudores.add_argument("--end", type=size_pair, required=True, help="W/L of each end device, such as 0.25u/0.25u")
+    pseudores.add_argument("--stages", type=count, required=True, help="big devices in each chain")
+
+    for command in (pair, mirror, hbt, pseudores):
         command.add_argument("--name", default=None, help="cell name (default: the primitive's)")
         command.add_argument("--out", default="build/prim")
         command.add_argument("--kit", default=prims.KIT)
@@ -78,6 +90,8 @@ def primitive_sizes(args):
     name = args.name or args.primitive.replace("-", "_")
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
         raise UsageError(f"cell name {name!r} must be a plain identifier")
+    if args.primitive == "pseudores":
+        return prims.pseudores(name, args.big, args.end, args.stages)
     if args.primitive == "pair":
         devices = args.devices if args.devices is not None else len(set(args.centroid))
         return prims.pair(name, args.type, args.w, args.l, args.fingers, args.centroid, args.dummies, count=devices)
@@ -110,7 +124,7 @@ def run(args):
         print(f"wrote {path}")
 
 
-SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l", "--ratio")
+SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l", "--ratio", "--big", "--end")
 
 
 def join_values(argv):

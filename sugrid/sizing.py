@@ -22,6 +22,9 @@ CASCODE_L = 0.5
 DUMMIES = 2
 
 PTAT_RATIO = "1:8"
+RB_BIG = (0.5, 10.0)
+RB_END = (0.25, 0.5)
+RB_STAGES = 8
 
 
 def currents():
@@ -86,7 +89,19 @@ def ptat_hbt():
     return prims.hbt_array("ptat_hbt", PTAT_RATIO, True)
 
 
-CELLS = {"rfc_quad": rfc_quad, "rfc_mirror": rfc_mirror, "ptat_hbt": ptat_hbt}
+def cvc_rb():
+    """Rb across each feedback capacitor, from inp to outn and from inn to outp."""
+    return prims.pseudores(
+        "cvc_rb",
+        RB_BIG,
+        RB_END,
+        RB_STAGES,
+        resistors=[("P", "inp", "outn"), ("N", "inn", "outp")],
+        ports=["inp", "outn", "inn", "outp", "vss"],
+    )
+
+
+CELLS = {"rfc_quad": rfc_quad, "rfc_mirror": rfc_mirror, "ptat_hbt": ptat_hbt, "cvc_rb": cvc_rb}
 
 
 def write(cell, folder):

@@ -11,6 +11,7 @@ PAIR_ARGS = ["prim", "pair", "--w", "24u", "--l", "1u", "--fingers", "8", "--cen
 MIRROR_ARGS = ["prim", "mirror", "--ratio", "3:1", "--cascode", "--interdigitate"]
 HBT_ARGS = ["prim", "hbt-array", "--ratio", "1:8", "--centroid"]
 MOS_CELLS = [cell for cell, make in sizing.CELLS.items() if make()["kind"] == "mos_row"]
+PSEUDORES_ARGS = ["prim", "pseudores", "--big", "5u/20u", "--end", "0.25u/0.25u", "--stages", "4"]
 
 
 def outputs(folder):
@@ -18,7 +19,7 @@ def outputs(folder):
     files = []
     for cell in sizing.CELLS:
         files += [folder / "sizes" / f"{cell}.json", folder / "spice" / f"{cell}.spice", folder / "gds" / f"{cell}.gds"]
-    for primitive in ("pair", "mirror", "hbt_array"):
+    for primitive in ("pair", "mirror", "hbt_array", "pseudores"):
         files += [folder / "prim" / f"{primitive}.{suffix}" for suffix in ("json", "spice", "gds")]
     return files
 
@@ -29,6 +30,7 @@ def build_all(folder):
     assert cli.main(PAIR_ARGS + ["--out", str(folder / "prim")]) == 0
     assert cli.main(MIRROR_ARGS + ["--out", str(folder / "prim")]) == 0
     assert cli.main(HBT_ARGS + ["--out", str(folder / "prim")]) == 0
+    assert cli.main(PSEUDORES_ARGS + ["--out", str(folder / "prim")]) == 0
     return folder
 
 

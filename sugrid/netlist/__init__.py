@@ -6,9 +6,9 @@ import pathlib
 
 import hdl21 as h
 
-from . import array, hbt
+from . import array, hbt, pseudores
 
-GENERATORS = {"mos_row": array.array, "hbt_array": hbt.hbt_array}
+GENERATORS = {"mos_row": array.array, "hbt_array": hbt.hbt_array, "pseudores": pseudores.pseudores}
 
 
 class NetlistError(ValueError):
