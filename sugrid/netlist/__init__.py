@@ -6,9 +6,9 @@ import pathlib
 
 import hdl21 as h
 
-from . import array
+from . import array, passives
 
-GENERATORS = {"mos_row": array.array}
+GENERATORS = {"mos_row": array.array, "mim_row": passives.mim_row, "res_serpentine": passives.res_serpentine}
 
 
 class NetlistError(ValueError):
