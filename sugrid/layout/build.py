@@ -6,9 +6,9 @@ import pya
 
 sys.path.insert(0, root)  # noqa: F821  (given by klayout -rd)
 
-from sugrid.layout import array  # noqa: E402
+from sugrid.layout import array, mim, resistor  # noqa: E402
 
-GENERATORS = {"mos_row": array.build}
+GENERATORS = {"mos_row": array.build, "mim_row": mim.build, "res_serpentine": resistor.build}
 
 
 def main(sizes_path, gds_path):
