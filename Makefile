@@ -16,6 +16,13 @@ build: $(SUGRID)
 	$(SUGRID) build
 	$(SUGRID) prim pair --w 24u --l 1u --fingers 8 --centroid ABBA --dummies 2
 	$(SUGRID) prim mirror --ratio 3:1 --cascode --interdigitate
+	$(SUGRID) prim mim --c 50f --pair --dummies 1
+	$(SUGRID) prim res --type rsil --value 21.5k
+
+# layout alone from the sizes file already built, as the layout faults need
+gds-%: build/sizes/%.json
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r sugrid/layout/build.py \
+		-rd root=. -rd sizes=$< -rd gds=build/gds/$*.gds
 
 test: $(SUGRID)
 	$(BIN)/pytest -q

@@ -2,7 +2,7 @@ import argparse
 import re
 import sys
 
-from . import build, netlist, prims, sizing
+from . import build, netlist, passives, prims, sizing
 
 UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3}
 
@@ -63,7 +63,19 @@ def parser():
     mirror.add_argument("--dummies", type=count, default=2, help="dummy fingers at each end")
     mirror.add_argument("--type", choices=sorted(prims.BULK), default="nmos")
 
-    for command in (pair, mirror):
+    mim = prim.add_parser("mim", help="cmim capacitors on one row, with dummies and a guard ring")
+    mim.add_argument("--c", required=True, help="capacitance of each capacitor, such as 50f")
+    mim.add_argument("--pair", action="store_true", help="two matched capacitors, units in ABBA order")
+    mim.add_argument("--units", type=count, default=None, help="square units of each capacitor (default 2 with --pair, else 1)")
+    mim.add_argument("--dummies", type=count, default=1, help="dummy units at each end")
+
+    res = prim.add_parser("res", help="a resistor of straight segments in series, in a guard ring")
+    res.add_argument("--type", default="rsil", help="rsil or rppd")
+    res.add_argument("--value", required=True, help="resistance, such as 21.5k")
+    res.add_argument("--w", type=micron, default=1.0, help="segment width (default 1u)")
+    res.add_argument("--segments", type=count, default=None, help="segment count (default: about square)")
+
+    for command in (pair, mirror, mim, res):
         command.add_argument("--name", default=None, help="cell name (default: the primitive's)")
         command.add_argument("--out", default="build/prim")
         command.add_argument("--kit", default=prims.KIT)
@@ -74,6 +86,12 @@ def primitive_sizes(args):
     name = args.name or args.primitive
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
         raise UsageError(f"cell name {name!r} must be a plain identifier")
+    if args.primitive == "mim":
+        units = args.units if args.units is not None else (2 if args.pair else 1)
+        capacitance = passives.parse_value(args.c, "--c") * 1e15
+        return passives.mim(name, capacitance, args.pair, units, args.dummies)
+    if args.primitive == "res":
+        return passives.serpentine(name, args.type, passives.parse_value(args.value, "--value"), args.w, args.segments)
     if args.primitive == "pair":
         devices = args.devices if args.devices is not None else len(set(args.centroid))
         return prims.pair(name, args.type, args.w, args.l, args.fingers, args.centroid, args.dummies, count=devices)
@@ -104,7 +122,7 @@ def run(args):
         print(f"wrote {path}")
 
 
-SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l")
+SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l", "--c", "--value")
 
 
 def join_values(argv):

@@ -4,7 +4,7 @@ import argparse
 import json
 import pathlib
 
-from . import prims
+from . import passives, prims
 
 TAIL_CURRENT = 20e-6
 MIRROR_RATIO = 3
@@ -20,6 +20,13 @@ MIRROR_L = 5.0
 CASCODE_W = 8.0
 CASCODE_L = 0.5
 DUMMIES = 2
+
+FEEDBACK_CAPACITANCE = 50.0
+FEEDBACK_UNITS = 2
+FEEDBACK_DUMMIES = 1
+
+PTAT_RESISTANCE = 21.5e3
+PTAT_WIDTH = 1.0
 
 
 def currents():
@@ -79,7 +86,19 @@ def rfc_mirror():
     )
 
 
-CELLS = {"rfc_quad": rfc_quad, "rfc_mirror": rfc_mirror}
+def cvc_cfb():
+    """CFB of inp from inp to outn and CFB of inn from inn to outp, 50 fF each, bottom plates on the outputs."""
+    nets = [("CFBp", "inp", "outn"), ("CFBn", "inn", "outp")]
+    return passives.mim_row("cvc_cfb", FEEDBACK_CAPACITANCE, FEEDBACK_UNITS, FEEDBACK_DUMMIES, nets,
+                            ["inp", "outn", "inn", "outp", "vss"])
+
+
+def ptat_res():
+    """R of the PTAT core, VT ln 8 / 2.5 uA, in rsil."""
+    return passives.serpentine("ptat_res", "rsil", PTAT_RESISTANCE, PTAT_WIDTH)
+
+
+CELLS = {"rfc_quad": rfc_quad, "rfc_mirror": rfc_mirror, "cvc_cfb": cvc_cfb, "ptat_res": ptat_res}
 
 
 def write(cell, folder):
