@@ -9,6 +9,9 @@ BUILD = ROOT / "build"
 
 PAIR_ARGS = ["prim", "pair", "--w", "24u", "--l", "1u", "--fingers", "8", "--centroid", "ABBA", "--dummies", "2"]
 MIRROR_ARGS = ["prim", "mirror", "--ratio", "3:1", "--cascode", "--interdigitate"]
+MIM_ARGS = ["prim", "mim", "--c", "50f", "--pair", "--dummies", "1"]
+RES_ARGS = ["prim", "res", "--type", "rsil", "--value", "21.5k"]
+MOS_CELLS = [cell for cell, make in sizing.CELLS.items() if make()["kind"] == "mos_row"]
 
 
 def outputs(folder):
@@ -16,7 +19,7 @@ def outputs(folder):
     files = []
     for cell in sizing.CELLS:
         files += [folder / "sizes" / f"{cell}.json", folder / "spice" / f"{cell}.spice", folder / "gds" / f"{cell}.gds"]
-    for primitive in ("pair", "mirror"):
+    for primitive in ("pair", "mirror", "mim", "res"):
         files += [folder / "prim" / f"{primitive}.{suffix}" for suffix in ("json", "spice", "gds")]
     return files
 
@@ -26,6 +29,8 @@ def build_all(folder):
     assert cli.main(["build", "--out", str(folder)]) == 0
     assert cli.main(PAIR_ARGS + ["--out", str(folder / "prim")]) == 0
     assert cli.main(MIRROR_ARGS + ["--out", str(folder / "prim")]) == 0
+    assert cli.main(MIM_ARGS + ["--out", str(folder / "prim")]) == 0
+    assert cli.main(RES_ARGS + ["--out", str(folder / "prim")]) == 0
     return folder
 
 

@@ -6,7 +6,7 @@ from conftest import PAIR_ARGS
 
 from sugrid import cli, sizing
 
-METAL_TEXT = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
+METAL_TEXT = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0), (67, 25): (67, 0), (126, 25): (126, 0)}
 
 
 def read(path):

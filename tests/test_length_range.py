@@ -1,6 +1,7 @@
 import json
 
 import pytest
+from conftest import MOS_CELLS
 from spice_reader import micron, read_spice
 
 from sugrid import prims, sizing
@@ -14,7 +15,7 @@ def test_range_is_the_kit_model_range():
     assert prims.LENGTH_RANGE == (0.13, 10.0)
 
 
-@pytest.mark.parametrize("cell", sizing.CELLS)
+@pytest.mark.parametrize("cell", MOS_CELLS)
 def test_cell_lengths_in_range(cell):
     sizes = sizing.CELLS[cell]()
     for entry in sizes["devices"] + sizes["dummies"]["left"] + sizes["dummies"]["right"]:

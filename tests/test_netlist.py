@@ -1,6 +1,7 @@
 import json
 
 import pytest
+from conftest import MOS_CELLS
 from spice_reader import micron, read_spice
 
 from sugrid import netlist, sizing
@@ -45,7 +46,7 @@ def test_built_netlist_matches_sizes(cell, built):
     check_netlist(sizes, (built / spice_file).read_text())
 
 
-@pytest.mark.parametrize("cell", sizing.CELLS)
+@pytest.mark.parametrize("cell", MOS_CELLS)
 def test_fresh_netlist_matches_sizes(cell, tmp_path):
     sizes_path = sizing.write(cell, tmp_path)
     spice_path = netlist.write(sizes_path, tmp_path / f"{cell}.spice")
@@ -53,7 +54,7 @@ def test_fresh_netlist_matches_sizes(cell, tmp_path):
 
 
 def test_dummies_sit_on_bulk():
-    for make in sizing.CELLS.values():
-        sizes = make()
+    for cell in MOS_CELLS:
+        sizes = sizing.CELLS[cell]()
         for entry in sizes["dummies"]["left"] + sizes["dummies"]["right"]:
             assert (entry["d"], entry["g"], entry["s"]) == (sizes["bulk"],) * 3

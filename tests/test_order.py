@@ -1,4 +1,5 @@
 import pytest
+from conftest import MOS_CELLS
 
 from sugrid import order, sizing
 from sugrid.order import is_common_centroid
@@ -85,7 +86,7 @@ def test_quad_order():
         assert centre_of(row, group) == pytest.approx(centre), sorted(group)
 
 
-@pytest.mark.parametrize("cell", sizing.CELLS)
+@pytest.mark.parametrize("cell", MOS_CELLS)
 def test_order_gives_each_device_its_fingers(cell):
     sizes = sizing.CELLS[cell]()
     row = sizes["order"]

@@ -1,4 +1,5 @@
 import pytest
+from conftest import MOS_CELLS
 
 from sugrid import prims, sizing
 
@@ -56,7 +57,7 @@ def test_currents():
     assert currents["core_supply"] == pytest.approx(40e-6)
 
 
-@pytest.mark.parametrize("cell", sizing.CELLS)
+@pytest.mark.parametrize("cell", MOS_CELLS)
 def test_ports_reach_devices(cell):
     sizes = sizing.CELLS[cell]()
     nets = {entry[terminal] for entry in sizes["devices"] for terminal in "dgs"} | {sizes["bulk"]}
