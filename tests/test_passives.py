@@ -1,9 +1,11 @@
 import json
 import re
+import shutil
+import subprocess
 
 import klayout.db as db
 import pytest
-from conftest import MIM_ARGS, RES_ARGS
+from conftest import MIM_ARGS, RES_ARGS, ROOT
 from spice_reader import micron, read_spice
 from test_layout import METAL_TEXT, labels, read
 
@@ -228,3 +230,14 @@ def test_fresh_rppd_netlist(tmp_path):
     path.write_text(json.dumps(sizes))
     spice = netlist.write(path, tmp_path / "rppd_probe.spice")
     check_netlist(sizes, spice.read_text())
+
+
+def test_cfb_shorted_patch_applies(tmp_path):
+    patch = ROOT / "tests" / "faults" / "cfb_shorted.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    copy = tmp_path / "sugrid" / "layout"
+    copy.mkdir(parents=True)
+    shutil.copy(ROOT / "sugrid" / "layout" / "mim.py", copy / "mim.py")
+
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -4,9 +4,10 @@ from . import draw, ring, tech
 
 PLATE_GAP = 800
 BUS_CLEARANCE = 1700
-BUS_SPACE = 800
+BUS_SPACE = 2000
 BOTTOM_STRAP = 1000
 BOTTOM_BUS = 1000
+BUS_OVERHANG = 1000
 DUMMY_SKIRT = 2600
 STACK_PAD = 400
 RING_MARGIN = 1000
@@ -85,27 +86,32 @@ def build(layout, sizes):
     bottom_bus = {"up": top_bus["up"] + strap + BUS_SPACE, "down": top_bus["down"] - BUS_SPACE - BOTTOM_BUS}
     spans = {}
 
-    for entry, role, left, width, length, plate_box in placed:
-        if role == "dummy":
-            continue
-        upward = role == "up"
-        strap_left = plate_box.left
-        if upward:
+    # straps sit on the outer side of each half of the row, so the row is mirror-symmetric
+    active = [item for item in placed if item[1] != "dummy"]
+    for position, (entry, role, left, width, length, plate_box) in enumerate(active):
+        if 2 * position < len(active):
+            strap_left = plate_box.right - strap
+            bottom_left = left - plate
+        else:
+            strap_left = plate_box.left
+            bottom_left = left + width + plate - BOTTOM_STRAP
+        if role == "up":
             draw.box(top, tech.TOPMETAL1, strap_left, plate_box.center().y, strap_left + strap, top_bus["up"] + strap)
-            edge = length + plate
-            draw.box(top, tech.METAL5, left + width + plate - BOTTOM_STRAP, edge, left + width + plate,
+            draw.box(top, tech.METAL5, bottom_left, length + plate, bottom_left + BOTTOM_STRAP,
                      bottom_bus["up"] + BOTTOM_BUS)
         else:
             draw.box(top, tech.TOPMETAL1, strap_left, top_bus["down"], strap_left + strap, plate_box.center().y)
-            draw.box(top, tech.METAL5, left + width + plate - BOTTOM_STRAP, bottom_bus["down"], left + width + plate,
-                     -plate)
+            draw.box(top, tech.METAL5, bottom_left, bottom_bus["down"], bottom_left + BOTTOM_STRAP, -plate)
         for net, low, high in ((entry["top"], strap_left, strap_left + strap),
-                               (entry["bottom"], left + width + plate - BOTTOM_STRAP, left + width + plate)):
+                               (entry["bottom"], bottom_left, bottom_left + BOTTOM_STRAP)):
             span = spans.setdefault((net, role), [low, high])
             span[0], span[1] = min(span[0], low), max(span[1], high)
 
+    # every bus spans the whole row, so both capacitors see the same bus crossings and bus length
+    low = min(span[0] for span in spans.values()) - BUS_OVERHANG
+    high = max(span[1] for span in spans.values()) + BUS_OVERHANG
     labels = []
-    for (net, role), (low, high) in spans.items():
+    for net, role in spans:
         is_top = any(entry["top"] == net for entry in devices.values())
         if is_top:
             y = top_bus[role]
@@ -127,7 +133,7 @@ def build(layout, sizes):
         draw.box(top, tech.METAL5, low, -plate - DUMMY_SKIRT, high, -plate)
         via_y = -plate - DUMMY_SKIRT // 2
         for entry, role, left, width, length, plate_box in members:
-            strap_left = plate_box.left
+            strap_left = plate_box.left if group is dummies["left"] else plate_box.right - strap
             draw.box(top, tech.TOPMETAL1, strap_left, -plate - DUMMY_SKIRT + tech.METAL5_TOPVIA1_ENCLOSURE,
                      strap_left + strap, plate_box.center().y)
             top_vias(top, strap_left, via_y - strap // 2, strap_left + strap, via_y + strap // 2)
