@@ -18,6 +18,7 @@ RESISTORS = {
 }
 RESISTOR_MIN_W = 0.5
 RESISTOR_MIN_L = 0.5
+RESISTOR_MAX_L = 1000.0
 RESISTOR_MAX_SEGMENTS = 200
 SEGMENT_GAP = 1.0
 
@@ -141,7 +142,7 @@ def serpentine(cell, kind, resistance, w, segments=None, ports=("plus", "minus",
     heads = 2 * data["end"] / w
     if segments is None:
         length = max(resistance - heads, 0) / per_length
-        segments = max(1, round(math.sqrt(length / (w + SEGMENT_GAP))))
+        segments = min(RESISTOR_MAX_SEGMENTS, max(1, round(math.sqrt(length / (w + SEGMENT_GAP)))))
     if not isinstance(segments, int) or not 0 < segments <= RESISTOR_MAX_SEGMENTS:
         raise prims.SizeError(f"the segment count must be a whole number from 1 to {RESISTOR_MAX_SEGMENTS}, got {segments!r}")
     length = snap((resistance / segments - heads) / per_length, prims.GRID)
@@ -149,6 +150,12 @@ def serpentine(cell, kind, resistance, w, segments=None, ports=("plus", "minus",
         raise prims.SizeError(
             f"{resistance:g} Ohm of {kind} {w:g} um wide in {segments} segments gives segments of {length:g} um,"
             f" under the kit's {RESISTOR_MIN_L:g} um"
+        )
+
+    if length > RESISTOR_MAX_L:
+        raise prims.SizeError(
+            f"{resistance:g} Ohm of {kind} {w:g} um wide in {segments} segments gives segments of {length:g} um,"
+            f" over the kit's {RESISTOR_MAX_L:g} um"
         )
 
     plus, minus, bulk = ports

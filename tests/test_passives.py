@@ -241,3 +241,17 @@ def test_cfb_shorted_patch_applies(tmp_path):
 
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_resistor_longest_segment():
+    longest = passives.segment_resistance("rsil", 1.0, passives.RESISTOR_MAX_L)
+    sizes = passives.serpentine("r", "rsil", longest, 1.0, segments=1)
+    assert sizes["devices"][0]["l"] == passives.RESISTOR_MAX_L
+    with pytest.raises(prims.SizeError, match="over the kit's 1000 um"):
+        passives.serpentine("r", "rsil", longest + 1.0, 1.0, segments=1)
+
+
+def test_automatic_segment_count_stays_in_range():
+    sizes = passives.serpentine("r", "rppd", 50e6, 0.5)
+    assert len(sizes["devices"]) == passives.RESISTOR_MAX_SEGMENTS
+    assert sizes["drawn_ohm"] == pytest.approx(50e6, rel=1e-3)

@@ -54,7 +54,6 @@ def build(layout, sizes):
     top = layout.create_cell(sizes["cell"])
     devices = {entry["name"]: entry for entry in sizes["devices"]}
     names = [entry["name"] for entry in sizes["devices"]]
-    side = {name: nm(entry["w"]) for name, entry in devices.items()}
     dummies = sizes["dummies"]
     ring_net = sizes["ring"]
 
@@ -122,7 +121,7 @@ def build(layout, sizes):
             draw.box(top, tech.METAL5, low, y, high, y + BOTTOM_BUS)
             labels.append(("Metal5", net, low + BOTTOM_STRAP // 2, y + BOTTOM_BUS // 2))
 
-    # dummies: both plates on the ring net through a skirt below each end group
+    # dummy ties
     stacks = []
     for group in (dummies["left"], dummies["right"]):
         members = [item for item in placed if item[0] in group]
