@@ -6,9 +6,15 @@ import pya
 
 sys.path.insert(0, root)  # noqa: F821  (given by klayout -rd)
 
-from sugrid.layout import array, hbt, pseudores  # noqa: E402
+from sugrid.layout import array, hbt, mim, pseudores, resistor  # noqa: E402
 
-GENERATORS = {"mos_row": array.build, "hbt_array": hbt.build, "pseudores": pseudores.build}
+GENERATORS = {
+    "mos_row": array.build,
+    "hbt_array": hbt.build,
+    "pseudores": pseudores.build,
+    "mim_row": mim.build,
+    "res_serpentine": resistor.build,
+}
 
 
 def main(sizes_path, gds_path):

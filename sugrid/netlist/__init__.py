@@ -6,9 +6,15 @@ import pathlib
 
 import hdl21 as h
 
-from . import array, hbt, pseudores
+from . import array, hbt, passives, pseudores
 
-GENERATORS = {"mos_row": array.array, "hbt_array": hbt.hbt_array, "pseudores": pseudores.pseudores}
+GENERATORS = {
+    "mos_row": array.array,
+    "hbt_array": hbt.hbt_array,
+    "pseudores": pseudores.pseudores,
+    "mim_row": passives.mim_row,
+    "res_serpentine": passives.res_serpentine,
+}
 
 
 class NetlistError(ValueError):
