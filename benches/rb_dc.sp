@@ -1,0 +1,58 @@
+rb_dc: incremental resistance of both pseudo-resistors of cvc_rb at 0.1 Hz
+
+vss vss 0 0
+vinp inp 0 dc 0 ac 1
+vinn inn 0 dc 0 ac 1
+voutn outn 0 dc 0
+voutp outp 0 dc 0
+xdut inp outn inn outp vss cvc_rb
+
+* The kit's PSP model puts a gate resistor of a fraction of an ohm on every
+* chain node, so KCL there is resolved to no better than about 1e-15 A. At
+* -40 C the chain conductance is near 1e-14 S per device, and Newton steps of
+* tens of millivolts remain. vntol is raised so that the operating point is
+* accepted; the warm corners give the same figure with any vntol up to 80 mV.
+.option vntol=40m
+
+.control
+set num_threads=1
+
+* no transient operating point, so a failed op is an error and not a guess
+optran 1 1 1 0 0 0
+
+let vcm = 0.6
+let gmax = 0
+let count = 0
+alter voutn dc = $&vcm
+alter voutp dc = $&vcm
+
+foreach offset -0.1 -0.075 -0.05 -0.025 0 0.025 0.05 0.075 0.1
+  let vbias = vcm + $offset
+  alter vinp dc = $&vbias
+  alter vinn dc = $&vbias
+
+  destroy all
+  let points = 0
+  ac lin 1 0.1 0.1
+  let points = length(frequency)
+  if points < 1
+    echo rb_dc: no ac solution at offset $offset V
+    quit 1
+  end
+
+  let gp = real(-i(vinp))
+  let gn = real(-i(vinn))
+  if gp <= 0 | gn <= 0
+    echo rb_dc: no positive conductance at offset $offset V
+    quit 1
+  end
+  let gmax = max(gmax, max(gp, gn))
+  let count = count + 1
+end
+
+let rb_gohm = 1e-9 / gmax
+echo rb_gohm = $&rb_gohm
+quit 0
+.endc
+
+.end
