@@ -10,6 +10,8 @@ BUILT = {
     "rfc_mirror": ("sizes/rfc_mirror.json", "spice/rfc_mirror.spice"),
     "pair": ("prim/pair.json", "prim/pair.spice"),
     "mirror": ("prim/mirror.json", "prim/mirror.spice"),
+    "cvc_rb": ("sizes/cvc_rb.json", "spice/cvc_rb.spice"),
+    "pseudores": ("prim/pseudores.json", "prim/pseudores.spice"),
 }
 
 
@@ -35,7 +37,8 @@ def check_netlist(sizes, text):
         assert micron(parameters["l"]) == pytest.approx(entry["l"]), name
         assert int(parameters["ng"]) == entry["fingers"], name
         assert int(parameters.get("m", "1")) == 1, name
-        assert instance["nets"] == [entry["d"], entry["g"], entry["s"], sizes["bulk"]], name
+        bulk = entry.get("b", sizes.get("bulk"))
+        assert instance["nets"] == [entry["d"], entry["g"], entry["s"], bulk], name
 
 
 @pytest.mark.parametrize("cell", BUILT)
