@@ -22,7 +22,6 @@ optran 1 1 1 0 0 0
 
 let vcm = 0.6
 let gmax = 0
-let count = 0
 alter voutn dc = $&vcm
 alter voutp dc = $&vcm
 
@@ -47,7 +46,6 @@ foreach offset -0.1 -0.075 -0.05 -0.025 0 0.025 0.05 0.075 0.1
     quit 1
   end
   let gmax = max(gmax, max(gp, gn))
-  let count = count + 1
 end
 
 let rb_gohm = 1e-9 / gmax
