@@ -9,10 +9,10 @@ xdut inp outn inn outp vss cvc_rb
 
 * The kit's PSP model puts a gate resistor of a fraction of an ohm on every
 * chain node, so KCL there is resolved to no better than about 1e-15 A. At
-* -40 C the chain conductance is near 1e-14 S per device, and Newton steps of
-* tens of millivolts remain. vntol is raised so that the operating point is
-* accepted; the warm corners give the same figure with any vntol up to 80 mV.
-.option vntol=40m
+* -40 C a chain device conducts near 1e-14 S, and Newton steps of tens of
+* millivolts remain, so vntol is raised until the operating point is accepted.
+* The warm corners give the same figure for any vntol from 1 uV to 200 mV.
+.option vntol=100m
 
 .control
 set num_threads=1
