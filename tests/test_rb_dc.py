@@ -1,5 +1,7 @@
+import json
 import math
 import os
+import pathlib
 import re
 import shutil
 import subprocess
@@ -8,6 +10,8 @@ import pytest
 from conftest import ROOT
 
 DECK = ROOT / "benches" / "rb_dc.sp"
+NGSPICE_KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+HOT_FAST = ".lib cornerMOSlv.lib mos_ff\n.temp 125\n"
 FIGURE = re.compile(r"^rb_gohm[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
 
 
@@ -19,15 +23,19 @@ def resistors(first, second):
     return stand_in(f"rfirst inp outn {first}", f"rsecond inn outp {second}")
 
 
-def run_deck(folder, cell):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
+def ngspice(folder, deck):
+    program = shutil.which("ngspice")
+    assert program, "ngspice is not on PATH"
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    return subprocess.run([program, "-b", "run.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def run_deck(folder, cell, header=""):
     title, body = DECK.read_text().split("\n", 1)
     (folder / "cvc_rb.spice").write_text(cell)
-    (folder / "run.sp").write_text(f"{title}\n.include cvc_rb.spice\n{body}")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    return subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=120)
+    return ngspice(folder, f"{title}\n{header}.include cvc_rb.spice\n{body}")
 
 
 def figure(text):
@@ -98,6 +106,51 @@ def test_missing_cell(tmp_path):
 
 def test_garbled_cell(tmp_path):
     assert_failed(tmp_path, stand_in("rfirst inp outn 2g", "qsecond inn outp"))
+
+
+# the schematic of cvc_rb against the sum of its devices
+
+def device_conductance(folder, width, length):
+    deck = f"""device conductance at zero bias
+{HOT_FAST}vsource s 0 dc 0.6
+vdrain d 0 dc 0.6
+xdevice d d s s sg13_lv_pmos w={width}u l={length}u ng=1 m=1
+.control
+dc vsource 0.5999 0.6001 0.0001
+print i(vsource)
+.endc
+.end
+"""
+    result = ngspice(folder, deck)
+    assert result.returncode == 0, result.stdout + result.stderr
+    currents = [float(line.split()[2]) for line in result.stdout.splitlines() if re.match(r"^[012]\s", line)]
+    assert len(currents) == 3, result.stdout
+    return (currents[0] - currents[2]) / 0.0002
+
+
+# At zero bias every chain node sits at VCM, so the pseudo-resistor is the
+# parallel pair of two series chains of the devices' own zero-bias conductances.
+# The deck reports the least over +/- 0.1 V, which at ff, 125 C lies 3 % below.
+def test_cell_against_device_sum(tmp_path, built):
+    shutil.copy(NGSPICE_KIT / ".spiceinit", tmp_path)
+    sizes = json.loads((built / "sizes" / "cvc_rb.json").read_text())
+    devices = sizes["devices"]
+    assert len({device["device"] for device in devices}) == len(devices), "segmented devices"
+
+    conductance = {}
+    chains = {}
+    for device in devices:
+        size = (device["w"], device["l"])
+        if size not in conductance:
+            conductance[size] = device_conductance(tmp_path, *size)
+        chains.setdefault(device["name"][:3], []).append(1 / conductance[size])
+    assert sorted(chains) == ["MNA", "MNB", "MPA", "MPB"]
+
+    pair = 1 / (1 / sum(chains["MPA"]) + 1 / sum(chains["MPB"]))
+    result = run_deck(tmp_path, (built / "spice" / "cvc_rb.spice").read_text(), HOT_FAST)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure(result.stdout) == pytest.approx(pair * 1e-9, rel=0.1)
+    assert figure(result.stdout) <= pair * 1e-9
 
 
 # reading the printed figure
