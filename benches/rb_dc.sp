@@ -7,11 +7,11 @@ voutn outn 0 dc 0
 voutp outp 0 dc 0
 xdut inp outn inn outp vss cvc_rb
 
-* The kit's PSP model puts a gate resistor of a fraction of an ohm on every
-* chain node, so KCL there is resolved to no better than about 1e-15 A. At
-* -40 C a chain device conducts near 1e-14 S, and Newton steps of tens of
-* millivolts remain, so vntol is raised until the operating point is accepted.
-* The warm corners give the same figure for any vntol from 1 uV to 200 mV.
+* The kit's PSP model puts a gate resistor of 0.2 ohm on every big chain
+* device, so KCL at a chain node is resolved to no better than about 4e-16 A.
+* At -40 C a device conducts near 3e-14 S, and Newton steps of ten millivolts
+* remain, so vntol is raised until the operating point is accepted. At the hot
+* corners the figure does not move for any vntol from 1 uV to 200 mV.
 .option vntol=100m
 
 .control
