@@ -17,8 +17,10 @@ xdut inp outn inn outp vss cvc_rb
 .control
 set num_threads=1
 
-* no transient operating point, so a failed op is an error and not a guess
-optran 1 1 1 0 0 0
+* Newton alone: at -40 C both gmin stepping and the transient operating point
+* have returned wrong node voltages as a solution, so a failed op must be an
+* error and not a guess.
+optran 1 0 0 0 0 0
 
 let vcm = 0.6
 let gmax = 0
