@@ -19,18 +19,20 @@ rb_gohm    least incremental resistance over +/- 0.1 V  GOhm
 A derivative of a DC sweep is not used, because at femtoampere currents it is
 dominated by numerical noise.
 
-The testbench prints a message instead of the figure and exits with status 1 when an operating point or
-an AC point fails, or when a conductance is zero or negative. The transient
-operating point of ngspice is switched off (``optran 1 1 1 0 0 0``), because it
-returns unsettled node voltages as a solution when Newton, gmin stepping and
-source stepping fail.
+The testbench prints a message instead of the figure and exits with status 1
+when an operating point or an AC point fails, or when a conductance is zero or negative. Gmin stepping,
+source stepping and the transient operating point of ngspice are switched off
+(``optran 1 0 0 0 0 0``), so every operating point is found by Newton from the
+start. At -40 C both gmin stepping and the transient operating point returned
+wrong node voltages as a solution (see below).
 
 Results
 -------
 
 The figures below were printed by ``signoff sim signoff/cvc.toml rb_dc --corner
 NAME --schematic`` and by the same command without ``--schematic`` (extracted
-``cvc_rb``), one corner at a time, at commit 98c0f22.
+``cvc_rb``), one corner at a time, at commit 766005b. Every operating point was reached
+by Newton alone.
 
 ==================  =========  =========
 Corner              Schematic  Extracted
