@@ -12,6 +12,7 @@ from conftest import ROOT
 DECK = ROOT / "benches" / "rb_dc.sp"
 NGSPICE_KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 HOT_FAST = ".lib cornerMOSlv.lib mos_ff\n.temp 125\n"
+COLD_SLOW = ".lib cornerMOSlv.lib mos_ss\n.temp -40\n"
 FIGURE = re.compile(r"^rb_gohm[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
 
 
@@ -110,9 +111,9 @@ def test_garbled_cell(tmp_path):
 
 # the schematic of cvc_rb against the sum of its devices
 
-def device_conductance(folder, width, length):
+def device_conductance(folder, corner, width, length):
     deck = f"""device conductance at zero bias
-{HOT_FAST}vsource s 0 dc 0.6
+{corner}vsource s 0 dc 0.6
 vdrain d 0 dc 0.6
 xdevice d d s s sg13_lv_pmos w={width}u l={length}u ng=1 m=1
 .control
@@ -130,11 +131,9 @@ print i(vsource)
 
 # At zero bias every chain node sits at VCM, so the pseudo-resistor is the
 # parallel pair of two series chains of the devices' own zero-bias conductances.
-# The deck reports the least over +/- 0.1 V, which at ff, 125 C lies 3 % below.
-def test_cell_against_device_sum(tmp_path, built):
-    shutil.copy(NGSPICE_KIT / ".spiceinit", tmp_path)
-    sizes = json.loads((built / "sizes" / "cvc_rb.json").read_text())
-    devices = sizes["devices"]
+def device_sum_gohm(folder, built, corner):
+    shutil.copy(NGSPICE_KIT / ".spiceinit", folder)
+    devices = json.loads((built / "sizes" / "cvc_rb.json").read_text())["devices"]
     assert len({device["device"] for device in devices}) == len(devices), "segmented devices"
 
     conductance = {}
@@ -142,15 +141,33 @@ def test_cell_against_device_sum(tmp_path, built):
     for device in devices:
         size = (device["w"], device["l"])
         if size not in conductance:
-            conductance[size] = device_conductance(tmp_path, *size)
+            conductance[size] = device_conductance(folder, corner, *size)
         chains.setdefault(device["name"][:3], []).append(1 / conductance[size])
     assert sorted(chains) == ["MNA", "MNB", "MPA", "MPB"]
+    return 1e-9 / (1 / sum(chains["MPA"]) + 1 / sum(chains["MPB"]))
 
-    pair = 1 / (1 / sum(chains["MPA"]) + 1 / sum(chains["MPB"]))
-    result = run_deck(tmp_path, (built / "spice" / "cvc_rb.spice").read_text(), HOT_FAST)
+
+def cell_figure(folder, built, corner):
+    result = run_deck(folder, (built / "spice" / "cvc_rb.spice").read_text(), corner)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figure(result.stdout) == pytest.approx(pair * 1e-9, rel=0.1)
-    assert figure(result.stdout) <= pair * 1e-9
+    return figure(result.stdout)
+
+
+# The deck reports the least over +/- 0.1 V, which at ff, 125 C lies 3 % below
+# the zero-bias value.
+def test_cell_against_device_sum(tmp_path, built):
+    expected = device_sum_gohm(tmp_path, built, HOT_FAST)
+    measured_gohm = cell_figure(tmp_path, built, HOT_FAST)
+    assert measured_gohm == pytest.approx(expected, rel=0.1)
+    assert measured_gohm <= expected
+
+
+# At ss, -40 C the operating point is the hard part. The chain's own time
+# constant makes 0.1 Hz read about 15 % low there, and the least of eighteen
+# points scattered by rounding lies lower still, so only a loose band is asked.
+def test_cell_converges_cold(tmp_path, built):
+    expected = device_sum_gohm(tmp_path, built, COLD_SLOW)
+    assert 0.5 * expected <= cell_figure(tmp_path, built, COLD_SLOW) <= expected
 
 
 # reading the printed figure
