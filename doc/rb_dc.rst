@@ -76,7 +76,9 @@ written into the test's own folder:
 The same file compares the deck on the schematic of ``cvc_rb`` at ff, 125 C
 with the series sum of the zero-bias conductances of its devices, each taken
 from a DC sweep of 0.2 mV across one diode-connected device. The sum gives
-2.438 GOhm and the deck 2.355 GOhm.
+2.438 GOhm and the deck 2.355 GOhm. At ss, -40 C the same test asks only that
+the deck prints a figure between half the sum and the sum (1.484e5 GOhm), and
+the deck gives 1.155e5 GOhm.
 
 Operating point at -40 C
 ------------------------
