@@ -20,10 +20,10 @@ A derivative of a DC sweep is not used, because at femtoampere currents it is
 dominated by numerical noise.
 
 The testbench prints a message instead of the figure and exits with status 1
-when an operating point or an AC point fails, or when a conductance is zero or negative. Gmin stepping,
-source stepping and the transient operating point of ngspice are switched off
-(``optran 1 0 0 0 0 0``), so every operating point is found by Newton from the
-start. At -40 C both gmin stepping and the transient operating point returned
+when an operating point or an AC point fails, or when a conductance is zero or
+negative. Gmin stepping, source stepping and the transient operating point of
+ngspice are switched off (``optran 1 0 0 0 0 0``), so every operating point is
+found by Newton from the start. At -40 C both gmin stepping and the transient operating point returned
 wrong node voltages as a solution (see below).
 
 Results
@@ -122,7 +122,9 @@ vntol 2, 5, 10 and 20 mV (schematic)                   fails at ss, -40 C; conve
                                                        sf, -40 C, 2 mV ends in gmin stepping with half the
                                                        figure and an asymmetric sweep, and Newton converges
                                                        from 5 mV
-vntol 40 mV (schematic)                                converges at every corner
+vntol 40 mV (schematic, commit cf7b323)                prints a figure at every corner
+gminsteps 10 and 100, srcsteps 10 and 100, and both    same failure as with default options
+at 100 with gmin 1e-18 (extracted, ss_cold_low)
 vntol 40 mV (extracted, ss_cold_low)                   fails
 vntol 50, 80, 100 and 200 mV (extracted, ss_cold_low)  converges
 =====================================================  ==========================================================
@@ -136,9 +138,9 @@ Corner            1 uV       50 mV     100 mV    200 mV
 ================  =========  ========  ========  ========
 ff_hot_high       2.35571    2.35571   2.35571   2.35571
 tt                700.656    700.43    700.43    700.43
-ff_cold_high      no op      4452.97   4452.97   4452.97
-sf_cold_low       no op      11945.8   11945.8   11945.8
-ss_cold_low       no op      152671    153895    126586
+ff_cold_high      fails      4452.97   4452.97   4452.97
+sf_cold_low       fails      11945.8   11945.8   11945.8
+ss_cold_low       fails      152671    153895    126586
 ================  =========  ========  ========  ========
 
 Where the figure matters, at the hot corners, it does not move with vntol. At
