@@ -3,6 +3,7 @@ import re
 import sys
 
 from . import build, netlist, prims, sizing
+from .check import command as check_command
 
 UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3}
 
@@ -62,6 +63,12 @@ def parser():
     mirror.add_argument("--interdigitate", action="store_true", help="mirrored, interdigitated finger order")
     mirror.add_argument("--dummies", type=count, default=2, help="dummy fingers at each end")
     mirror.add_argument("--type", choices=sorted(prims.BULK), default="nmos")
+
+    check = commands.add_parser("check", help="guard ring closure and common-centroid order, read from the GDS")
+    check.add_argument("gds", nargs="?", help="the cell's GDS, such as build/gds/rfc_quad.gds")
+    check.add_argument("--sizes", help="its sizes file (default: CELL.json beside the GDS, or ../sizes/CELL.json)")
+    check.add_argument("--all", nargs="?", const="build", default=None, metavar="FOLDER",
+                       help="every built cell under FOLDER (default build): gds/ with sizes/, and prim/")
 
     for command in (pair, mirror):
         command.add_argument("--name", default=None, help="cell name (default: the primitive's)")
@@ -125,6 +132,8 @@ def join_values(argv):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser().parse_args(join_values(argv))
+    if args.command == "check":
+        return check_command.run(args)
     try:
         run(args)
     except (prims.SizeError, UsageError, build.BuildError, netlist.NetlistError) as error:

@@ -70,3 +70,17 @@ def is_common_centroid(row, tolerance=1e-9):
         if abs(sum(places) / len(places) - centre) > tolerance:
             return False
     return True
+
+
+def matched_groups(row, size):
+    """Devices centred on the row, one group for each finger size given by size(name).
+
+    A group of one device is dropped, since there is nothing to match it with.
+    """
+    centre = (len(row) - 1) / 2
+    groups = {}
+    for name in dict.fromkeys(row):
+        places = [index for index, value in enumerate(row) if value == name]
+        if abs(sum(places) / len(places) - centre) < 1e-9:
+            groups.setdefault(size(name), []).append(name)
+    return [group for group in groups.values() if len(group) > 1]

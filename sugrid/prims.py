@@ -82,7 +82,14 @@ def _sizes(cell, mos, devices, row, dummy_count, ports):
         "devices": devices,
         "dummies": dummies(row, devices, dummy_count, bulk),
         "order": row,
+        "centroid": order.matched_groups(row, lambda name: _finger_size(devices, name)),
+        "ring": bulk,
     }
+
+
+def _finger_size(devices, name):
+    entry = next(entry for entry in devices if entry["name"] == name)
+    return round(entry["w"] / entry["fingers"], 4), entry["l"]
 
 
 def pair(cell, mos, w, l, fingers, pattern, dummy_count, count=2, nets=None, ports=None):

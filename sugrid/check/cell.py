@@ -1,0 +1,204 @@
+import json
+import pathlib
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from . import extract, placement, ring
+
+KINDS = {"mos_row": "mos", "hbt_array": "hbt", "mim_pair": "mim"}
+REQUIRED = ("cell", "kind", "devices", "order", "centroid", "ring")
+
+
+@dataclass
+class Result:
+    cell: str
+    check: str
+    item: str
+    passed: bool
+    detail: str
+
+    def line(self):
+        return f"{'pass' if self.passed else 'FAIL'}  {self.cell}  {self.check}  {self.item}  {self.detail}"
+
+
+def _names(value):
+    return isinstance(value, list) and all(isinstance(name, str) for name in value)
+
+
+def read_sizes(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise extract.InputError(f"{path}: no such sizes file")
+    try:
+        sizes = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise extract.InputError(f"{path}: not a JSON sizes file ({error})") from None
+    if not isinstance(sizes, dict):
+        raise extract.InputError(f"{path}: a sizes file holds one JSON object")
+    missing = [key for key in REQUIRED if key not in sizes]
+    if missing:
+        raise extract.InputError(f"{path}: keys {', '.join(missing)} are missing")
+    devices = sizes["devices"]
+    if not isinstance(devices, list) or not all(isinstance(entry, dict) and "name" in entry for entry in devices):
+        raise extract.InputError(f"{path}: \"devices\" must be a list of named devices")
+    order = sizes["order"]
+    flat = [name for row in order for name in row] if order and all(_names(row) for row in order) else order
+    if not _names(flat):
+        raise extract.InputError(f"{path}: \"order\" must be a list of device names, or a list of such rows")
+    groups = sizes["centroid"]
+    if not isinstance(groups, list) or not all(_names(group) for group in groups):
+        raise extract.InputError(f"{path}: \"centroid\" must be a list of groups of device names")
+    if sizes["ring"] is not None and not isinstance(sizes["ring"], str):
+        raise extract.InputError(f"{path}: \"ring\" must be a net name or null")
+    known = {entry["name"] for entry in devices}
+    unknown = sorted({name for name in flat + [name for group in groups for name in group] if name not in known})
+    if unknown:
+        raise extract.InputError(f"{path}: devices {', '.join(unknown)} are named but not described")
+    return sizes
+
+
+def check(gds_path, sizes_path):
+    """Every layout check of one cell, as a list of results."""
+    results = []
+    cell = pathlib.Path(gds_path).stem
+
+    def result(check_name, item, passed, detail):
+        results.append(Result(cell, check_name, item or "-", passed, detail))
+
+    try:
+        sizes = read_sizes(sizes_path)
+        cell = str(sizes["cell"])
+        layout = extract.read(gds_path)
+    except extract.InputError as error:
+        result("input", "-", False, str(error))
+        return results
+    top = layout.top_cell().name
+    if top != cell:
+        result("input", "-", False, f"{gds_path}: top cell {top}, but the sizes file describes {cell}")
+        return results
+    family = KINDS.get(sizes["kind"])
+    if family is None:
+        result("kind", sizes["kind"], False,
+               f"the layout check cannot read kind {sizes['kind']!r} yet; it reads {', '.join(KINDS)}")
+        return results
+
+    extraction = extract.Extraction(layout)
+    for text, metal, point in extraction.stray_labels:
+        result("label", text, False, f"label at {point} is on no {metal}")
+    for key, names in extraction.labels.items():
+        if len(names) > 1:
+            result("label", "+".join(sorted(names)), False, "these labels sit on one net, which shorts the ports")
+
+    units, problems = getattr(extraction, f"{family}_units")()
+    for problem in problems:
+        result("device", "-", False, problem)
+    if not units:
+        result("device", "-", False, "no devices found in the layout")
+        return results
+
+    placement_checks(extraction, sizes, family, units, result)
+
+    if sizes["ring"] is None:
+        result("ring", "none", True, "the sizes file asks for no ring")
+    else:
+        devices = db.Region([unit.box for unit in units])
+        ring.check(extraction, sizes, devices, result)
+    return results
+
+
+def placement_checks(extraction, sizes, family, units, result):
+    dbu = extraction.dbu
+    devices = sizes["devices"]
+    bulk = sizes.get("bulk")
+
+    # dummies
+    dummies = sizes.get("dummies") or {}
+    if family == "mos":
+        dummy_units = [unit for unit in units if unit.nets["g"].label == bulk
+                       and all(side.label == bulk for side in unit.nets["sd"])]
+        for unit in dummy_units:
+            unit.device = "dummy"
+        active = [unit for unit in units if unit.device != "dummy"]
+    elif dummies:
+        result("dummies", "-", False, f"dummies of kind {sizes['kind']} are not read yet")
+        active = list(units)
+    else:
+        active = list(units)
+
+    # mapping
+    matcher = placement.Matcher(family, devices, sizes.get("ports", []))
+    problems, splits = matcher.match(active)
+    for unit, candidates in problems:
+        fits = f"fits {', '.join(candidates)}" if candidates else "fits no device"
+        result("map", unit.where(dbu), False, f"{placement.describe(unit, family)} {fits}")
+    for name, keys in splits.items():
+        result("map", name, False, f"net {name} is drawn as {len(keys)} separate nets")
+    if not problems and not splits:
+        result("map", "-", True, f"{len(active)} units mapped to {len({unit.device for unit in active})} devices by their nets")
+
+    # order
+    drawn_rows = placement.rows(units)
+    order = sizes["order"]
+    two_dimensional = bool(order) and all(isinstance(row, list) for row in order)
+    asked_rows = order if two_dimensional else [order]
+    if len(drawn_rows) != len(asked_rows):
+        result("order", "rows", False, f"{len(drawn_rows)} rows drawn, {len(asked_rows)} asked")
+    for index, (drawn, asked) in enumerate(zip(drawn_rows, asked_rows)):
+        item = f"row {index + 1}"
+        if family == "mos":
+            drawn = dummy_checks(drawn, dummies, bulk, item, result)
+        names = [unit.device or "?" for unit in drawn]
+        if names == asked:
+            result("order", item, True, f"{len(names)} units in the order of the sizes file")
+        else:
+            result("order", item, False, placement.sequence_detail(names, asked))
+
+    # finger sizes
+    if family == "mos":
+        for entry in devices:
+            fingers = [unit for unit in active if unit.device == entry["name"]]
+            if not fingers:
+                continue
+            width, length = entry["w"] / entry["fingers"], entry["l"]
+            worst = max(max(abs(unit.size["w"] - width), abs(unit.size["l"] - length)) for unit in fingers)
+            result("size", entry["name"], worst <= placement.SIZE_TOLERANCE,
+                   f"{len(fingers)} fingers of W {width:g} um, L {length:g} um, largest error {worst:.3f} um")
+
+    # centroids
+    for group in sizes["centroid"]:
+        item = ",".join(group)
+        points = []
+        for name in group:
+            owned = [unit for unit in active if unit.device == name]
+            if not owned:
+                result("centroid", item, False, f"{name} has no units in the layout")
+                break
+            points.append(placement.centroid(owned, dbu))
+        else:
+            distance = placement.spread(points)
+            where = " ".join(f"({x:.3f}, {y:.3f})" for x, y in points)
+            result("centroid", item, distance <= placement.CENTROID_TOLERANCE + 1e-9,
+                   f"spread {distance:.4f} um (tolerance {placement.CENTROID_TOLERANCE} um), centroids {where} um")
+
+
+def dummy_checks(row, dummies, bulk, item, result):
+    """Checks the dummy fingers at each end of a MOS row; returns the fingers between them."""
+    left = dummies.get("left", [])
+    right = dummies.get("right", [])
+    ends = {"left": row[:len(left)], "right": row[len(row) - len(right):] if right else []}
+    for side, entries in (("left", left), ("right", right)):
+        drawn = ends[side]
+        missing = [unit for unit in drawn if unit.device != "dummy"]
+        if len(drawn) != len(entries) or missing:
+            result("dummies", f"{item} {side}", False,
+                   f"{len(entries)} dummy fingers asked, {len(drawn) - len(missing)} of the {len(drawn)} end fingers "
+                   f"have every terminal on {bulk}")
+            continue
+        wrong = [entry["name"] for unit, entry in zip(drawn, entries)
+                 if abs(unit.size["w"] - entry["w"] / entry["fingers"]) > placement.SIZE_TOLERANCE
+                 or abs(unit.size["l"] - entry["l"]) > placement.SIZE_TOLERANCE]
+        result("dummies", f"{item} {side}", not wrong,
+               f"{len(drawn)} dummy fingers on {bulk}" + (f", sizes differ for {', '.join(wrong)}" if wrong else ""))
+    middle = row[len(left):len(row) - len(right)]
+    return middle

@@ -1,0 +1,217 @@
+import pathlib
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import layers
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+STEP = 10
+
+
+class InputError(ValueError):
+    pass
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        head = handle.read(4)
+    if not head:
+        raise InputError(f"{path}: the file is empty")
+    if head != GDS_HEADER:
+        raise InputError(f"{path}: not a GDS file (it does not begin with a GDS header record)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise InputError(f"{path}: {len(tops)} top cells, expected exactly one")
+    return layout
+
+
+@dataclass(frozen=True)
+class Net:
+    key: int
+    labels: frozenset
+
+    @property
+    def label(self):
+        """The port name, "a+b" for a net with two labels, or None for an unlabelled net."""
+        return "+".join(sorted(self.labels)) if self.labels else None
+
+    def __str__(self):
+        return self.label or f"unlabelled net {self.key}"
+
+
+@dataclass
+class Unit:
+    kind: str
+    box: db.Box
+    area: int
+    nets: dict
+    size: dict = field(default_factory=dict)
+    device: str = None
+
+    def centre(self, dbu):
+        centre = self.box.center()
+        return centre.x * dbu, centre.y * dbu
+
+    def where(self, dbu):
+        x, y = self.centre(dbu)
+        return f"({x:.3f}, {y:.3f}) um"
+
+
+def inside_point(polygon):
+    """A point inside polygon, which may have holes or be concave."""
+    for piece in polygon.decompose_convex(db.Polygon.PO_any):
+        points = list(piece.each_point())
+        x = sum(point.x for point in points) // len(points)
+        y = sum(point.y for point in points) // len(points)
+        point = db.Point(x, y)
+        if polygon.inside(point):
+            return point
+    raise ValueError(f"no inner point found in {polygon}")
+
+
+def hole_regions(polygon):
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
+
+
+def loops(region, contents):
+    """(polygon, hole) of every merged polygon of region with one hole that contains all of contents."""
+    found = []
+    for polygon in region.merged().each():
+        for hole in hole_regions(polygon):
+            if (contents - hole).is_empty():
+                found.append((polygon, hole))
+    return found
+
+
+class Extraction:
+    """Connectivity of a flattened cell, from diffusion and poly through every cut and metal as drawn."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.dbu = layout.dbu
+        self.top = layout.top_cell()
+        self.top.flatten(True)
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, self.top, []))
+        self.regions = {
+            spec: self.l2n.make_layer(layout.layer(*spec), name) for spec, name in layers.NAMES.items()
+        }
+        region = self.regions
+        self.gates = (region[layers.ACTIV] & region[layers.GATPOLY]).merged()
+        self.diffusion = region[layers.ACTIV] - region[layers.GATPOLY]
+        self.l2n.register(self.diffusion, "diffusion")
+
+        # conductors
+        connections = [
+            (self.diffusion, region[layers.CONT]),
+            (region[layers.GATPOLY], region[layers.CONT]),
+            (region[layers.CONT], region[layers.METAL1]),
+            (region[layers.EMWIND], region[layers.METAL1]),
+            (region[layers.MIM], region[layers.VMIM]),
+            (region[layers.VMIM], region[layers.TOPMETAL1]),
+        ]
+        connections += [(region[lower], region[upper]) for lower, upper in zip(layers.STACK, layers.STACK[1:])]
+        for spec in layers.NAMES:
+            self.l2n.connect(region[spec])
+        self.l2n.connect(self.diffusion)
+        for lower, upper in connections:
+            self.l2n.connect(lower, upper)
+        self.l2n.extract_netlist()
+
+        # port labels
+        self.labels = {}
+        self.stray_labels = []
+        for text_spec, metal in layers.LABELS.items():
+            for shape in self.top.shapes(layout.layer(*text_spec)).each(db.Shapes.STexts):
+                point = shape.text.trans.disp
+                net = self.l2n.probe_net(region[metal], point)
+                if net is None:
+                    self.stray_labels.append((shape.text_string, layers.NAMES[metal], point))
+                else:
+                    self.labels.setdefault(net.cluster_id, set()).add(shape.text_string)
+
+    def net(self, spec_or_region, point):
+        region = self.regions[spec_or_region] if isinstance(spec_or_region, tuple) else spec_or_region
+        found = self.l2n.probe_net(region, point)
+        if found is None:
+            return None
+        return Net(found.cluster_id, frozenset(self.labels.get(found.cluster_id, ())))
+
+    def mos_units(self):
+        """Every gate finger, GatPoly over Activ, with its gate net and the diffusion net on each side."""
+        units, problems = [], []
+        nwell = self.regions[layers.NWELL]
+        for polygon in self.gates.each():
+            box = polygon.bbox()
+            centre = box.center()
+            kind = "pmos" if not db.Region(polygon).interacting(nwell).is_empty() else "nmos"
+            gate = self.net(layers.GATPOLY, inside_point(polygon))
+            left = self.net(self.diffusion, db.Point(box.left - STEP, centre.y))
+            right = self.net(self.diffusion, db.Point(box.right + STEP, centre.y))
+            if left is not None and right is not None:
+                width, length = box.height(), box.width()
+            else:
+                left = self.net(self.diffusion, db.Point(centre.x, box.bottom - STEP))
+                right = self.net(self.diffusion, db.Point(centre.x, box.top + STEP))
+                width, length = box.width(), box.height()
+            unit = Unit(kind, box, polygon.area(), {"g": gate, "sd": (left, right)},
+                        {"w": width * self.dbu, "l": length * self.dbu})
+            if left is None or right is None:
+                problems.append(f"gate at {unit.where(self.dbu)} has diffusion on fewer than two sides")
+                continue
+            units.append(unit)
+        return units, problems
+
+    def hbt_units(self):
+        """Every emitter window, with the emitter net and the collector and base nets of its device."""
+        units, problems = [], []
+        region = self.regions
+        markers = list(region[layers.TRANS].merged().each())
+        contacts = region[layers.CONT]
+        for window in region[layers.EMWIND].merged().each():
+            box = window.bbox()
+            unit = Unit("npn", box, window.area(), {"e": self.net(layers.EMWIND, inside_point(window))})
+            owners = [marker for marker in markers if (db.Region(window) - db.Region(marker)).is_empty()]
+            if len(owners) != 1:
+                problems.append(f"emitter window at {unit.where(self.dbu)} lies in {len(owners)} TRANS markers, not one")
+                continue
+            inside = contacts & db.Region(owners[0])
+            for role, found in (("c", inside.interacting(region[layers.ACTIV])),
+                                ("b", inside.not_interacting(region[layers.ACTIV]))):
+                nets = {self.net(contacts, inside_point(contact)) for contact in found.each()}
+                if len(nets) != 1 or None in nets:
+                    names = ", ".join(sorted(str(net) for net in nets if net)) or "none"
+                    problems.append(f"emitter window at {unit.where(self.dbu)}: {role} contacts on nets {names}")
+                    break
+                unit.nets[role] = nets.pop()
+            else:
+                units.append(unit)
+        return units, problems
+
+    def mim_units(self):
+        """Every MIM plate, with its top plate net (through Vmim) and the Metal5 net below."""
+        units, problems = [], []
+        for plate in self.regions[layers.MIM].merged().each():
+            point = inside_point(plate)
+            unit = Unit("mim", plate.bbox(), plate.area(),
+                        {"top": self.net(layers.MIM, point), "bottom": self.net(layers.METAL5, point)})
+            if unit.nets["bottom"] is None:
+                problems.append(f"MIM at {unit.where(self.dbu)} has no Metal5 below it")
+                continue
+            units.append(unit)
+        return units, problems
+
+    def taps(self, kind):
+        region = self.regions
+        activ, psd, nwell = region[layers.ACTIV], region[layers.PSD], region[layers.NWELL]
+        if kind == "ptap":
+            return ((activ & psd) - nwell).merged()
+        return ((activ & nwell) - psd).merged()
