@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 SUGRID := $(BIN)/sugrid
 
-.PHONY: all build check test signoff clean
+.PHONY: all build check test layout-check signoff clean
 
 all: build signoff
 
@@ -20,10 +20,13 @@ build: $(SUGRID)
 test: $(SUGRID)
 	$(BIN)/pytest -q
 
+layout-check: $(SUGRID)
+	$(SUGRID) check --all build
+
 signoff:
 	signoff run signoff/cvc.toml
 
-check: build test signoff
+check: build test layout-check signoff
 
 clean:
 	rm -rf build

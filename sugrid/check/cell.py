@@ -86,9 +86,15 @@ def check(gds_path, sizes_path):
     extraction = extract.Extraction(layout)
     for text, metal, point in extraction.stray_labels:
         result("label", text, False, f"label at {point} is on no {metal}")
+    nets_of = {}
     for key, names in extraction.labels.items():
         if len(names) > 1:
             result("label", "+".join(sorted(names)), False, "these labels sit on one net, which shorts the ports")
+        for name in names:
+            nets_of.setdefault(name, []).append(key)
+    for name, keys in sorted(nets_of.items()):
+        if len(keys) > 1:
+            result("label", name, False, f"label {name} sits on {len(keys)} separate nets")
 
     units, problems = getattr(extraction, f"{family}_units")()
     for problem in problems:
@@ -156,6 +162,9 @@ def placement_checks(extraction, sizes, family, units, result):
 
     # finger sizes
     if family == "mos":
+        kinds = sorted({unit.kind for unit in units})
+        result("type", sizes.get("mos", "-"), kinds == [sizes.get("mos")],
+               f"fingers drawn as {', '.join(kinds)} (pmos where the gate lies in NWell)")
         for entry in devices:
             fingers = [unit for unit in active if unit.device == entry["name"]]
             if not fingers:

@@ -1,0 +1,302 @@
+"""Small layouts for the tests of sugrid check, drawn from plain shapes without the kit's PCells."""
+
+import json
+import pathlib
+import sys
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_TEXT = (10, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_TEXT = (30, 25)
+TRANS = (26, 0)
+EMWIND = (33, 0)
+MIM = (36, 0)
+METAL5 = (67, 0)
+METAL5_TEXT = (67, 25)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_TEXT = (126, 25)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_TEXT = (134, 25)
+VMIM = (129, 0)
+
+CONT_SIZE = 160
+CONT_PITCH = 340
+RING_WIDTH = 500
+FINGER_WIDTH = 1000
+LENGTH = 500
+SIDE = 500
+FINGER_GAP = 500
+TRACK_PITCH = 600
+TRACK_WIDTH = 300
+
+PAIR_DEVICES = {"MA": ("da", "ga", "s"), "MB": ("db", "gb", "s")}
+TRIPLE_DEVICES = dict(PAIR_DEVICES, MC=("dc", "gc", "s"))
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def box(self, spec, left, bottom, right, top):
+        self.cell.shapes(self.layout.layer(*spec)).insert(db.Box(left, bottom, right, top))
+
+    def region(self, spec, region):
+        self.cell.shapes(self.layout.layer(*spec)).insert(region)
+
+    def text(self, spec, name, x, y):
+        self.cell.shapes(self.layout.layer(*spec)).insert(db.Text(name, db.Trans(db.Point(x, y))))
+
+    def contact(self, x, y):
+        half = CONT_SIZE // 2
+        self.box(CONT, x - half, y - half, x + half, y + half)
+
+    def via1(self, x, y):
+        self.box(VIA1, x - 95, y - 95, x + 95, y + 95)
+        self.box(METAL1, x - 150, y - 150, x + 150, y + 150)
+        self.box(METAL2, x - 150, y - 150, x + 150, y + 150)
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def ring(drawing, inner, gaps=None, cut=None, label="vss"):
+    """A ptap ring around inner, its centre line a whole number of contact pitches long on every side.
+
+    gaps maps a side ("bottom", "top") to the clearance in nm drawn between two of its middle
+    contacts in place of one missing contact. cut is "diffusion" or "metal", a 300 nm break in the
+    right side. label None leaves the vss label off the ring, on a Metal1 island outside it.
+    """
+    gaps = gaps or {}
+    half = RING_WIDTH // 2
+    width = -(-(inner.width() + RING_WIDTH) // CONT_PITCH) * CONT_PITCH
+    height = -(-(inner.height() + RING_WIDTH) // CONT_PITCH) * CONT_PITCH
+    left, bottom = inner.left - half, inner.bottom - half
+    right, top = left + width, bottom + height
+    outer = db.Box(left - half, bottom - half, right + half, top + half)
+    band = db.Region(outer) - db.Region(db.Box(left + half, bottom + half, right - half, top - half))
+    middle = (bottom + top) // 2
+    breaks = db.Region(db.Box(right - half - 10, middle - 150, right + half + 10, middle + 150))
+    drawing.region(ACTIV, band - breaks if cut == "diffusion" else band)
+    drawing.region(METAL1, band - breaks if cut == "metal" else band)
+    drawing.region(PSD, band.sized(30))
+
+    centres = []
+    for side, (x0, y0, dx, dy, count) in {
+        "bottom": (left, bottom, 1, 0, width // CONT_PITCH),
+        "right": (right, bottom, 0, 1, height // CONT_PITCH),
+        "top": (right, top, -1, 0, width // CONT_PITCH),
+        "left": (left, top, 0, -1, height // CONT_PITCH),
+    }.items():
+        points = [[x0 + dx * index * CONT_PITCH, y0 + dy * index * CONT_PITCH] for index in range(count)]
+        if side in gaps:
+            # one contact removed and its left neighbour moved, so exactly one clearance is gaps[side]
+            missing = count // 2
+            move = (2 * CONT_PITCH - CONT_SIZE) - gaps[side]
+            points[missing - 1][0] += dx * move
+            del points[missing]
+        centres += points
+    for x, y in centres:
+        if cut == "diffusion" and not breaks.interacting(db.Region(db.Box(x - 80, y - 80, x + 80, y + 80))).is_empty():
+            continue
+        drawing.contact(x, y)
+
+    if label is None:
+        drawing.box(METAL1, outer.left - 2000, middle - 300, outer.left - 1400, middle + 300)
+        drawing.text(METAL1_TEXT, "vss", outer.left - 1700, middle)
+    else:
+        drawing.text(METAL1_TEXT, label, left, middle)
+    return outer
+
+
+def mos_row(name, drawn, devices=PAIR_DEVICES, dummies=1, shifts=None, ring_options=None):
+    """A row of nmos fingers in the order drawn (letters, A for MA), each net on a labelled Metal2 track.
+
+    shifts moves the finger at an index of drawn by so many nm, leaving the others in place.
+    """
+    shifts = shifts or {}
+    drawn = [f"M{letter}" for letter in drawn]
+    drawing = Drawing(name)
+    fingers = ["dummy"] * dummies + list(drawn) + ["dummy"] * dummies
+    low_nets, high_nets = [], []
+    for device in drawn:
+        drain, gate, source = devices[device]
+        low_nets += [net for net in (source, drain) if net not in low_nets]
+        high_nets += [gate] if gate not in high_nets else []
+    low_y = {net: -800 - index * TRACK_PITCH for index, net in enumerate(low_nets)}
+    high_y = {net: 2400 + index * TRACK_PITCH for index, net in enumerate(high_nets)}
+    bottom = min(low_y.values()) - 900
+    top = max(high_y.values()) + 900
+
+    start = 0
+    terminals = []
+    for index, device in enumerate(fingers):
+        x = start + (shifts.get(index - dummies, 0) if device != "dummy" else 0)
+        drawing.box(ACTIV, x, 0, x + 2 * SIDE + LENGTH, FINGER_WIDTH)
+        drawing.box(GATPOLY, x + SIDE, -180, x + SIDE + LENGTH, 1800)
+        drawing.contact(x + SIDE + LENGTH // 2, 1580)
+        drawing.box(METAL1, x + SIDE + 100, 1430, x + SIDE + LENGTH - 100, 1730)
+        for offset in (SIDE // 2, SIDE + LENGTH + SIDE // 2):
+            drawing.contact(x + offset, FINGER_WIDTH // 2)
+        if device == "dummy":
+            nets = ("vss", "vss", "vss")
+        else:
+            drain, gate, source = devices[device]
+            nets = (source, drain, gate) if index % 2 == 0 else (drain, source, gate)
+        terminals += [(nets[0], x + SIDE // 2, "low"), (nets[1], x + SIDE + LENGTH + SIDE // 2, "low"),
+                      (nets[2], x + SIDE + LENGTH // 2, "high")]
+        start += 2 * SIDE + LENGTH + FINGER_GAP
+    row_right = start - FINGER_GAP
+
+    inner = db.Box(-1500, bottom, row_right + 1000, top)
+    for net, xc, side in terminals:
+        if side == "low":
+            end = low_y.get(net, inner.bottom - RING_WIDTH // 2)
+            drawing.box(METAL1, xc - 150, end - 150 if net != "vss" else end, xc + 150, FINGER_WIDTH - 200)
+        else:
+            end = high_y.get(net, inner.top + RING_WIDTH // 2)
+            drawing.box(METAL1, xc - 150, 1500, xc + 150, end + 150 if net != "vss" else end)
+        if net != "vss":
+            drawing.via1(xc, end)
+    for net, y in list(low_y.items()) + list(high_y.items()):
+        drawing.box(METAL2, -1000, y - TRACK_WIDTH // 2, row_right + 300, y + TRACK_WIDTH // 2)
+        drawing.text(METAL2_TEXT, net, -900, y)
+    ring(drawing, inner, **(ring_options or {}))
+    return drawing
+
+
+def mos_sizes(name, asked, devices=PAIR_DEVICES, dummies=1, centroid=None, ring_net="vss"):
+    def entry(device_name, nets, fingers):
+        drain, gate, source = nets
+        return {"name": device_name, "w": fingers * FINGER_WIDTH / 1000, "l": LENGTH / 1000, "fingers": fingers,
+                "d": drain, "g": gate, "s": source}
+
+    asked = [f"M{letter}" for letter in asked]
+    counts = {device: asked.count(device) for device in devices}
+    side = [entry(f"D{index}", ("vss",) * 3, 1) for index in range(dummies)]
+    return {
+        "cell": name, "kind": "mos_row", "kit": "ihp-sg13g2", "unit": "um", "mos": "nmos", "bulk": "vss",
+        "ports": sorted({net for nets in devices.values() for net in nets} | {"vss"}),
+        "devices": [entry(device, nets, counts[device]) for device, nets in devices.items()],
+        "dummies": {"left": side, "right": [dict(item, name=f"DR{index}") for index, item in enumerate(side)]},
+        "order": list(asked),
+        "centroid": [list(devices)] if centroid is None else centroid,
+        "ring": ring_net,
+    }
+
+
+def hbt_array(name, drawn, with_ring=True):
+    """npn units from plain shapes, rows top first.
+
+    Each terminal rises on a Metal2 strap of its own to a labelled Metal3 rail of its net above the array.
+    """
+    nets = {"Q1": ("c1", "b", "e"), "Q2": ("c2", "b", "e")}
+    rails = ["c1", "c2", "b", "e"]
+    drawing = Drawing(name)
+    pitch_x, pitch_y = 2600, 3600
+    rail_y = {net: 2600 + index * 400 for index, net in enumerate(rails)}
+    for row_index, row in enumerate(drawn):
+        y = -row_index * pitch_y
+        for column, device in enumerate(row):
+            x = column * pitch_x
+            drawing.box(TRANS, x - 1100, y - 1600, x + 1100, y + 1600)
+            drawing.box(EMWIND, x - 35, y - 450, x + 35, y + 450)
+            drawing.box(ACTIV, x - 800, y + 1000, x + 800, y + 1300)
+            drawing.box(CONT, x - 700, y + 1070, x + 700, y + 1230)
+            drawing.box(CONT, x - 700, y - 1230, x + 700, y - 1070)
+            pads = {"c": y + 1200, "b": y - 1200, "e": y}
+            for terminal, (role, net) in enumerate(zip("cbe", nets[device])):
+                pad_y = pads[role]
+                drawing.box(METAL1, x - 900, pad_y - 200 if role != "e" else y - 700,
+                            x + 900, pad_y + 200 if role != "e" else y + 700)
+                strap = x - 800 + (3 * row_index + terminal) * 150
+                drawing.box(VIA1, strap - 50, pad_y - 50, strap + 50, pad_y + 50)
+                drawing.box(METAL2, strap - 60, pad_y - 60, strap + 60, rail_y[net] + 60)
+                drawing.box(VIA2, strap - 50, rail_y[net] - 50, strap + 50, rail_y[net] + 50)
+    columns = max(len(row) for row in drawn)
+    for net, y in rail_y.items():
+        drawing.box(METAL3, -1500, y - 100, (columns - 1) * pitch_x + 1500, y + 100)
+        drawing.text(METAL3_TEXT, net, -1400, y)
+    if with_ring:
+        inner = db.Box(-2000, -(len(drawn) - 1) * pitch_y - 2500, (columns - 1) * pitch_x + 2000, 2500)
+        ring(drawing, inner)
+    sizes = {
+        "cell": name, "kind": "hbt_array", "kit": "ihp-sg13g2", "unit": "um", "bulk": "vss",
+        "ports": rails + ["vss"],
+        "devices": [{"name": device, "c": c, "b": b, "e": e} for device, (c, b, e) in nets.items()],
+        "centroid": [["Q1", "Q2"]],
+        "ring": "vss" if with_ring else None,
+    }
+    return drawing, sizes
+
+
+def mim_pair(name, drawn):
+    """MIM plates from plain shapes on one Metal5 bottom plate, rows top first.
+
+    Each top plate reaches through Vmim and TopMetal1 to a TopVia2 and a TopMetal2 strap of its net,
+    which runs to a labelled TopMetal2 rail, p1 above the plates and p2 below them.
+    """
+    nets = {"C1": "p1", "C2": "p2"}
+    drawing = Drawing(name)
+    pitch = 8000
+    rows, columns = len(drawn), max(len(row) for row in drawn)
+    drawing.box(METAL5, -600, -(rows - 1) * pitch - 600, (columns - 1) * pitch + 5600, 5600)
+    drawing.text(METAL5_TEXT, "n", -400, -400)
+    rail_y = {"p1": 7000, "p2": -(rows - 1) * pitch - 2000}
+    for row_index, row in enumerate(drawn):
+        y = -row_index * pitch
+        for column, device in enumerate(row):
+            x = column * pitch
+            drawing.box(MIM, x, y, x + 5000, y + 5000)
+            drawing.box(VMIM, x + 2290, y + 2290, x + 2710, y + 2710)
+            drawing.box(TOPMETAL1, x - 20, y - 20, x + 5020, y + 5020)
+            strap = x + 1000 + 1500 * row_index
+            drawing.box(TOPVIA2, strap - 200, y + 2300, strap + 200, y + 2700)
+            rail = rail_y[nets[device]]
+            drawing.box(TOPMETAL2, strap - 300, min(y + 2200, rail - 300), strap + 300, max(y + 2800, rail + 300))
+    for net, y in rail_y.items():
+        drawing.box(TOPMETAL2, -1000, y - 300, (columns - 1) * pitch + 6000, y + 300)
+        drawing.text(TOPMETAL2_TEXT, net, -900, y)
+    sizes = {
+        "cell": name, "kind": "mim_pair", "kit": "ihp-sg13g2", "unit": "um",
+        "ports": ["p1", "p2", "n"],
+        "devices": [{"name": device, "top": top, "bottom": "n"} for device, top in nets.items()],
+        "centroid": [["C1", "C2"]],
+        "ring": None,
+    }
+    return drawing, sizes
+
+
+def write(drawing, sizes, folder, name=None):
+    """Writes CELL.gds and CELL.json into folder and returns both paths."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = name or sizes["cell"]
+    gds, json_path = folder / f"{name}.gds", folder / f"{name}.json"
+    drawing.write(gds)
+    json_path.write_text(json.dumps(sizes, indent=1) + "\n")
+    return gds, json_path
+
+
+def main(folder):
+    write(mos_row("abba", "ABBA"), mos_sizes("abba", "ABBA"), folder)
+    drawing, sizes = hbt_array("hbt", [["Q2", "Q2", "Q2"], ["Q2", "Q1", "Q2"], ["Q2", "Q2", "Q2"]])
+    write(drawing, dict(sizes, order=[["Q2", "Q2", "Q2"], ["Q2", "Q1", "Q2"], ["Q2", "Q2", "Q2"]]), folder)
+    drawing, sizes = mim_pair("mim", [["C1", "C2"], ["C2", "C1"]])
+    write(drawing, dict(sizes, order=[["C1", "C2"], ["C2", "C1"]]), folder)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else ".")
