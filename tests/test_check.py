@@ -2,12 +2,13 @@ import json
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import pytest
 
-from sugrid import cli, sizing
-from sugrid.check import cell, layers, placement, ring
+from sugrid import build, cli, sizing
+from sugrid.check import cell, extract, layers, placement, ring
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent / "cases"))
 import layouts  # noqa: E402
@@ -333,3 +334,22 @@ def test_layer_numbers_match_the_kit():
     text = table.read_text()
     for (number, datatype), name in layers.NAMES.items():
         assert re.search(rf"<name>{name}\.drawing</name>\s*<source>{number}/{datatype}</source>", text), name
+
+
+def test_kit_hbt_and_mim_pcells_are_read(tmp_path):
+    gds = tmp_path / "kit_devices.gds"
+    script = pathlib.Path(__file__).parent / "cases" / "kit_devices.py"
+    command = ["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}"]
+    ran = subprocess.run(command, env=build.klayout_env(), capture_output=True, text=True, timeout=300)
+    assert ran.returncode == 0 and gds.is_file(), ran.stdout + ran.stderr
+    extraction = extract.Extraction(extract.read(gds))
+
+    units, problems = extraction.hbt_units()
+    assert (len(units), problems) == (9, [])
+    for role in "cbe":
+        assert len({unit.nets[role] for unit in units}) == 9
+    assert all(len({unit.nets[role] for role in "cbe"}) == 3 for unit in units)
+
+    plates, problems = extraction.mim_units()
+    assert (len(plates), problems) == (2, [])
+    assert all(plate.nets["top"] != plate.nets["bottom"] for plate in plates)
