@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from sugrid import build, cli, sizing
+from sugrid import build, cli, order, sizing
 from sugrid.check import cell, extract, layers, placement, ring
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent / "cases"))
@@ -247,6 +247,7 @@ def test_bad_gds_fails(case_files, capsys, damage, message):
     ("keys", r"keys centroid, ring are missing"),
     ("order", r"\"order\" must be a list"),
     ("unknown device", r"devices MZ are named but not described"),
+    ("dummies", r"\"dummies\" must map left and right to lists of devices"),
 ])
 def test_bad_sizes_fails(case_files, capsys, damage, message):
     gds, sizes = case_files
@@ -259,12 +260,33 @@ def test_bad_sizes_fails(case_files, capsys, damage, message):
         sizes.write_text(json.dumps({key: value for key, value in content.items() if key not in ("centroid", "ring")}))
     elif damage == "order":
         sizes.write_text(json.dumps(dict(content, order="MA MB MB MA")))
+    elif damage == "dummies":
+        sizes.write_text(json.dumps(dict(content, dummies={"left": 2, "right": 2})))
     else:
         sizes.write_text(json.dumps(dict(content, centroid=[["MA", "MZ"]])))
     code, out = check_command([gds, "--sizes", sizes], capsys)
 
     assert code == 1
     assert re.search(rf"^FAIL  \S+  input  -  .*{message}", out, re.M), out
+
+
+def test_crash_is_a_failure(case_files, capsys):
+    gds, sizes = case_files
+    content = json.loads(sizes.read_text())
+    del content["devices"][0]["w"]
+    sizes.write_text(json.dumps(content))
+    code, out = check_command([gds, "--sizes", sizes], capsys)
+
+    assert code == 1
+    assert re.search(r"^FAIL  case  crash  -  the check stopped: KeyError", out, re.M), out
+
+
+def test_gds_and_all_together_fail(case_files, capsys):
+    gds, _ = case_files
+    code, out = check_command([gds, "--all", gds.parent], capsys)
+
+    assert code == 1
+    assert "not both" in out
 
 
 def test_top_cell_of_another_name_fails(tmp_path, capsys):
@@ -353,3 +375,11 @@ def test_kit_hbt_and_mim_pcells_are_read(tmp_path):
     plates, problems = extraction.mim_units()
     assert (len(plates), problems) == (2, [])
     assert all(plate.nets["top"] != plate.nets["bottom"] for plate in plates)
+
+
+def test_matched_groups_follow_the_mirrored_order():
+    size = {"MO": (2.0, 1.0), "MR": (2.0, 1.0), "MC": (2.0, 0.5), "MD": (2.0, 0.5)}.get
+
+    assert order.matched_groups(["MC", "MO", "MR", "MR", "MO", "MC"], size) == [["MO", "MR"]]
+    assert order.matched_groups(["MD", "MC", "MO", "MO", "MR", "MR", "MC", "MD"], size) == [["MD", "MC"]]
+    assert order.matched_groups(["MO", "MR", "MO"], size) == []

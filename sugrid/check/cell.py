@@ -49,6 +49,11 @@ def read_sizes(path):
     groups = sizes["centroid"]
     if not isinstance(groups, list) or not all(_names(group) for group in groups):
         raise extract.InputError(f"{path}: \"centroid\" must be a list of groups of device names")
+    dummies = sizes.get("dummies", {})
+    sides = [dummies.get(side, []) for side in ("left", "right")] if isinstance(dummies, dict) else None
+    if sides is None or not all(isinstance(side, list) and all(isinstance(entry, dict) for entry in side)
+                                for side in sides):
+        raise extract.InputError(f"{path}: \"dummies\" must map left and right to lists of devices")
     if sizes["ring"] is not None and not isinstance(sizes["ring"], str):
         raise extract.InputError(f"{path}: \"ring\" must be a net name or null")
     known = {entry["name"] for entry in devices}
@@ -59,8 +64,17 @@ def read_sizes(path):
 
 
 def check(gds_path, sizes_path):
-    """Every layout check of one cell, as a list of results."""
+    """Every layout check of one cell, as a list of results; a crash is a failed result too."""
     results = []
+    try:
+        _check(gds_path, sizes_path, results)
+    except Exception as error:  # noqa: BLE001
+        cell = results[-1].cell if results else pathlib.Path(gds_path).stem
+        results.append(Result(cell, "crash", "-", False, f"the check stopped: {type(error).__name__}: {error}"))
+    return results
+
+
+def _check(gds_path, sizes_path, results):
     cell = pathlib.Path(gds_path).stem
 
     def result(check_name, item, passed, detail):
@@ -72,16 +86,16 @@ def check(gds_path, sizes_path):
         layout = extract.read(gds_path)
     except extract.InputError as error:
         result("input", "-", False, str(error))
-        return results
+        return
     top = layout.top_cell().name
     if top != cell:
         result("input", "-", False, f"{gds_path}: top cell {top}, but the sizes file describes {cell}")
-        return results
+        return
     family = KINDS.get(sizes["kind"])
     if family is None:
         result("kind", sizes["kind"], False,
                f"the layout check cannot read kind {sizes['kind']!r} yet; it reads {', '.join(KINDS)}")
-        return results
+        return
 
     extraction = extract.Extraction(layout)
     for text, metal, point in extraction.stray_labels:
@@ -101,7 +115,7 @@ def check(gds_path, sizes_path):
         result("device", "-", False, problem)
     if not units:
         result("device", "-", False, "no devices found in the layout")
-        return results
+        return
 
     placement_checks(extraction, sizes, family, units, result)
 
@@ -110,7 +124,6 @@ def check(gds_path, sizes_path):
     else:
         devices = db.Region([unit.box for unit in units])
         ring.check(extraction, sizes, devices, result)
-    return results
 
 
 def placement_checks(extraction, sizes, family, units, result):

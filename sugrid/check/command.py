@@ -23,6 +23,9 @@ def default_sizes(gds):
 
 def run(args):
     """Prints one line for each check and item; returns 1 if any failed or nothing was checked."""
+    if args.all is not None and args.gds:
+        print("FAIL  -  input  -  name a GDS file or --all, not both")
+        return 1
     if args.all is not None:
         plans = [(gds, sizes) for _, gds, sizes in pairs(args.all)]
         if not plans:
