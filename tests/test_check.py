@@ -382,4 +382,4 @@ def test_matched_groups_follow_the_mirrored_order():
 
     assert order.matched_groups(["MC", "MO", "MR", "MR", "MO", "MC"], size) == [["MO", "MR"]]
     assert order.matched_groups(["MD", "MC", "MO", "MO", "MR", "MR", "MC", "MD"], size) == [["MD", "MC"]]
-    assert order.matched_groups(["MO", "MR", "MO"], size) == []
+    assert order.matched_groups(["MO", "MO", "MR", "MR"], size) == []
