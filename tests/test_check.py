@@ -92,6 +92,13 @@ def test_ring_not_tied_to_its_label_fails(tmp_path):
     assert "not on label vss" in failed(found, "ring.tie")[0].detail
 
 
+def test_ring_tied_through_diffusion_only_fails(tmp_path):
+    found = row(tmp_path, ring_options={"label": "diffusion"})
+
+    assert verdicts(found, "ring.tie") == [False]
+    assert verdicts(found, "ring.diffusion") == verdicts(found, "ring.metal") == [True]
+
+
 def test_ring_on_another_label_fails(tmp_path):
     found = row(tmp_path, ring_options={"label": "s"})
 

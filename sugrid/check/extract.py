@@ -92,33 +92,30 @@ def loops(region, contents):
     return found
 
 
-class Extraction:
-    """Connectivity of a flattened cell, from diffusion and poly through every cut and metal as drawn."""
+class Connectivity:
+    """Nets of a flattened cell through the metal stack as drawn, and with devices also through
+    contacts to diffusion, poly, emitter windows and MIM plates; each net named by its port labels."""
 
-    def __init__(self, layout):
-        self.layout = layout
-        self.dbu = layout.dbu
-        self.top = layout.top_cell()
-        self.top.flatten(True)
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, self.top, []))
+    def __init__(self, layout, top, devices):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.regions = {
             spec: self.l2n.make_layer(layout.layer(*spec), name) for spec, name in layers.NAMES.items()
         }
         region = self.regions
-        self.gates = (region[layers.ACTIV] & region[layers.GATPOLY]).merged()
         self.diffusion = region[layers.ACTIV] - region[layers.GATPOLY]
         self.l2n.register(self.diffusion, "diffusion")
 
         # conductors
-        connections = [
-            (self.diffusion, region[layers.CONT]),
-            (region[layers.GATPOLY], region[layers.CONT]),
-            (region[layers.CONT], region[layers.METAL1]),
-            (region[layers.EMWIND], region[layers.METAL1]),
-            (region[layers.MIM], region[layers.VMIM]),
-            (region[layers.VMIM], region[layers.TOPMETAL1]),
-        ]
-        connections += [(region[lower], region[upper]) for lower, upper in zip(layers.STACK, layers.STACK[1:])]
+        connections = [(region[lower], region[upper]) for lower, upper in zip(layers.STACK, layers.STACK[1:])]
+        if devices:
+            connections += [
+                (self.diffusion, region[layers.CONT]),
+                (region[layers.GATPOLY], region[layers.CONT]),
+                (region[layers.CONT], region[layers.METAL1]),
+                (region[layers.EMWIND], region[layers.METAL1]),
+                (region[layers.MIM], region[layers.VMIM]),
+                (region[layers.VMIM], region[layers.TOPMETAL1]),
+            ]
         for spec in layers.NAMES:
             self.l2n.connect(region[spec])
         self.l2n.connect(self.diffusion)
@@ -130,7 +127,7 @@ class Extraction:
         self.labels = {}
         self.stray_labels = []
         for text_spec, metal in layers.LABELS.items():
-            for shape in self.top.shapes(layout.layer(*text_spec)).each(db.Shapes.STexts):
+            for shape in top.shapes(layout.layer(*text_spec)).each(db.Shapes.STexts):
                 point = shape.text.trans.disp
                 net = self.l2n.probe_net(region[metal], point)
                 if net is None:
@@ -144,6 +141,26 @@ class Extraction:
         if found is None:
             return None
         return Net(found.cluster_id, frozenset(self.labels.get(found.cluster_id, ())))
+
+
+class Extraction:
+    """Devices and nets of a cell, flattened first."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.dbu = layout.dbu
+        self.top = layout.top_cell()
+        self.top.flatten(True)
+        self.connectivity = Connectivity(layout, self.top, devices=True)
+        self.metal = Connectivity(layout, self.top, devices=False)
+        self.regions = self.connectivity.regions
+        self.diffusion = self.connectivity.diffusion
+        self.labels = self.connectivity.labels
+        self.stray_labels = self.connectivity.stray_labels
+        self.gates = (self.regions[layers.ACTIV] & self.regions[layers.GATPOLY]).merged()
+
+    def net(self, spec_or_region, point):
+        return self.connectivity.net(spec_or_region, point)
 
     def mos_units(self):
         """Every gate finger, GatPoly over Activ, with its gate net and the diffusion net on each side."""

@@ -11,13 +11,12 @@ def rows(units):
     found = []
     for unit in sorted(units, key=lambda unit: -unit.box.top):
         for row in found:
-            if unit.box.bottom < row["bottom"] and unit.box.top > row["top_floor"]:
+            if unit.box.bottom < row["top"] and unit.box.top > row["bottom"]:
                 row["units"].append(unit)
-                row["top_floor"] = min(row["top_floor"], unit.box.bottom)
-                row["bottom"] = max(row["bottom"], unit.box.top)
+                row["bottom"] = min(row["bottom"], unit.box.bottom)
                 break
         else:
-            found.append({"units": [unit], "bottom": unit.box.top, "top_floor": unit.box.bottom})
+            found.append({"units": [unit], "top": unit.box.top, "bottom": unit.box.bottom})
     return [sorted(row["units"], key=lambda unit: unit.box.center().x) for row in found]
 
 

@@ -97,7 +97,8 @@ def check(extraction, sizes, devices, result):
     if not pieces:
         result("ring.tie", net, False, f"no Metal1 on the {kind} to tie")
         return
-    nets = {extraction.net(layers.METAL1, extract.inside_point(piece)) for piece in pieces}
+    # through metal and vias only, so that a tie through diffusion or poly does not count
+    nets = {extraction.metal.net(layers.METAL1, extract.inside_point(piece)) for piece in pieces}
     names = sorted(str(found) for found in nets)
     if all(found is not None and found.labels == {net} for found in nets):
         result("ring.tie", net, True, f"ring metal reaches the label {net}")

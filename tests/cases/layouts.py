@@ -77,7 +77,8 @@ def ring(drawing, inner, gaps=None, cut=None, label="vss"):
 
     gaps maps a side ("bottom", "top") to the clearance in nm drawn between two of its middle
     contacts in place of one missing contact. cut is "diffusion" or "metal", a 300 nm break in the
-    right side. label None leaves the vss label off the ring, on a Metal1 island outside it.
+    right side. label None leaves the vss label off the ring, on a Metal1 island outside it, and
+    "diffusion" joins that island to the ring through an Activ strip and a contact only.
     """
     gaps = gaps or {}
     half = RING_WIDTH // 2
@@ -113,9 +114,12 @@ def ring(drawing, inner, gaps=None, cut=None, label="vss"):
             continue
         drawing.contact(x, y)
 
-    if label is None:
+    if label in (None, "diffusion"):
         drawing.box(METAL1, outer.left - 2000, middle - 300, outer.left - 1400, middle + 300)
         drawing.text(METAL1_TEXT, "vss", outer.left - 1700, middle)
+    if label == "diffusion":
+        drawing.box(ACTIV, outer.left - 2000, middle - 150, outer.left, middle + 150)
+        drawing.contact(outer.left - 1700, middle)
     else:
         drawing.text(METAL1_TEXT, label, left, middle)
     return outer
