@@ -23,7 +23,8 @@ def largest_gap(contacts, band, devices):
     """Largest clearance (in dbu) between neighbouring contacts along the band, or None without a loop.
 
     The contacts are grown inside the band until they close a loop around the devices. Coordinates
-    are doubled first so that a growth of s closes every gap of up to s exactly.
+    are doubled first so that a growth of s closes every gap of up to s exactly. Where two contacts
+    are offset in both directions, as at a corner, their gap is the larger of the two clearances.
     """
     scale = db.ICplxTrans(SEARCH_SCALE)
     contacts = contacts.transformed(scale)
