@@ -142,6 +142,25 @@ def test_order_differs_fails(tmp_path, drawn, asked):
     assert verdicts(found, "map") == [True]
 
 
+@pytest.mark.parametrize("split", [(), ("x",)])
+def test_internal_net_bound_once(tmp_path, split):
+    devices = layouts.CASCODE_DEVICES
+    drawing = layouts.mos_row("case", "ABBA", devices=devices, internal=("x",), split=split)
+    found = results(tmp_path, drawing, layouts.mos_sizes("case", "ABBA", devices=devices, internal=("x",)))
+
+    assert verdicts(found, "map") == ([True] if not split else [False])
+    if split:
+        assert "net x is drawn as 2 separate nets" in failed(found, "map")[0].detail
+
+
+def test_labelled_internal_net_maps(tmp_path):
+    devices = layouts.CASCODE_DEVICES
+    drawing = layouts.mos_row("case", "ABBA", devices=devices)
+    found = results(tmp_path, drawing, layouts.mos_sizes("case", "ABBA", devices=devices, internal=("x",)))
+
+    assert verdicts(found, "map") == [True]
+
+
 def test_missing_dummy_fails(tmp_path):
     drawing = layouts.mos_row("case", "ABBA", dummies=1)
     found = results(tmp_path, drawing, layouts.mos_sizes("case", "ABBA", dummies=2))

@@ -42,6 +42,7 @@ TRACK_WIDTH = 300
 
 PAIR_DEVICES = {"MA": ("da", "ga", "s"), "MB": ("db", "gb", "s")}
 TRIPLE_DEVICES = dict(PAIR_DEVICES, MC=("dc", "gc", "s"))
+CASCODE_DEVICES = {"MA": ("x", "ga", "s"), "MB": ("db", "gb", "x")}
 
 
 class Drawing:
@@ -72,6 +73,14 @@ class Drawing:
         self.layout.write(str(path))
 
 
+def centre_line(inner):
+    """The ring's centre line around inner, each side a whole number of contact pitches long."""
+    half = RING_WIDTH // 2
+    width = -(-(inner.width() + RING_WIDTH) // CONT_PITCH) * CONT_PITCH
+    height = -(-(inner.height() + RING_WIDTH) // CONT_PITCH) * CONT_PITCH
+    return inner.left - half, inner.bottom - half, inner.left - half + width, inner.bottom - half + height
+
+
 def ring(drawing, inner, gaps=None, cut=None, label="vss"):
     """A ptap ring around inner, its centre line a whole number of contact pitches long on every side.
 
@@ -82,10 +91,8 @@ def ring(drawing, inner, gaps=None, cut=None, label="vss"):
     """
     gaps = gaps or {}
     half = RING_WIDTH // 2
-    width = -(-(inner.width() + RING_WIDTH) // CONT_PITCH) * CONT_PITCH
-    height = -(-(inner.height() + RING_WIDTH) // CONT_PITCH) * CONT_PITCH
-    left, bottom = inner.left - half, inner.bottom - half
-    right, top = left + width, bottom + height
+    left, bottom, right, top = centre_line(inner)
+    width, height = right - left, top - bottom
     outer = db.Box(left - half, bottom - half, right + half, top + half)
     band = db.Region(outer) - db.Region(db.Box(left + half, bottom + half, right - half, top - half))
     middle = (bottom + top) // 2
@@ -125,27 +132,21 @@ def ring(drawing, inner, gaps=None, cut=None, label="vss"):
     return outer
 
 
-def mos_row(name, drawn, devices=PAIR_DEVICES, dummies=1, shifts=None, ring_options=None):
-    """A row of nmos fingers in the order drawn (letters, A for MA), each net on a labelled Metal2 track.
+def mos_row(name, drawn, devices=PAIR_DEVICES, dummies=1, shifts=None, ring_options=None, internal=(), split=()):
+    """A row of nmos fingers in the order drawn (letters, A for MA), each net on a Metal2 track.
 
-    shifts moves the finger at an index of drawn by so many nm, leaving the others in place.
+    shifts moves the finger at an index of drawn by so many nm, leaving the others in place. Nets
+    in internal get no label, and nets in split are drawn as two unlabelled tracks, every other
+    terminal on each.
     """
     shifts = shifts or {}
     drawn = [f"M{letter}" for letter in drawn]
     drawing = Drawing(name)
     fingers = ["dummy"] * dummies + list(drawn) + ["dummy"] * dummies
-    low_nets, high_nets = [], []
-    for device in drawn:
-        drain, gate, source = devices[device]
-        low_nets += [net for net in (source, drain) if net not in low_nets]
-        high_nets += [gate] if gate not in high_nets else []
-    low_y = {net: -800 - index * TRACK_PITCH for index, net in enumerate(low_nets)}
-    high_y = {net: 2400 + index * TRACK_PITCH for index, net in enumerate(high_nets)}
-    bottom = min(low_y.values()) - 900
-    top = max(high_y.values()) + 900
 
     start = 0
     terminals = []
+    seen = {}
     for index, device in enumerate(fingers):
         x = start + (shifts.get(index - dummies, 0) if device != "dummy" else 0)
         drawing.box(ACTIV, x, 0, x + 2 * SIDE + LENGTH, FINGER_WIDTH)
@@ -159,29 +160,46 @@ def mos_row(name, drawn, devices=PAIR_DEVICES, dummies=1, shifts=None, ring_opti
         else:
             drain, gate, source = devices[device]
             nets = (source, drain, gate) if index % 2 == 0 else (drain, source, gate)
-        terminals += [(nets[0], x + SIDE // 2, "low"), (nets[1], x + SIDE + LENGTH + SIDE // 2, "low"),
-                      (nets[2], x + SIDE + LENGTH // 2, "high")]
+        for net, place, side in zip(nets, (x + SIDE // 2, x + SIDE + LENGTH + SIDE // 2, x + SIDE + LENGTH // 2),
+                                    ("low", "low", "high")):
+            if net in split:
+                seen[net] = seen.get(net, 0) + 1
+                net = f"{net}_{seen[net] % 2}"
+            terminals.append((net, place, side))
         start += 2 * SIDE + LENGTH + FINGER_GAP
     row_right = start - FINGER_GAP
 
+    low_nets, high_nets = [], []
+    for net, _, side in terminals:
+        names = low_nets if side == "low" else high_nets
+        if net != "vss" and net not in names:
+            names.append(net)
+    low_y = {net: -800 - index * TRACK_PITCH for index, net in enumerate(low_nets)}
+    high_y = {net: 2400 + index * TRACK_PITCH for index, net in enumerate(high_nets)}
+    bottom = min(low_y.values()) - 900
+    top = max(high_y.values()) + 900
+    unlabelled = set(internal) | {f"{net}_{half}" for net in split for half in (0, 1)}
+
     inner = db.Box(-1500, bottom, row_right + 1000, top)
+    _, ring_bottom, _, ring_top = centre_line(inner)
     for net, xc, side in terminals:
         if side == "low":
-            end = low_y.get(net, inner.bottom - RING_WIDTH // 2)
+            end = low_y.get(net, ring_bottom)
             drawing.box(METAL1, xc - 150, end - 150 if net != "vss" else end, xc + 150, FINGER_WIDTH - 200)
         else:
-            end = high_y.get(net, inner.top + RING_WIDTH // 2)
+            end = high_y.get(net, ring_top)
             drawing.box(METAL1, xc - 150, 1500, xc + 150, end + 150 if net != "vss" else end)
         if net != "vss":
             drawing.via1(xc, end)
     for net, y in list(low_y.items()) + list(high_y.items()):
         drawing.box(METAL2, -1000, y - TRACK_WIDTH // 2, row_right + 300, y + TRACK_WIDTH // 2)
-        drawing.text(METAL2_TEXT, net, -900, y)
+        if net not in unlabelled:
+            drawing.text(METAL2_TEXT, net, -900, y)
     ring(drawing, inner, **(ring_options or {}))
     return drawing
 
 
-def mos_sizes(name, asked, devices=PAIR_DEVICES, dummies=1, centroid=None, ring_net="vss"):
+def mos_sizes(name, asked, devices=PAIR_DEVICES, dummies=1, centroid=None, ring_net="vss", internal=()):
     def entry(device_name, nets, fingers):
         drain, gate, source = nets
         return {"name": device_name, "w": fingers * FINGER_WIDTH / 1000, "l": LENGTH / 1000, "fingers": fingers,
@@ -192,7 +210,7 @@ def mos_sizes(name, asked, devices=PAIR_DEVICES, dummies=1, centroid=None, ring_
     side = [entry(f"D{index}", ("vss",) * 3, 1) for index in range(dummies)]
     return {
         "cell": name, "kind": "mos_row", "kit": "ihp-sg13g2", "unit": "um", "mos": "nmos", "bulk": "vss",
-        "ports": sorted({net for nets in devices.values() for net in nets} | {"vss"}),
+        "ports": sorted({net for nets in devices.values() for net in nets} - set(internal) | {"vss"}),
         "devices": [entry(device, nets, counts[device]) for device, nets in devices.items()],
         "dummies": {"left": side, "right": [dict(item, name=f"DR{index}") for index, item in enumerate(side)]},
         "order": list(asked),
