@@ -218,10 +218,10 @@ def test_mim_pair(tmp_path, drawn, asked):
 
 def test_kind_not_read_yet_fails(tmp_path):
     drawing = layouts.mos_row("case", "ABBA")
-    found = results(tmp_path, drawing, dict(layouts.mos_sizes("case", "ABBA"), kind="pseudores"))
+    found = results(tmp_path, drawing, dict(layouts.mos_sizes("case", "ABBA"), kind="spiral"))
 
     assert [(result.check, result.passed) for result in found] == [("kind", False)]
-    assert "cannot read kind 'pseudores'" in found[0].detail
+    assert "cannot read kind 'spiral'" in found[0].detail
 
 
 # inputs
@@ -299,12 +299,12 @@ def test_bad_sizes_fails(case_files, capsys, damage, message):
 def test_crash_is_a_failure(case_files, capsys):
     gds, sizes = case_files
     content = json.loads(sizes.read_text())
-    del content["devices"][0]["w"]
+    content["devices"][0]["fingers"] = 0
     sizes.write_text(json.dumps(content))
     code, out = check_command([gds, "--sizes", sizes], capsys)
 
     assert code == 1
-    assert re.search(r"^FAIL  case  crash  -  the check stopped: KeyError", out, re.M), out
+    assert re.search(r"^FAIL  case  crash  -  the check stopped: ZeroDivisionError", out, re.M), out
 
 
 def test_gds_and_all_together_fail(case_files, capsys):

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from . import extract, placement, ring
 
-KINDS = {"mos_row": "mos", "hbt_array": "hbt", "mim_pair": "mim"}
+KINDS = {"mos_row": "mos", "pseudores": "mos", "hbt_array": "hbt", "mim_row": "mim", "res_serpentine": "res"}
 REQUIRED = ("cell", "kind", "devices", "order", "centroid", "ring")
 
 
@@ -129,21 +129,21 @@ def _check(gds_path, sizes_path, results):
 def placement_checks(extraction, sizes, family, units, result):
     dbu = extraction.dbu
     devices = sizes["devices"]
-    bulk = sizes.get("bulk")
 
     # dummies
     dummies = sizes.get("dummies") or {}
-    if family == "mos":
-        dummy_units = [unit for unit in units if unit.nets["g"].label == bulk
-                       and all(side.label == bulk for side in unit.nets["sd"])]
-        for unit in dummy_units:
+    entries = dummies.get("left", []) + dummies.get("right", [])
+    dummy_nets = {entry.get(role) for entry in entries for role in placement.roles(family)}
+    dummy_net = dummy_nets.pop() if len(dummy_nets) == 1 else sizes.get("bulk")
+    order = sizes["order"]
+    two_dimensional = bool(order) and all(isinstance(row, list) for row in order)
+    if entries and two_dimensional:
+        result("dummies", "-", False, "dummies around a two-dimensional order are not read yet")
+    for unit in units:
+        nets = placement.unit_nets(unit)
+        if dummy_net is not None and all(net is not None and net.label == dummy_net for net in nets):
             unit.device = "dummy"
-        active = [unit for unit in units if unit.device != "dummy"]
-    elif dummies:
-        result("dummies", "-", False, f"dummies of kind {sizes['kind']} are not read yet")
-        active = list(units)
-    else:
-        active = list(units)
+    active = [unit for unit in units if unit.device != "dummy"]
 
     # mapping
     matcher = placement.Matcher(family, devices, sizes.get("ports", []))
@@ -158,34 +158,32 @@ def placement_checks(extraction, sizes, family, units, result):
 
     # order
     drawn_rows = placement.rows(units)
-    order = sizes["order"]
-    two_dimensional = bool(order) and all(isinstance(row, list) for row in order)
     asked_rows = order if two_dimensional else [order]
     if len(drawn_rows) != len(asked_rows):
         result("order", "rows", False, f"{len(drawn_rows)} rows drawn, {len(asked_rows)} asked")
     for index, (drawn, asked) in enumerate(zip(drawn_rows, asked_rows)):
         item = f"row {index + 1}"
-        if family == "mos":
-            drawn = dummy_checks(drawn, dummies, bulk, item, result)
+        if dummies and not two_dimensional:
+            drawn = dummy_checks(drawn, dummies, dummy_net, family, item, result)
         names = [unit.device or "?" for unit in drawn]
         if names == asked:
             result("order", item, True, f"{len(names)} units in the order of the sizes file")
         else:
             result("order", item, False, placement.sequence_detail(names, asked))
 
-    # finger sizes
+    # type and sizes
     if family == "mos":
         kinds = sorted({unit.kind for unit in units})
         result("type", sizes.get("mos", "-"), kinds == [sizes.get("mos")],
                f"fingers drawn as {', '.join(kinds)} (pmos where the gate lies in NWell)")
-        for entry in devices:
-            fingers = [unit for unit in active if unit.device == entry["name"]]
-            if not fingers:
-                continue
-            width, length = entry["w"] / entry["fingers"], entry["l"]
-            worst = max(max(abs(unit.size["w"] - width), abs(unit.size["l"] - length)) for unit in fingers)
-            result("size", entry["name"], worst <= placement.SIZE_TOLERANCE,
-                   f"{len(fingers)} fingers of W {width:g} um, L {length:g} um, largest error {worst:.3f} um")
+    for entry in devices:
+        owned = [unit for unit in active if unit.device == entry["name"]]
+        wanted = placement.expected_size(entry, family)
+        if not owned or wanted is None:
+            continue
+        worst = max(placement.size_error(unit, wanted) for unit in owned)
+        result("size", entry["name"], worst <= placement.SIZE_TOLERANCE,
+               f"{len(owned)} units of W {wanted[0]:g} um, L {wanted[1]:g} um, largest error {worst:.3f} um")
 
     # centroids
     for group in sizes["centroid"]:
@@ -204,8 +202,8 @@ def placement_checks(extraction, sizes, family, units, result):
                    f"spread {distance:.4f} um (tolerance {placement.CENTROID_TOLERANCE} um), centroids {where} um")
 
 
-def dummy_checks(row, dummies, bulk, item, result):
-    """Checks the dummy fingers at each end of a MOS row; returns the fingers between them."""
+def dummy_checks(row, dummies, net, family, item, result):
+    """Checks the dummy units at each end of a row; returns the units between them."""
     left = dummies.get("left", [])
     right = dummies.get("right", [])
     ends = {"left": row[:len(left)], "right": row[len(row) - len(right):] if right else []}
@@ -214,13 +212,14 @@ def dummy_checks(row, dummies, bulk, item, result):
         missing = [unit for unit in drawn if unit.device != "dummy"]
         if len(drawn) != len(entries) or missing:
             result("dummies", f"{item} {side}", False,
-                   f"{len(entries)} dummy fingers asked, {len(drawn) - len(missing)} of the {len(drawn)} end fingers "
-                   f"have every terminal on {bulk}")
+                   f"{len(entries)} dummies asked, {len(drawn) - len(missing)} of the {len(drawn)} end units "
+                   f"have every terminal on {net}")
             continue
-        wrong = [entry["name"] for unit, entry in zip(drawn, entries)
-                 if abs(unit.size["w"] - entry["w"] / entry["fingers"]) > placement.SIZE_TOLERANCE
-                 or abs(unit.size["l"] - entry["l"]) > placement.SIZE_TOLERANCE]
+        wrong = []
+        for unit, entry in zip(drawn, entries):
+            wanted = placement.expected_size(entry, family)
+            if wanted is not None and placement.size_error(unit, wanted) > placement.SIZE_TOLERANCE:
+                wrong.append(entry["name"])
         result("dummies", f"{item} {side}", not wrong,
-               f"{len(drawn)} dummy fingers on {bulk}" + (f", sizes differ for {', '.join(wrong)}" if wrong else ""))
-    middle = row[len(left):len(row) - len(right)]
-    return middle
+               f"{len(drawn)} dummies on {net}" + (f", sizes differ for {', '.join(wrong)}" if wrong else ""))
+    return row[len(left):len(row) - len(right)]

@@ -78,17 +78,18 @@ def inside_point(polygon):
     raise ValueError(f"no inner point found in {polygon}")
 
 
-def hole_regions(polygon):
-    return [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
-
-
 def loops(region, contents):
-    """(polygon, hole) of every merged polygon of region with one hole that contains all of contents."""
+    """(polygon, holes) of every merged polygon of region that encloses all of contents.
+
+    A polygon encloses the contents where they lie inside its outer contour and clear of the
+    polygon itself, in one hole or in several, as in a ring merged with inner tap rows.
+    """
     found = []
     for polygon in region.merged().each():
-        for hole in hole_regions(polygon):
-            if (contents - hole).is_empty():
-                found.append((polygon, hole))
+        body = db.Region(polygon)
+        contour = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        if polygon.holes() and (contents - contour).is_empty() and (contents & body).is_empty():
+            found.append((polygon, contour - body))
     return found
 
 
@@ -104,13 +105,16 @@ class Connectivity:
         region = self.regions
         self.diffusion = region[layers.ACTIV] - region[layers.GATPOLY]
         self.l2n.register(self.diffusion, "diffusion")
+        # a resistor body conducts between its ends only through the resistor, so it is cut out
+        self.poly = region[layers.GATPOLY] - region[layers.RES]
+        self.l2n.register(self.poly, "poly")
 
         # conductors
         connections = [(region[lower], region[upper]) for lower, upper in zip(layers.STACK, layers.STACK[1:])]
         if devices:
             connections += [
                 (self.diffusion, region[layers.CONT]),
-                (region[layers.GATPOLY], region[layers.CONT]),
+                (self.poly, region[layers.CONT]),
                 (region[layers.CONT], region[layers.METAL1]),
                 (region[layers.EMWIND], region[layers.METAL1]),
                 (region[layers.MIM], region[layers.VMIM]),
@@ -119,6 +123,7 @@ class Connectivity:
         for spec in layers.NAMES:
             self.l2n.connect(region[spec])
         self.l2n.connect(self.diffusion)
+        self.l2n.connect(self.poly)
         for lower, upper in connections:
             self.l2n.connect(lower, upper)
         self.l2n.extract_netlist()
@@ -155,6 +160,7 @@ class Extraction:
         self.metal = Connectivity(layout, self.top, devices=False)
         self.regions = self.connectivity.regions
         self.diffusion = self.connectivity.diffusion
+        self.poly = self.connectivity.poly
         self.labels = self.connectivity.labels
         self.stray_labels = self.connectivity.stray_labels
         self.gates = (self.regions[layers.ACTIV] & self.regions[layers.GATPOLY]).merged()
@@ -170,7 +176,7 @@ class Extraction:
             box = polygon.bbox()
             centre = box.center()
             kind = "pmos" if not db.Region(polygon).interacting(nwell).is_empty() else "nmos"
-            gate = self.net(layers.GATPOLY, inside_point(polygon))
+            gate = self.net(self.poly, inside_point(polygon))
             left = self.net(self.diffusion, db.Point(box.left - STEP, centre.y))
             right = self.net(self.diffusion, db.Point(box.right + STEP, centre.y))
             if left is not None and right is not None:
@@ -179,7 +185,7 @@ class Extraction:
                 left = self.net(self.diffusion, db.Point(centre.x, box.bottom - STEP))
                 right = self.net(self.diffusion, db.Point(centre.x, box.top + STEP))
                 width, length = box.width(), box.height()
-            unit = Unit(kind, box, polygon.area(), {"g": gate, "sd": (left, right)},
+            unit = Unit(kind, box, polygon.area(), {"g": gate, "ends": (left, right)},
                         {"w": width * self.dbu, "l": length * self.dbu})
             if left is None or right is None:
                 problems.append(f"gate at {unit.where(self.dbu)} has diffusion on fewer than two sides")
@@ -218,10 +224,34 @@ class Extraction:
         units, problems = [], []
         for plate in self.regions[layers.MIM].merged().each():
             point = inside_point(plate)
-            unit = Unit("mim", plate.bbox(), plate.area(),
-                        {"top": self.net(layers.MIM, point), "bottom": self.net(layers.METAL5, point)})
+            box = plate.bbox()
+            unit = Unit("mim", box, plate.area(),
+                        {"top": self.net(layers.MIM, point), "bottom": self.net(layers.METAL5, point)},
+                        {"w": box.width() * self.dbu, "l": box.height() * self.dbu})
             if unit.nets["bottom"] is None:
                 problems.append(f"MIM at {unit.where(self.dbu)} has no Metal5 below it")
+                continue
+            units.append(unit)
+        return units, problems
+
+    def res_units(self):
+        """Every resistor body, GatPoly or PolyRes under the RES marker, with the poly net beyond each end."""
+        units, problems = [], []
+        region = self.regions
+        bodies = ((region[layers.GATPOLY] + region[layers.POLYRES]) & region[layers.RES]).merged()
+        for body in bodies.each():
+            box = body.bbox()
+            centre = box.center()
+            if box.height() >= box.width():
+                ends = (db.Point(centre.x, box.bottom - STEP), db.Point(centre.x, box.top + STEP))
+                width, length = box.width(), box.height()
+            else:
+                ends = (db.Point(box.left - STEP, centre.y), db.Point(box.right + STEP, centre.y))
+                width, length = box.height(), box.width()
+            nets = tuple(self.net(self.poly, point) for point in ends)
+            unit = Unit("res", box, body.area(), {"ends": nets}, {"w": width * self.dbu, "l": length * self.dbu})
+            if None in nets:
+                problems.append(f"resistor body at {unit.where(self.dbu)} has poly at fewer than two ends")
                 continue
             units.append(unit)
         return units, problems

@@ -3,7 +3,18 @@ import math
 
 CENTROID_TOLERANCE = 0.01
 SIZE_TOLERANCE = 0.001
-ROLES = {"mos": ("d", "g", "s"), "hbt": ("c", "b", "e"), "mim": ("top", "bottom")}
+# terminals of each device family: fixed roles, and a pair of ends that may be drawn either way round
+FIXED = {"mos": ("g",), "hbt": ("c", "b", "e"), "mim": ("top", "bottom"), "res": ()}
+ENDS = {"mos": ("d", "s"), "hbt": (), "mim": (), "res": ("plus", "minus")}
+
+
+def roles(family):
+    return FIXED[family] + ENDS[family]
+
+
+def unit_nets(unit):
+    """Every net of a unit, its ends included."""
+    return [net for role, net in unit.nets.items() if role != "ends"] + list(unit.nets.get("ends", ()))
 
 
 def rows(units):
@@ -30,7 +41,7 @@ class Matcher:
     def __init__(self, family, devices, ports):
         self.family = family
         self.devices = devices
-        nets = {entry.get(role) for entry in devices for role in ROLES[family]}
+        nets = {entry.get(role) for entry in devices for role in roles(family)}
         self.internal = {net for net in nets if net is not None} - set(ports)
         self.bindings = {}
 
@@ -45,17 +56,17 @@ class Matcher:
 
     def orientations(self, unit, entry):
         """Each way the unit's nets fit the entry, as a list of (net, name) pairs."""
-        if self.family == "mos":
-            left, right = unit.nets["sd"]
-            if not self.fits(unit.nets["g"], entry.get("g")):
-                return []
-            ways = []
-            for first, second in ((entry.get("d"), entry.get("s")), (entry.get("s"), entry.get("d"))):
-                if self.fits(left, first) and self.fits(right, second):
-                    ways.append([(unit.nets["g"], entry["g"]), (left, first), (right, second)])
-            return ways
-        pairs = [(unit.nets[role], entry.get(role)) for role in ROLES[self.family]]
-        return [pairs] if all(self.fits(found, wanted) for found, wanted in pairs) else []
+        fixed = [(unit.nets[role], entry.get(role)) for role in FIXED[self.family]]
+        if not all(self.fits(found, wanted) for found, wanted in fixed):
+            return []
+        if not ENDS[self.family]:
+            return [fixed]
+        first, second = unit.nets["ends"]
+        ways = []
+        for one, other in (ENDS[self.family], ENDS[self.family][::-1]):
+            if self.fits(first, entry.get(one)) and self.fits(second, entry.get(other)):
+                ways.append(fixed + [(first, entry[one]), (second, entry[other])])
+        return ways
 
     def bind(self, ways):
         """Binds the unlabelled nets that every remaining way agrees on; True if anything new was bound."""
@@ -68,16 +79,32 @@ class Matcher:
         return changed
 
     def match(self, units):
-        """Sets unit.device where exactly one device fits; returns a problem line for every other unit."""
+        """Sets unit.device where exactly one device fits; returns a problem line for every other unit.
+
+        A device takes no more units than its finger or unit count (one where the sizes file gives
+        neither), so a chain of like devices on unlabelled nets is resolved from its labelled end inwards.
+        """
+        capacity = {entry["name"]: entry.get("fingers", entry.get("units", 1)) for entry in self.devices}
         changed = True
         while changed:
             changed = False
             for unit in units:
-                candidates = {entry["name"]: self.orientations(unit, entry) for entry in self.devices}
-                candidates = {name: ways for name, ways in candidates.items() if ways}
-                unit.device = next(iter(candidates)) if len(candidates) == 1 else None
-                if len(candidates) == 1:
-                    changed |= self.bind(next(iter(candidates.values())))
+                taken = {}
+                for other in units:
+                    if other is not unit and other.device is not None:
+                        taken[other.device] = taken.get(other.device, 0) + 1
+                candidates = {}
+                for entry in self.devices:
+                    full = taken.get(entry["name"], 0) >= capacity[entry["name"]]
+                    ways = [] if full else self.orientations(unit, entry)
+                    if ways:
+                        candidates[entry["name"]] = ways
+                device = next(iter(candidates)) if len(candidates) == 1 else None
+                if device != unit.device:
+                    unit.device = device
+                    changed = True
+                if device is not None:
+                    changed |= self.bind(candidates[device])
         problems = []
         for unit in units:
             if unit.device is None:
@@ -91,10 +118,24 @@ class Matcher:
 
 
 def describe(unit, family):
-    if family == "mos":
-        left, right = unit.nets["sd"]
-        return f"gate {unit.nets['g']}, sides {left} / {right}"
-    return ", ".join(f"{role} {unit.nets[role]}" for role in ROLES[family])
+    terms = [f"{role} {unit.nets[role]}" for role in FIXED[family]]
+    if ENDS[family]:
+        first, second = unit.nets["ends"]
+        terms.append(f"ends {first} / {second}")
+    return ", ".join(terms)
+
+
+def expected_size(entry, family):
+    """(W, L) of one unit of the entry in um, or None where the sizes file gives none."""
+    if family == "mos" and {"w", "l", "fingers"} <= entry.keys():
+        return entry["w"] / entry["fingers"], entry["l"]
+    if family in ("mim", "res") and {"w", "l"} <= entry.keys():
+        return entry["w"], entry["l"]
+    return None
+
+
+def size_error(unit, wanted):
+    return max(abs(unit.size["w"] - wanted[0]), abs(unit.size["l"] - wanted[1]))
 
 
 def centroid(units, dbu):

@@ -6,10 +6,6 @@ CONTACT_GAP = 0.5
 SEARCH_SCALE = 2
 
 
-def ring_kind(sizes):
-    return "ntap" if sizes.get("mos") == "pmos" else "ptap"
-
-
 def _box(polygon, dbu):
     box = polygon.bbox()
     return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-({box.right * dbu:.3f}, {box.top * dbu:.3f}) um"
@@ -51,21 +47,21 @@ def check(extraction, sizes, devices, result):
     """Diffusion, contact and metal closure of the ring around devices, and its tie to the ring net."""
     net = sizes["ring"]
     dbu = extraction.dbu
-    kind = ring_kind(sizes)
     if devices.is_empty():
         result("ring", net, False, "no devices found to enclose")
         return
 
-    # diffusion
-    taps = extraction.taps(kind)
-    diffusion = extract.loops(taps, devices)
-    if diffusion:
-        band, _ = _smallest(diffusion)
+    # diffusion, either tap kind
+    found = {kind: extract.loops(extraction.taps(kind), devices) for kind in ("ptap", "ntap")}
+    candidates = [(polygon, kind) for kind, loops in found.items() for polygon, _ in loops]
+    if candidates:
+        band, kind = min(candidates, key=lambda pair: pair[0].bbox().area())
         result("ring.diffusion", net, True, f"{kind} loop {_box(band, dbu)} around the devices")
+        taps = extraction.taps(kind)
     else:
         band = None
-        detail = f"no closed {kind} loop around the devices ({taps.count()} {kind} shapes)"
-        result("ring.diffusion", net, False, detail)
+        taps = extraction.taps("ptap") + extraction.taps("ntap")
+        result("ring.diffusion", net, False, f"no closed ptap or ntap loop around the devices ({taps.count()} tap shapes)")
 
     # contact
     if band is None:
@@ -92,11 +88,11 @@ def check(extraction, sizes, devices, result):
         result("ring.metal", net, True, f"Metal1 loop {_box(polygon, dbu)} around the devices")
     else:
         pieces = list(ring_metal.each())
-        result("ring.metal", net, False, f"no closed Metal1 loop around the devices ({len(pieces)} pieces on the {kind})")
+        result("ring.metal", net, False, f"no closed Metal1 loop around the devices ({len(pieces)} pieces on the taps)")
 
     # tie
     if not pieces:
-        result("ring.tie", net, False, f"no Metal1 on the {kind} to tie")
+        result("ring.tie", net, False, "no Metal1 on the taps to tie")
         return
     # through metal and vias only, so that a tie through diffusion or poly does not count
     nets = {extraction.metal.net(layers.METAL1, extract.inside_point(piece)) for piece in pieces}

@@ -257,7 +257,8 @@ def hbt_array(name, drawn, with_ring=True):
     sizes = {
         "cell": name, "kind": "hbt_array", "kit": "ihp-sg13g2", "unit": "um", "bulk": "vss",
         "ports": rails + ["vss"],
-        "devices": [{"name": device, "c": c, "b": b, "e": e} for device, (c, b, e) in nets.items()],
+        "devices": [{"name": device, "units": sum(row.count(device) for row in drawn), "c": c, "b": b, "e": e}
+                    for device, (c, b, e) in nets.items()],
         "centroid": [["Q1", "Q2"]],
         "ring": "vss" if with_ring else None,
     }
@@ -292,9 +293,10 @@ def mim_pair(name, drawn):
         drawing.box(TOPMETAL2, -1000, y - 300, (columns - 1) * pitch + 6000, y + 300)
         drawing.text(TOPMETAL2_TEXT, net, -900, y)
     sizes = {
-        "cell": name, "kind": "mim_pair", "kit": "ihp-sg13g2", "unit": "um",
+        "cell": name, "kind": "mim_row", "kit": "ihp-sg13g2", "unit": "um",
         "ports": ["p1", "p2", "n"],
-        "devices": [{"name": device, "top": top, "bottom": "n"} for device, top in nets.items()],
+        "devices": [{"name": device, "units": sum(row.count(device) for row in drawn), "top": top, "bottom": "n"}
+                    for device, top in nets.items()],
         "centroid": [["C1", "C2"]],
         "ring": None,
     }
