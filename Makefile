@@ -16,6 +16,15 @@ build: $(SUGRID)
 	$(SUGRID) build
 	$(SUGRID) prim pair --w 24u --l 1u --fingers 8 --centroid ABBA --dummies 2
 	$(SUGRID) prim mirror --ratio 3:1 --cascode --interdigitate
+	$(SUGRID) prim hbt-array --ratio 1:8 --centroid
+	$(SUGRID) prim pseudores --big 5u/20u --end 0.25u/0.25u --stages 4
+	$(SUGRID) prim mim --c 50f --pair --dummies 1
+	$(SUGRID) prim res --type rsil --value 21.5k
+
+# layout alone from the sizes file already built, as the layout faults need
+gds-%: build/sizes/%.json
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r sugrid/layout/build.py \
+		-rd root=. -rd sizes=$< -rd gds=build/gds/$*.gds
 
 test: $(SUGRID)
 	$(BIN)/pytest -q

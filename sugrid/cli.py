@@ -2,7 +2,7 @@ import argparse
 import re
 import sys
 
-from . import build, netlist, prims, sizing
+from . import build, netlist, passives, prims, sizing
 from .check import command as check_command
 
 UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3}
@@ -31,6 +31,13 @@ def count(text):
     if value < 0:
         raise argparse.ArgumentTypeError(f"a count must not be negative, got {text!r}")
     return value
+
+
+def size_pair(text):
+    try:
+        return prims.parse_size(text)
+    except prims.SizeError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def parser():
@@ -64,13 +71,34 @@ def parser():
     mirror.add_argument("--dummies", type=count, default=2, help="dummy fingers at each end")
     mirror.add_argument("--type", choices=sorted(prims.BULK), default="nmos")
 
+    hbt = prim.add_parser("hbt-array", help="diode-connected npn13G2 units in a ratio, with a guard ring")
+    hbt.add_argument("--ratio", required=True, help="UNIT:ARRAY, such as 1:8")
+    hbt.add_argument("--centroid", action="store_true", help="unit and array share one centroid")
+
+    pseudores = prim.add_parser("pseudores", help="a pseudo-resistor, two anti-parallel diode-connected PMOS chains")
+    pseudores.add_argument("--big", type=size_pair, required=True, help="W/L of each big device, such as 5u/20u")
+    pseudores.add_argument("--end", type=size_pair, required=True, help="W/L of each end device, such as 0.25u/0.25u")
+    pseudores.add_argument("--stages", type=count, required=True, help="big devices in each chain")
+
+    mim = prim.add_parser("mim", help="cmim capacitors on one row, with dummies and a guard ring")
+    mim.add_argument("--c", required=True, help="capacitance of each capacitor, such as 50f")
+    mim.add_argument("--pair", action="store_true", help="two matched capacitors, units in ABBA order")
+    mim.add_argument("--units", type=count, default=None, help="square units of each capacitor (default 2 with --pair, else 1)")
+    mim.add_argument("--dummies", type=count, default=1, help="dummy units at each end")
+
+    res = prim.add_parser("res", help="a resistor of straight segments in series, in a guard ring")
+    res.add_argument("--type", default="rsil", help="rsil or rppd")
+    res.add_argument("--value", required=True, help="resistance, such as 21.5k")
+    res.add_argument("--w", type=micron, default=1.0, help="segment width (default 1u)")
+    res.add_argument("--segments", type=count, default=None, help="segment count (default: about square)")
+
     check = commands.add_parser("check", help="guard ring closure and common-centroid order, read from the GDS")
     check.add_argument("gds", nargs="?", help="the cell's GDS, such as build/gds/rfc_quad.gds")
     check.add_argument("--sizes", help="its sizes file (default: CELL.json beside the GDS, or ../sizes/CELL.json)")
     check.add_argument("--all", nargs="?", const="build", default=None, metavar="FOLDER",
                        help="every built cell under FOLDER (default build): gds/ with sizes/, and prim/")
 
-    for command in (pair, mirror):
+    for command in (pair, mirror, hbt, pseudores, mim, res):
         command.add_argument("--name", default=None, help="cell name (default: the primitive's)")
         command.add_argument("--out", default="build/prim")
         command.add_argument("--kit", default=prims.KIT)
@@ -78,12 +106,22 @@ def parser():
 
 
 def primitive_sizes(args):
-    name = args.name or args.primitive
+    name = args.name or args.primitive.replace("-", "_")
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
         raise UsageError(f"cell name {name!r} must be a plain identifier")
+    if args.primitive == "pseudores":
+        return prims.pseudores(name, args.big, args.end, args.stages)
+    if args.primitive == "mim":
+        units = args.units if args.units is not None else (2 if args.pair else 1)
+        capacitance = passives.parse_value(args.c, "--c") * 1e15
+        return passives.mim(name, capacitance, args.pair, units, args.dummies)
+    if args.primitive == "res":
+        return passives.serpentine(name, args.type, passives.parse_value(args.value, "--value"), args.w, args.segments)
     if args.primitive == "pair":
         devices = args.devices if args.devices is not None else len(set(args.centroid))
         return prims.pair(name, args.type, args.w, args.l, args.fingers, args.centroid, args.dummies, count=devices)
+    if args.primitive == "hbt-array":
+        return prims.hbt_array(name, args.ratio, args.centroid)
     return prims.mirror(
         name, args.type, args.w, args.l, args.ratio, args.cascode, args.interdigitate, args.dummies,
         cascode_w=args.cascode_w, cascode_l=args.cascode_l,
@@ -111,7 +149,7 @@ def run(args):
         print(f"wrote {path}")
 
 
-SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l")
+SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l", "--ratio", "--big", "--end", "--c", "--value")
 
 
 def join_values(argv):
