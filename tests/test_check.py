@@ -70,6 +70,12 @@ def test_reported_gap_is_the_drawn_one(tmp_path):
     assert "largest gap 0.430 um" in [result for result in found if result.check == "ring.contact"][0].detail
 
 
+def test_ring_with_a_tap_across_passes(tmp_path):
+    found = row(tmp_path, bridge=True)
+
+    assert all(result.passed for result in found), [result.line() for result in found if not result.passed]
+
+
 def test_ring_cut_in_diffusion_fails(tmp_path):
     found = row(tmp_path, ring_options={"cut": "diffusion"})
 
@@ -214,6 +220,17 @@ def test_mim_pair(tmp_path, drawn, asked):
 
     assert all(verdicts(found, "order")) == (drawn == asked)
     assert verdicts(found, "centroid") == [drawn == MIM_GOOD]
+
+
+@pytest.mark.parametrize("drawn, passed", [(["R1", "R2", "R3", "R4"], True), (["R1", "R3", "R2", "R4"], False)])
+def test_resistor_serpentine(tmp_path, drawn, passed):
+    drawing, sizes = layouts.res_row("res", drawn)
+    found = results(tmp_path, drawing, sizes)
+
+    assert verdicts(found, "map") == [True], [result.line() for result in found if not result.passed]
+    assert verdicts(found, "order") == [passed]
+    assert all(verdicts(found, "size")) and len(verdicts(found, "size")) == 4
+    assert verdicts(found, "ring.tie") == [True]
 
 
 def test_kind_not_read_yet_fails(tmp_path):

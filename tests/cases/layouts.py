@@ -15,6 +15,7 @@ METAL2 = (10, 0)
 METAL2_TEXT = (10, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
+RES = (24, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_TEXT = (30, 25)
@@ -29,6 +30,7 @@ TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 TOPMETAL2_TEXT = (134, 25)
 VMIM = (129, 0)
+POLYRES = (128, 0)
 
 CONT_SIZE = 160
 CONT_PITCH = 340
@@ -132,12 +134,14 @@ def ring(drawing, inner, gaps=None, cut=None, label="vss"):
     return outer
 
 
-def mos_row(name, drawn, devices=PAIR_DEVICES, dummies=1, shifts=None, ring_options=None, internal=(), split=()):
+def mos_row(name, drawn, devices=PAIR_DEVICES, dummies=1, shifts=None, ring_options=None, internal=(), split=(),
+            bridge=False):
     """A row of nmos fingers in the order drawn (letters, A for MA), each net on a Metal2 track.
 
     shifts moves the finger at an index of drawn by so many nm, leaving the others in place. Nets
     in internal get no label, and nets in split are drawn as two unlabelled tracks, every other
-    terminal on each.
+    terminal on each. bridge draws a ptap strip across the ring between the second and third
+    fingers, which splits the ring's hole in two.
     """
     shifts = shifts or {}
     drawn = [f"M{letter}" for letter in drawn]
@@ -182,6 +186,10 @@ def mos_row(name, drawn, devices=PAIR_DEVICES, dummies=1, shifts=None, ring_opti
 
     inner = db.Box(-1500, bottom, row_right + 1000, top)
     _, ring_bottom, _, ring_top = centre_line(inner)
+    if bridge:
+        middle = (dummies + 2) * (2 * SIDE + LENGTH + FINGER_GAP) - FINGER_GAP // 2
+        drawing.box(ACTIV, middle - 100, ring_bottom, middle + 100, ring_top)
+        drawing.box(PSD, middle - 130, ring_bottom, middle + 130, ring_top)
     for net, xc, side in terminals:
         if side == "low":
             end = low_y.get(net, ring_bottom)
@@ -299,6 +307,60 @@ def mim_pair(name, drawn):
                     for device, top in nets.items()],
         "centroid": [["C1", "C2"]],
         "ring": None,
+    }
+    return drawing, sizes
+
+
+def res_row(name, drawn):
+    """Resistor segments from plain shapes in the positions drawn, joined in series R1, R2, ... by name.
+
+    Each end reaches a Metal2 track of its net, below the row for the lower end and above it for
+    the upper one, and a net on both sides is joined by a Metal3 column at the right. Only plus
+    and minus are labelled.
+    """
+    count = len(drawn)
+    ends = {f"R{index + 1}": ("plus" if index == 0 else f"n{index}", "minus" if index == count - 1 else f"n{index + 1}")
+            for index in range(count)}
+    drawing = Drawing(name)
+    terminals = []
+    for position, device in enumerate(drawn):
+        x = position * 2000
+        drawing.box(POLYRES, x, 0, x + 500, 5000)
+        drawing.box(RES, x, 0, x + 500, 5000)
+        lower, upper = ends[device] if position % 2 == 0 else ends[device][::-1]
+        for net, y, side in ((lower, -300, "low"), (upper, 5300, "high")):
+            drawing.box(GATPOLY, x, y - 300, x + 500, y + 300)
+            drawing.contact(x + 250, y)
+            terminals.append((net, x + 250, y, side))
+    low_nets = [net for net, _, _, side in terminals if side == "low"]
+    high_nets = [net for net, _, _, side in terminals if side == "high"]
+    low_y = {net: -1500 - index * TRACK_PITCH for index, net in enumerate(low_nets)}
+    high_y = {net: 6500 + index * TRACK_PITCH for index, net in enumerate(high_nets)}
+    right = (count - 1) * 2000 + 500
+    for net, x, y, side in terminals:
+        track = low_y[net] if side == "low" else high_y[net]
+        drawing.box(METAL1, x - 150, min(y, track) - 150, x + 150, max(y, track) + 150)
+        drawing.via1(x, track)
+    for net, y in list(low_y.items()) + list(high_y.items()):
+        drawing.box(METAL2, -1000, y - TRACK_WIDTH // 2, right + 2000, y + TRACK_WIDTH // 2)
+        if net in ("plus", "minus"):
+            drawing.text(METAL2_TEXT, net, -900, y)
+    for index, net in enumerate(net for net in low_y if net in high_y):
+        column = right + 800 + index * 600
+        drawing.box(METAL3, column - 150, low_y[net] - 150, column + 150, high_y[net] + 150)
+        for y in (low_y[net], high_y[net]):
+            drawing.box(VIA2, column - 95, y - 95, column + 95, y + 95)
+            drawing.box(METAL2, column - 150, y - 150, column + 150, y + 150)
+    inner = db.Box(-1500, min(low_y.values()) - 900, right + 800 + 600 * count, max(high_y.values()) + 900)
+    ring(drawing, inner)
+    sizes = {
+        "cell": name, "kind": "res_serpentine", "kit": "ihp-sg13g2", "unit": "um",
+        "ports": ["plus", "minus", "vss"],
+        "devices": [{"name": device, "w": 0.5, "l": 5.0, "plus": plus, "minus": minus, "bulk": "vss"}
+                    for device, (plus, minus) in ends.items()],
+        "order": [f"R{index + 1}" for index in range(count)],
+        "centroid": [],
+        "ring": "vss",
     }
     return drawing, sizes
 
