@@ -374,15 +374,19 @@ def test_no_gds_named_fails(capsys):
 
 # built cells and kit
 
-@pytest.mark.parametrize("name, folder", [("rfc_quad", "gds"), ("rfc_mirror", "gds"), ("pair", "prim"),
-                                          ("mirror", "prim")])
+BUILT = [(name, "gds") for name in sizing.CELLS] + [(name, "prim") for name in
+                                                     ("pair", "mirror", "hbt_array", "pseudores", "mim", "res")]
+
+
+@pytest.mark.parametrize("name, folder", BUILT)
 def test_built_cells_pass(built, name, folder):
     sizes = built / ("sizes" if folder == "gds" else "prim") / f"{name}.json"
     found = cell.check(built / folder / f"{name}.gds", sizes)
+    checks = {result.check for result in found}
 
     assert all(result.passed for result in found), [result.line() for result in found if not result.passed]
-    assert {"centroid", "ring.diffusion", "ring.contact", "ring.metal", "ring.tie", "order"} <= {
-        result.check for result in found}
+    assert {"map", "order", "ring.diffusion", "ring.contact", "ring.metal", "ring.tie"} <= checks
+    assert "centroid" in checks or not json.loads(sizes.read_text())["centroid"]
 
 
 def test_sizes_name_groups_and_ring():
@@ -401,7 +405,7 @@ def test_layer_numbers_match_the_kit():
         assert re.search(rf"<name>{name}\.drawing</name>\s*<source>{number}/{datatype}</source>", text), name
 
 
-def test_kit_hbt_and_mim_pcells_are_read(tmp_path):
+def test_kit_hbt_mim_and_resistor_pcells_are_read(tmp_path):
     gds = tmp_path / "kit_devices.gds"
     script = pathlib.Path(__file__).parent / "cases" / "kit_devices.py"
     command = ["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}"]
@@ -418,6 +422,11 @@ def test_kit_hbt_and_mim_pcells_are_read(tmp_path):
     plates, problems = extraction.mim_units()
     assert (len(plates), problems) == (2, [])
     assert all(plate.nets["top"] != plate.nets["bottom"] for plate in plates)
+
+    bodies, problems = extraction.res_units()
+    assert (len(bodies), problems) == (3, [])
+    assert all(len(set(body.nets["ends"])) == 2 for body in bodies)
+    assert {(body.size["w"], body.size["l"]) for body in bodies} == {(1.0, 5.0)}
 
 
 def test_matched_groups_follow_the_mirrored_order():

@@ -105,8 +105,8 @@ class Connectivity:
         region = self.regions
         self.diffusion = region[layers.ACTIV] - region[layers.GATPOLY]
         self.l2n.register(self.diffusion, "diffusion")
-        # a resistor body conducts between its ends only through the resistor, so it is cut out
-        self.poly = region[layers.GATPOLY] - region[layers.RES]
+        # a resistor body joins its ends only through the resistor, so it is cut out of the poly
+        self.poly = region[layers.GATPOLY] - region[layers.POLYRES]
         self.l2n.register(self.poly, "poly")
 
         # conductors
@@ -235,10 +235,9 @@ class Extraction:
         return units, problems
 
     def res_units(self):
-        """Every resistor body, GatPoly or PolyRes under the RES marker, with the poly net beyond each end."""
+        """Every resistor body (PolyRes, as drawn by rsil, rppd and rhigh) with the poly net beyond each end."""
         units, problems = [], []
-        region = self.regions
-        bodies = ((region[layers.GATPOLY] + region[layers.POLYRES]) & region[layers.RES]).merged()
+        bodies = self.regions[layers.POLYRES].merged()
         for body in bodies.each():
             box = body.bbox()
             centre = box.center()

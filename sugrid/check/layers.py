@@ -1,12 +1,10 @@
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-NSD = (7, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
-RES = (24, 0)
 TRANS = (26, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
@@ -25,10 +23,11 @@ TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 
 NAMES = {
-    ACTIV: "Activ", GATPOLY: "GatPoly", CONT: "Cont", NSD: "nSD", METAL1: "Metal1", PSD: "pSD",
-    VIA1: "Via1", METAL2: "Metal2", RES: "RES", TRANS: "TRANS", VIA2: "Via2", METAL3: "Metal3", NWELL: "NWell",
+    ACTIV: "Activ", GATPOLY: "GatPoly", CONT: "Cont", METAL1: "Metal1", PSD: "pSD",
+    VIA1: "Via1", METAL2: "Metal2", TRANS: "TRANS", VIA2: "Via2", METAL3: "Metal3", NWELL: "NWell",
     EMWIND: "EmWind", MIM: "MIM", VIA3: "Via3", METAL4: "Metal4", VIA4: "Via4", METAL5: "Metal5",
-    TOPVIA1: "TopVia1", TOPMETAL1: "TopMetal1", POLYRES: "PolyRes", VMIM: "Vmim", TOPVIA2: "TopVia2", TOPMETAL2: "TopMetal2",
+    TOPVIA1: "TopVia1", TOPMETAL1: "TopMetal1", POLYRES: "PolyRes", VMIM: "Vmim", TOPVIA2: "TopVia2",
+    TOPMETAL2: "TopMetal2",
 }
 
 # metal stack from the bottom, each metal followed by the cut to the next

@@ -13,4 +13,9 @@ for row in range(3):
         top.insert(pya.CellInstArray(npn.cell_index(), pya.Trans(pya.Point(column * 9000, -row * 9000))))
 for column in range(2):
     top.insert(pya.CellInstArray(cap.cell_index(), pya.Trans(pya.Point(column * 8000, 20000))))
+for column, name in enumerate(("rsil", "rppd", "rhigh")):
+    resistor = layout.create_cell(name, "SG13_dev", {"w": "1u", "l": "5u"})
+    if resistor is None:
+        raise SystemExit(f"the kit library has no {name} PCell")
+    top.insert(pya.CellInstArray(resistor.cell_index(), pya.Trans(pya.Point(column * 4000, 30000))))
 layout.write(gds)  # noqa: F821  (given by klayout -rd)
