@@ -149,7 +149,8 @@ def placement_checks(extraction, sizes, family, units, result):
     matcher = placement.Matcher(family, devices, sizes.get("ports", []))
     problems, splits = matcher.match(active)
     for unit, candidates in problems:
-        fits = f"fits {', '.join(candidates)}" if candidates else "fits no device"
+        fits = (f"fits {', '.join(candidates)}, too many units or more than one device" if candidates
+                else "fits no device")
         result("map", unit.where(dbu), False, f"{placement.describe(unit, family)} {fits}")
     for name, keys in splits.items():
         result("map", name, False, f"net {name} is drawn as {len(keys)} separate nets")

@@ -85,17 +85,18 @@ class Matcher:
         neither), so a chain of like devices on unlabelled nets is resolved from its labelled end inwards.
         """
         capacity = {entry["name"]: entry.get("fingers", entry.get("units", 1)) for entry in self.devices}
-        changed = True
-        while changed:
+        taken = {name: 0 for name in capacity}
+        for unit in units:
+            unit.device = None
+        # at most one pass for each unit and internal net
+        for _ in range(len(units) + len(self.internal) + 1):
             changed = False
             for unit in units:
-                taken = {}
-                for other in units:
-                    if other is not unit and other.device is not None:
-                        taken[other.device] = taken.get(other.device, 0) + 1
+                if unit.device is not None:
+                    taken[unit.device] -= 1
                 candidates = {}
                 for entry in self.devices:
-                    full = taken.get(entry["name"], 0) >= capacity[entry["name"]]
+                    full = taken[entry["name"]] >= capacity[entry["name"]]
                     ways = [] if full else self.orientations(unit, entry)
                     if ways:
                         candidates[entry["name"]] = ways
@@ -104,7 +105,10 @@ class Matcher:
                     unit.device = device
                     changed = True
                 if device is not None:
+                    taken[device] += 1
                     changed |= self.bind(candidates[device])
+            if not changed:
+                break
         problems = []
         for unit in units:
             if unit.device is None:
