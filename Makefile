@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 SUGRID := $(BIN)/sugrid
 
-.PHONY: all build check test signoff rb_dc clean
+.PHONY: all build check test layout-check signoff rb_dc clean
 
 all: build signoff
 
@@ -29,6 +29,9 @@ gds-%: build/sizes/%.json
 test: $(SUGRID)
 	$(BIN)/pytest -q
 
+layout-check: $(SUGRID)
+	$(SUGRID) check --all build
+
 signoff:
 	signoff run signoff/cvc.toml
 
@@ -46,7 +49,7 @@ rb_dc:
 			|| { cat build/rb_dc/$$corner.txt; echo "rb_dc printed no rb_gohm at $$corner" >&2; exit 1; }; \
 	done
 
-check: build test signoff rb_dc
+check: build test layout-check signoff rb_dc
 
 clean:
 	rm -rf build
