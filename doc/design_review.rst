@@ -49,7 +49,7 @@ First review
      - The reference paper's pseudo-resistor gives 0.35 GOhm at ff, 125 °C against 1.59 GOhm, and its 20 um devices lie outside the model's range.
      - serious
      - No device longer than 10 um; a longer request becomes series segments. First choice 0.5 um / 10 um, 8 big devices. ``rb_dc`` measures by AC.
-     - ``tests/test_length_range.py`` holds every generated device within 0.13 um to 10 um and refuses a longer request. Row rb and the pseudo-resistor primitive are pending (``sugrid:stretch:rb``, ``sugrid:prim:pseudores``).
+     - ``tests/test_length_range.py`` holds every generated device within 0.13 um to 10 um, and ``tests/test_pseudores.py`` splits a 5 um / 20 um request into two 10 um segments on one gate. ``cvc_rb`` passes drc, lvs and pex. ``make rb_dc`` prints rb_gohm at every corner on the extracted ``cvc_rb``, least 2.3557 GOhm at ff_hot_high, ff_hot_low and ff_hot_high_wcs (``make check`` at commit 0e3b085); ``tests/test_rb_dc.py`` compares the deck with ideal resistors and with the sum of the device conductances. ``signoff run`` leaves row rb unmeasured (``sugrid:stretch:rb``, a ``tool:`` row), and the leakage of the chain's wells is not simulated (``sugrid:miss:well_leakage``).
    * - 8
      - Gate leakage of the input quad moves the inputs 0.46 V below VCM at ss and tt, -40 °C in a one-stage run, which turns the quad off.
      - serious
@@ -86,3 +86,8 @@ All three cases concern parts that are not built yet, so none was simulated on t
      - ``cm_loop`` cuts the loop inside ``cvc_amp`` and so omits the strap that ``cvc`` adds on the sink gate line, while loop_match compares only the differential gain, which does not depend on the common-mode loop.
      - ``cm_loop`` injects equal AC currents into outp and outn of the assembled loop and of the extracted ``cvc``, and prints the largest difference of their output common-mode responses up to twice the common-mode crossover.
      - Row cm_match; ``sugrid:miss:cm_loop_match``.
+
+Layout of the cells
+-------------------
+
+The guard rings, dummies and common-centroid orders of every built cell, ``rfc_quad`` and ``rfc_mirror`` included, are read from the GDS by ``sugrid check`` in ``make check``. ``tests/test_check.py`` holds its cases: a ring cut in diffusion, in contact or in metal, a ring not tied to its label, a centroid offset past the tolerance, and orders written in the wrong sequence. The fault ``cfb_shorted`` (a metal strap across one MIM of ``cvc_cfb`` in the layout only) is caught by lvs in ``signoff run``. The fault ``hbt_ratio_1to1`` needs ``ref_start`` and stays pending.

@@ -7,7 +7,7 @@ sugrid is a Python library of layout primitives for the IHP SG13G2 process and o
 Two commands do all the set-up on a machine that has the tools below:
 
     make          # builds every cell, then runs the sign-off
-    make check    # builds every cell, runs the unit tests, then the whole sign-off
+    make check    # builds every cell, runs the unit tests, the layout checks, the whole sign-off and rb_dc
 
 `make build` alone builds every netlist and layout from source into `build/`. The first target also makes `.venv` with Python 3.11 and installs the package with its dependencies, Hdl21 and ihp-hdl21 among them. `.ci/run` installs the Debian packages it uses, checks for the tools below and calls `make check`.
 
@@ -16,7 +16,7 @@ Two commands do all the set-up on a machine that has the tools below:
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows and the faults |
 | KLayout 0.30 | runs the layout generators, which place the kit's SG13_dev PCells |
 | Magic, netgen | extraction and LVS inside `signoff` |
-| ngspice | simulation inside `signoff` |
+| ngspice | simulation inside `signoff`, and the unit tests of the passive cells and of `rb_dc` |
 | Python 3.11 | the package, in `.venv` |
 
 `signoff run signoff/cvc.toml` ends on its verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which holds every row, cell, fault and view not met or not built yet with its reason.
@@ -27,8 +27,12 @@ Two commands do all the set-up on a machine that has the tools below:
 | --- | --- | --- |
 | `rfc_quad` | input quad of the recycling folded cascode, M1a and M1b on inp, M2a and M2b on inn, common-centroid order ABCDDCBA | four halves, W = 96 um, L = 1 um, 16 fingers each |
 | `rfc_mirror` | recycling mirrors M3a : M3b and M4a : M4b at 3 : 1, each diode closed through its cascode MX or MY, one interdigitated array | unit W = 16 um, L = 5 um; cascodes W = 8 um, L = 0.5 um |
+| `ptat_hbt` | npn13G2 diodes of the PTAT core at 1 : 8, a 3 x 3 array with the single unit QU in the centre, collector on base, emitters on vss | nine npn13G2, emitter 0.07 um x 0.9 um |
+| `ptat_res` | R of the PTAT core, rsil segments in series | 21.5 kOhm, w = 1 um, 40 segments of 77.01 um |
+| `cvc_rb` | both pseudo-resistors, inp to outn and inn to outp, each two anti-parallel chains of diode-connected sg13_lv_pmos, every device in its own NWell tied to its source | ends 0.25 um / 0.5 um, 8 big devices of 0.5 um / 10 um in each chain |
+| `cvc_cfb` | CFBp (inp to outn) and CFBn (inn to outp), cmim units in the order ABBA between one dummy unit at each end, bottom plates on the outputs | 50 fF each, two units of 4.03 um square |
 
-Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Each cell is a single row of fingers between dummies, inside a guard ring that carries the bulk net, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above.
+Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. The MOS cells are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above.
 
 ### Ports
 
@@ -43,6 +47,17 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | | mirror3, mirror4 | gates of each mirror and drains of MX and MY |
 | | vcas | cascode gates of MX and MY |
 | | vdd | sources, guard ring and well |
+| `ptat_hbt` | unit | collector and base of QU |
+| | array | collector and base of the eight QA units |
+| | vss | emitters, guard ring and substrate |
+| `ptat_res` | plus, minus | ends of the resistor, on Metal2 |
+| | vss | resistor bulk, guard ring and substrate |
+| `cvc_rb` | inp, outn | ends of the first pseudo-resistor |
+| | inn, outp | ends of the second pseudo-resistor |
+| | vss | guard ring and substrate |
+| `cvc_cfb` | inp, inn | top plates, on TopMetal1 |
+| | outn, outp | bottom plates, on Metal5 |
+| | vss | dummies, guard ring and substrate |
 
 ## Commands
 
@@ -51,5 +66,39 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | `sugrid build [CELL ...]` | sizes, SPICE and GDS of the cells in `build/sizes`, `build/spice` and `build/gds` |
 | `sugrid prim pair --w 24u --l 1u --fingers 8 --centroid ABBA --dummies 2` | a matched pair in `build/prim`; `--centroid ABCDDCBA` gives four devices |
 | `sugrid prim mirror --ratio 3:1 --cascode --interdigitate` | a cascoded mirror in `build/prim`; `--w` is the width of one unit of the ratio |
+| `sugrid prim hbt-array --ratio 1:8 --centroid` | diode-connected npn13G2 units on the most nearly square grid, unit and array on one centroid; a ratio with an even total and two odd counts is refused |
+| `sugrid prim pseudores --big 5u/20u --end 0.25u/0.25u --stages 4` | one pseudo-resistor between a and b; a device longer than 10 um becomes series segments in one well |
+| `sugrid prim mim --c 50f --pair --dummies 1` | two matched cmim capacitors in the order ABBA; `--units` sets the units of each, and without `--pair` there is one capacitor |
+| `sugrid prim res --type rsil --value 21.5k` | an rsil or rppd resistor of straight segments in series; `--w` (default 1u) and `--segments` |
+| `sugrid check build/gds/CELL.gds [--sizes FILE]` | the layout checks of one cell, one line for each check and item, exit status 1 on any failure |
+| `sugrid check --all build` | the layout checks of every built cell (`make layout-check`) |
+| `make rb_dc` | `rb_gohm` of `cvc_rb` at every corner, with `signoff sim` on the extracted netlist |
 
-Widths and lengths are given in um, with an optional `u` or `n`. A bad value is refused with a message before anything is written. Lengths must lie within the kit model's range of 0.13 um to 10 um.
+Widths and lengths are given in um, with an optional `u` or `n`. Capacitance and resistance are SPICE numbers (50f, 21.5k, 1.2meg), in which m is milli. A bad value is refused with a message before anything is written. Lengths must lie within the kit model's range of 0.13 um to 10 um.
+
+## Layout checks
+
+`sugrid check` reads each GDS alone and compares it with the cell's sizes file. Nets are traced through the drawn layers and named by the port labels.
+
+| Check | Passes when | Tolerance |
+| --- | --- | --- |
+| ring.diffusion | a ring of substrate or well taps encloses every device | none |
+| ring.contact | contacts run all round the ring | largest gap between neighbouring contacts 0.5 um |
+| ring.metal | a Metal1 ring on the taps encloses every device | none |
+| ring.tie | the ring's metal reaches the label of the sizes file's ring net and no other label | none |
+| label | every label lies on its metal, no net carries two labels | none |
+| map | every finger or unit belongs to exactly one device of the sizes file, by its nets | none |
+| order | the rows, top first and left to right, equal the sizes file's order | none |
+| dummies | each row ends in the sizes file's dummies, every terminal on the dummy net | 1 nm in size |
+| size, type | width and length of each finger or unit, and the MOS type | 1 nm |
+| centroid | the centroids of each matched group coincide | 0.01 um |
+
+`make check` runs these checks on every built cell between the unit tests and the sign-off.
+
+## Benches
+
+| Bench | Cell | Figure |
+| --- | --- | --- |
+| `benches/rb_dc.sp` | `cvc_rb` | `rb_gohm`, the smallest incremental resistance of either pseudo-resistor over bias points from -0.1 V to +0.1 V, from an AC run at 0.1 Hz |
+
+`signoff run` leaves row rb unmeasured, because the deck takes no `{vdd}` and `cvc_rb` has no supply, so `make rb_dc` prints the figure at every corner with `signoff sim`. The rb_dc report gives the figures, the checks of the measurement and the operating-point options.
