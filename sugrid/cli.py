@@ -4,6 +4,7 @@ import sys
 
 from . import build, netlist, passives, prims, sizing
 from .check import command as check_command
+from .sim import command as sim_command
 
 UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3}
 
@@ -98,6 +99,8 @@ def parser():
     check.add_argument("--all", nargs="?", const="build", default=None, metavar="FOLDER",
                        help="every built cell under FOLDER (default build): gds/ with sizes/, and prim/")
 
+    sim_command.add_parser(commands)
+
     for command in (pair, mirror, hbt, pseudores, mim, res):
         command.add_argument("--name", default=None, help="cell name (default: the primitive's)")
         command.add_argument("--out", default="build/prim")
@@ -172,6 +175,8 @@ def main(argv=None):
     args = parser().parse_args(join_values(argv))
     if args.command == "check":
         return check_command.run(args)
+    if args.command == "sim":
+        return sim_command.run(args)
     try:
         run(args)
     except (prims.SizeError, UsageError, build.BuildError, netlist.NetlistError) as error:
