@@ -294,3 +294,33 @@ def test_command_fails_when_a_run_fails(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert code == 1
     assert "FAILED broken tt sample 0" in printed and "figure v_mv is missing" in printed
+
+
+# a bench of the project
+
+RB_DC = ROOT / "benches" / "rb_dc.sp"
+
+
+def test_given_netlist_takes_the_place_of_the_cell(tmp_path):
+    stand_in = tmp_path / "cvc_rb.spice"
+    stand_in.write_text(".subckt cvc_rb inp outn inn outp vss\nrfirst inp outn 2g\nrsecond inn outp 3g\n.ends cvc_rb\n")
+    runs, limits = sweep(RB_DC, "ff_hot_high", netlists=[stand_in], spice=tmp_path / "none", limits_path=LOCKED,
+                         out=tmp_path / "runs", jobs=1)
+    run = only(runs)
+    assert run.passed, run.failures
+    assert run.figures["rb_gohm"] == pytest.approx(2.0, rel=0.02)
+    assert limits["rb_gohm"].low == 1.59
+
+
+def test_built_cell_agrees_with_a_deck_written_by_hand(tmp_path, built):
+    from sugrid.sim import ngspice
+    netlist = built / "spice" / "cvc_rb.spice"
+    runs, _ = sweep(RB_DC, "tt", spice=built / "spice", limits_path=LOCKED, out=tmp_path / "runs", jobs=1)
+    run = only(runs)
+    assert run.passed, run.failures
+
+    title, body = RB_DC.read_text().split("\n", 1)
+    by_hand = f"{title}\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n.include {netlist.resolve()}\n{body}"
+    outcome = ngspice.run(tmp_path / "by_hand", by_hand, ["rb_gohm"])
+    assert outcome.passed, outcome.failures
+    assert run.figures["rb_gohm"] == outcome.figures["rb_gohm"]

@@ -161,7 +161,7 @@ def assemble(bench, corner, sample=0, seed=1, netlists=(), kit=prims.KIT):
     header = [f".option seed={ngspice_seed}"]
     header += [f".lib {path} {section}" for path, section in sections(corner, mismatch=sample > 0, kit=kit)]
     header += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
-    header += [f".include {pathlib.Path(path).name}" for path in netlists]
+    header += [f".include {pathlib.Path(path).resolve()}" for path in netlists]
 
     body = [line.replace("{vdd}", f"{corner.vdd:g}") for line in bench.body if kept(line, cells)]
     label = f"* {bench.name} at {corner.name}, sample {sample}, seed {seed}"

@@ -74,7 +74,7 @@ def errors(output):
     return [line.strip() for line in output.splitlines() if ERROR.search(line)]
 
 
-def run(folder, deck, netlists=(), expected=(), time_out=TIME_OUT, kit=prims.KIT):
+def run(folder, deck, expected=(), time_out=TIME_OUT, kit=prims.KIT):
     """Runs one deck with ngspice in batch mode, on one thread, in its own emptied folder."""
     program = shutil.which("ngspice")
     if program is None:
@@ -86,11 +86,6 @@ def run(folder, deck, netlists=(), expected=(), time_out=TIME_OUT, kit=prims.KIT
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    names = [pathlib.Path(path).name for path in netlists]
-    if len(set(names)) != len(names):
-        raise SimError(f"two netlists share a file name: {', '.join(names)}")
-    for path in netlists:
-        shutil.copyfile(path, folder / pathlib.Path(path).name)
     (folder / "deck.sp").write_text(deck)
 
     environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")

@@ -117,6 +117,8 @@ def text(runs, limits):
         if not run.passed:
             stream.write(f"FAILED {run.bench} {run.corner} sample {run.sample} ({run.folder}): "
                          f"{'; '.join(run.failures)}\n")
+    if any(not run.passed for run in runs):
+        stream.write("worst values below are of the passing runs only\n")
     for name in names:
         run = marked[name]
         if run is not None:

@@ -1,6 +1,7 @@
 import concurrent.futures
 import os
 import pathlib
+import shutil
 
 from .. import prims
 from . import ngspice
@@ -36,13 +37,15 @@ def sweep(bench_path, corner_names, samples=0, seed=1, jobs=None, out="build/sim
     expected = tuple(dict.fromkeys(bench.expected + tuple(limits)))
     runs = plan(bench, corners, samples, seed, netlists, spice, kit)
     ngspice.spiceinit(kit)
+    if shutil.which("ngspice") is None:
+        raise SimError("ngspice is not on PATH")
 
     root = pathlib.Path(out) / bench.name
 
     def one(corner, sample, deck):
         folder = root / corner.name / f"s{sample:03d}"
         try:
-            outcome = ngspice.run(folder, deck.text, deck.netlists, expected, time_out, kit)
+            outcome = ngspice.run(folder, deck.text, expected, time_out, kit)
             figures, failures = outcome.figures, outcome.failures
         except (SimError, OSError) as error:
             figures, failures = {}, [f"run could not start: {error}"]
