@@ -131,6 +131,23 @@ def test_garbled_value_fails(line):
     assert failures and "gain_db" in failures[0]
 
 
+def test_memory_report_of_ngspice_is_no_figure():
+    figures, failures = read_figures("gain_db = 35\nStack = 0 bytes.\nTotal elapsed time (seconds) = 0.191\n")
+    assert figures == {"gain_db": 35.0} and failures == []
+
+
+def test_run_without_figures_fails(tmp_path):
+    run = only(run_bench(tmp_path, "silent", "r1 a 0 1k\n.control\nop\n.endc")[0])
+    assert run.failures == ["the run printed no figure"]
+
+
+def test_interrupted_simulation_fails(tmp_path):
+    body = "xq a a 0 npn13G2\nr1 a 0 1k\n.control\nop\necho gain_db = 35\n.endc"
+    run = only(run_bench(tmp_path, "interrupted", body)[0])
+    assert run.figures == {}
+    assert any("interrupted due to error" in reason for reason in run.failures)
+
+
 def test_repeated_figure_fails():
     _, failures = read_figures("gain_db = 1\ngain_db = 2\n")
     assert failures == ["figure gain_db is printed more than once"]

@@ -19,7 +19,10 @@ TIME_OUT = 1800.0
 FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_@][^\s=]*)\s*=(?P<value>.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*(?P<number>{NUMBER})(?:\s+(?:targ|trig|at|from|to)\s*=\s*{NUMBER})*\s*$", re.IGNORECASE)
-ERROR = re.compile(r"Error|error:")
+ERROR = re.compile(r"Error|error[:!]")
+
+# ngspice prints its memory use at the end of a batch run, and one line of it reads like a figure
+USAGE = re.compile(r"^Stack = \d+ bytes\.$")
 
 
 @dataclasses.dataclass
@@ -50,7 +53,7 @@ def read_figures(output, expected=()):
     failures = []
     for line in output.splitlines():
         match = FIGURE.match(line)
-        if not match:
+        if not match or USAGE.match(line.strip()):
             continue
         name, text = match.group("name"), match.group("value").strip()
         value = VALUE.match(text)
@@ -104,6 +107,8 @@ def run(folder, deck, expected=(), time_out=TIME_OUT, kit=prims.KIT):
     failures += [f"ngspice error: {line}" for line in errors(stdout + stderr)]
     if process.returncode != 0:
         failures.append(f"ngspice exited with status {process.returncode}")
+    if not figures and not failures:
+        failures.append("the run printed no figure")
     if failures:
         return Outcome({}, failures)
     return Outcome(figures, [])
