@@ -1,3 +1,4 @@
+import os
 import pathlib
 
 import pytest
@@ -282,6 +283,33 @@ def test_failed_run_is_never_the_worst_nor_a_zero():
 def test_just_past_each_limit(value, meets):
     table = results.rows(runs_of((value,)), {"x": Limit(("r",), 30.0, 90.0)})
     assert table[0]["meets"] == meets
+
+
+@pytest.mark.parametrize("values", [(-50.0, 80.0), (80.0, -50.0)])
+def test_negative_value_under_a_lone_maximum_is_the_worst(values):
+    limit = Limit(("r",), None, 90.0)
+    assert worst(runs_of(values), "x", limit).figures["x"] == -50.0
+    verdicts = {row["value"]: row["meets"] for row in results.rows(runs_of(values), {"x": limit})}
+    assert verdicts == {"-50.0": "no", "80.0": "yes"}
+
+
+def test_workers_are_bounded_by_the_cores():
+    from sugrid.sim.sweep import workers
+    assert workers(None) == os.cpu_count()
+    assert workers(1) == 1
+    assert workers(10 * os.cpu_count()) == os.cpu_count()
+    with pytest.raises(SimError, match=r"--jobs must be at least 1"):
+        workers(0)
+
+
+def test_limits_and_corners_through_the_sign_off_configuration(monkeypatch):
+    from sugrid.sim import read_limits
+    monkeypatch.chdir(ROOT)
+    configuration = ROOT / "signoff" / "cvc.toml"
+    assert list(read_corners(configuration)) == list(read_corners(LOCKED))
+    limits = read_limits("cvc_supply", configuration)
+    assert limits["out_floor_v"].low == 0.25 and limits["out_room_v"].low == 0.3
+    assert limits["idd_ua"].high == 90
 
 
 def test_limits_read_from_the_locked_table():

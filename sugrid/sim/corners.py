@@ -76,14 +76,30 @@ def sections(corner, mismatch=False, kit=prims.KIT):
     return found
 
 
-def read_table(path=LIMITS):
+def read_table(path=LIMITS, seen=()):
+    """A limits table, or a sign-off configuration with the [[corner]] and [[spec]] rows of its include."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SimError(f"no limits table at {path}")
+    if path.resolve() in seen:
+        raise SimError(f"{path} includes itself")
     try:
-        return tomllib.loads(path.read_text())
+        table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SimError(f"{path}: {error}") from None
+    included = table.get("include")
+    if included is None:
+        return table
+
+    # include paths are relative to the project root, as signoff reads them
+    merged = dict(table)
+    for name in [included] if isinstance(included, str) else included:
+        inner = read_table(name, seen + (path.resolve(),))
+        for key in ("kit", "kind"):
+            merged.setdefault(key, inner.get(key))
+        for key in ("corner", "spec"):
+            merged[key] = inner.get(key, []) + merged.get(key, [])
+    return merged
 
 
 def corner_from_row(row):

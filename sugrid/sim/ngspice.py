@@ -19,7 +19,7 @@ TIME_OUT = 1800.0
 FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_@][^\s=]*)\s*=(?P<value>.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*(?P<number>{NUMBER})(?:\s+(?:targ|trig|at|from|to)\s*=\s*{NUMBER})*\s*$", re.IGNORECASE)
-ERROR = re.compile(r"Error|error[:!]")
+ERROR = re.compile(r"Error|error[:!]|simulation\(s\) aborted")
 
 # ngspice prints its memory use at the end of a batch run, and one line of it reads like a figure
 USAGE = re.compile(r"^Stack = \d+ bytes\.$")

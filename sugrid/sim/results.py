@@ -28,6 +28,13 @@ def margin(value, limit):
     return min(sides)
 
 
+def meets(value, limit):
+    """A figure under a lone maximum is printed as a magnitude, so a negative value of it never meets."""
+    if limit.low is None and limit.high is not None and value < 0:
+        return False
+    return margin(value, limit) >= 0
+
+
 def worst(runs, figure, limit):
     """The passing run whose value of figure has the least margin against the limit, or None."""
     if limit is None or (limit.low is None and limit.high is None):
@@ -35,7 +42,7 @@ def worst(runs, figure, limit):
     candidates = [run for run in runs if run.passed and figure in run.figures]
     if not candidates:
         return None
-    return min(candidates, key=lambda run: margin(run.figures[figure], limit))
+    return min(candidates, key=lambda run: (meets(run.figures[figure], limit), margin(run.figures[figure], limit)))
 
 
 def figure_names(runs, limits):
@@ -61,12 +68,12 @@ def rows(runs, limits):
                 continue
             limit = limits.get(name)
             value = run.figures[name]
-            meets = "" if limit is None else ("yes" if margin(value, limit) >= 0 else "no")
+            verdict = "" if limit is None else ("yes" if meets(value, limit) else "no")
             table.append(base | {
                 "figure": name, "value": repr(value),
                 "min": "" if limit is None or limit.low is None else limit.low,
                 "max": "" if limit is None or limit.high is None else limit.high,
-                "worst": "worst" if marked[name] is run else "", "meets": meets,
+                "worst": "worst" if marked[name] is run else "", "meets": verdict,
                 "status": "passed", "reason": "", "folder": run.folder,
             })
     return table
@@ -122,7 +129,7 @@ def text(runs, limits):
     for name in names:
         run = marked[name]
         if run is not None:
-            verdict = "meets" if margin(run.figures[name], limits[name]) >= 0 else "misses"
+            verdict = "meets" if meets(run.figures[name], limits[name]) else "misses"
             stream.write(f"worst {name} = {run.figures[name]:.6g} at {run.corner} sample {run.sample}, "
                          f"{verdict} the limit of row {', '.join(limits[name].rows)}\n")
     return stream.getvalue()
