@@ -29,7 +29,10 @@ printed as well.
 
 The deck must not set ``vdd``, the random seed or more than one thread. Its own
 ``.lib`` lines of the four corner files, its ``.temp`` lines and its
-``.include`` lines of a cell netlist that the runner supplies are dropped.
+``.include`` lines of a cell netlist that the runner supplies are dropped. A
+file that the deck includes by a relative path is looked up beside the deck,
+and a cell that the deck defines, itself or in such a file, is left to the
+deck.
 
 Assembly
 --------

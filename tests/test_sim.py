@@ -49,6 +49,9 @@ def only(runs):
     return runs[0]
 
 
+RB_DC = ROOT / "benches" / "rb_dc.sp"
+
+
 # corners and kit
 
 def test_unknown_corner_fails():
@@ -114,6 +117,18 @@ def test_deck_takes_the_corner(tmp_path):
     assert ".temp -40" in lines and ".param vdd=1.1" in lines and "vs s 0 1.1" in lines
     assert any(line.endswith("cornerRES.lib res_wcs") for line in lines)
     assert ".lib cornerMOSlv.lib mos_ff" not in lines and ".temp 125" not in lines
+
+
+def test_cell_included_by_the_bench_is_left_to_it(tmp_path):
+    (tmp_path / "stand_in.spice").write_text(".subckt cvc_rb inp outn inn outp vss\n"
+                                             "rfirst inp outn 2g\nrsecond inn outp 2g\n.ends cvc_rb\n")
+    body = RB_DC.read_text().split("\n", 1)[1].replace("xdut", ".include stand_in.spice\nxdut", 1)
+    path = bench(tmp_path, "rb_stand_in", body)
+    runs, _ = sweep(path, "tt", spice=tmp_path / "none", limits_path=LOCKED, out=tmp_path / "runs", jobs=1)
+    run = only(runs)
+    assert run.passed, run.failures
+    assert run.figures["rb_gohm"] == pytest.approx(2.0, rel=0.02)
+    assert f".include {(tmp_path / 'stand_in.spice').resolve()}" in (tmp_path / "runs/rb_stand_in/tt/s000/deck.sp").read_text()
 
 
 # figures read from the output
@@ -342,8 +357,6 @@ def test_command_fails_when_a_run_fails(tmp_path, capsys):
 
 
 # a bench of the project
-
-RB_DC = ROOT / "benches" / "rb_dc.sp"
 
 
 def test_given_netlist_takes_the_place_of_the_cell(tmp_path):

@@ -90,10 +90,28 @@ def kit_subcircuits(kit=prims.KIT):
     return frozenset(names)
 
 
+def included(bench, line):
+    """The file of an .include line of the bench, found beside the bench, or None."""
+    words = line.split()
+    if len(words) < 2 or words[0].lower() != ".include":
+        return None
+    path = pathlib.Path(words[1].strip("'\""))
+    if not path.is_absolute():
+        path = bench.path.parent / path
+    return path.resolve() if path.is_file() else None
+
+
 def find_netlists(bench, given=(), spice=SPICE, kit=prims.KIT):
-    """Netlist files for every cell the bench names: the given files first, then spice/CELL.spice."""
+    """Netlist files for every cell the bench names: the given files first, then spice/CELL.spice.
+
+    A cell that the bench defines itself, or in a file it includes, is left to the bench.
+    """
     files = []
     defined = definitions(bench.body)
+    for line in logical_lines(bench.body):
+        path = included(bench, line)
+        if path is not None:
+            defined |= definitions(path.read_text().splitlines())
     for path in map(pathlib.Path, given):
         if not path.is_file():
             raise SimError(f"no netlist at {path}")
@@ -123,19 +141,27 @@ def run_seed(seed, sample):
     return int.from_bytes(digest[:4], "big") % 2_000_000_000 + 1
 
 
-def kept(line, cells):
-    """False for the deck's own copies of what the runner supplies: kit corners, .temp, cell netlists."""
+def rewritten(bench, line, cells):
+    """None for the deck's own copies of what the runner supplies (kit corners, .temp, cell netlists).
+
+    The run folder is not the bench's folder, so an included file found beside the bench is named by its
+    whole path.
+    """
     words = line.split()
     if not words:
-        return True
+        return line
     keyword = words[0].lower()
     if keyword == ".lib" and len(words) >= 2 and pathlib.Path(words[1].strip("'\"")).name in LIBRARIES.values():
-        return False
+        return None
     if keyword == ".temp":
-        return False
-    if keyword == ".include" and len(words) >= 2 and pathlib.Path(words[1].strip("'\"")).stem.lower() in cells:
-        return False
-    return True
+        return None
+    if keyword == ".include" and len(words) >= 2:
+        if pathlib.Path(words[1].strip("'\"")).stem.lower() in cells:
+            return None
+        path = included(bench, line)
+        if path is not None:
+            return f".include {path}"
+    return line
 
 
 def check_body(bench):
@@ -163,7 +189,11 @@ def assemble(bench, corner, sample=0, seed=1, netlists=(), kit=prims.KIT):
     header += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     header += [f".include {pathlib.Path(path).resolve()}" for path in netlists]
 
-    body = [line.replace("{vdd}", f"{corner.vdd:g}") for line in bench.body if kept(line, cells)]
+    body = []
+    for line in bench.body:
+        line = rewritten(bench, line, cells)
+        if line is not None:
+            body.append(line.replace("{vdd}", f"{corner.vdd:g}"))
     label = f"* {bench.name} at {corner.name}, sample {sample}, seed {seed}"
     text = "\n".join([bench.title, label, *header, "", *body]) + "\n"
     return Deck(text, tuple(pathlib.Path(path) for path in netlists), ngspice_seed)
