@@ -85,7 +85,7 @@ A run fails, and contributes no value to the table, when:
 - a declared figure is missing, or the run prints no figure at all,
 - a value is not a finite number (``nan``, text, an empty value, a complex
   pair),
-- a figure is printed twice,
+- a figure is printed twice with different values,
 - a line of the output contains ``Error``, ``error:``, ``error!`` or
   ``simulation(s) aborted``, or ngspice exits with a non-zero status,
 - the run is stopped by the time-out.

@@ -164,9 +164,14 @@ def test_interrupted_simulation_fails(tmp_path):
     assert any("interrupted due to error" in reason for reason in run.failures)
 
 
-def test_repeated_figure_fails():
+def test_figure_repeated_with_another_value_fails():
     _, failures = read_figures("gain_db = 1\ngain_db = 2\n")
-    assert failures == ["figure gain_db is printed more than once"]
+    assert failures == ["figure gain_db is printed twice with different values"]
+
+
+def test_figure_of_a_measure_printed_again_is_read_once():
+    figures, failures = read_figures("vmax                =  9.957487e-01 at=  7.003000e-06\nvmax = 9.957487e-01\n")
+    assert figures == {"vmax": 0.9957487} and failures == []
 
 
 def test_garbled_line_fails_a_run(tmp_path):

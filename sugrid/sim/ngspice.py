@@ -63,8 +63,8 @@ def read_figures(output, expected=()):
         number = float(value.group("number"))
         if not math.isfinite(number):
             failures.append(f"figure {name} is not finite: {line.strip()!r}")
-        elif name in figures:
-            failures.append(f"figure {name} is printed more than once")
+        elif name in figures and figures[name] != number:
+            failures.append(f"figure {name} is printed twice with different values")
         else:
             figures[name] = number
     for name in expected:
