@@ -15,7 +15,8 @@ Every run is one ngspice process in batch mode on one thread
 ``OUT/BENCH/CORNER/sNNN``, which holds the assembled deck ``deck.sp``, the
 kit's ``.spiceinit`` and the log ``run.log``. Up to ``--jobs`` runs go at once,
 and by default as many as ``os.cpu_count()``. The table is printed and written
-to ``OUT/BENCH/results.csv``.
+to ``OUT/BENCH/results.csv``. A run empties its folder first, so two sweeps of
+the same testbench at the same time must be given different ``--out`` folders.
 
 Testbench
 ---------

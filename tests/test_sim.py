@@ -77,6 +77,16 @@ def test_wrong_kit_fails(capsys, tmp_path):
     assert "unknown kit 'nokit'" in capsys.readouterr().err
 
 
+def test_all_corners_in_the_order_of_the_table():
+    from sugrid.sim import pick
+    corners = read_corners(LOCKED)
+    assert [corner.name for corner in pick(corners, "all")][:3] == ["tt", "ss_cold_low", "ss_hot_low"]
+    assert len(pick(corners, "all")) == 10
+    assert [corner.name for corner in pick(corners, "ss_cold_low,tt,ss_cold_low")] == ["ss_cold_low", "tt"]
+    with pytest.raises(SimError, match=r"no corner named"):
+        pick(corners, ",")
+
+
 def chosen(name, mismatch=False):
     corner = read_corners(LOCKED)[name]
     return {path.name: section for path, section in sections(corner, mismatch)}
