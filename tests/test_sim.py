@@ -1,5 +1,6 @@
 import os
 import pathlib
+import re
 
 import pytest
 from conftest import ROOT
@@ -115,6 +116,25 @@ def test_typical_corner_and_mismatch_sections():
                                                     "cornerHBT.lib": "hbt_wcs_mismatch",
                                                     "cornerRES.lib": "res_wcs_mismatch",
                                                     "cornerCAP.lib": "cap_wcs_mismatch"}
+
+
+def sheet_of_rsil(section):
+    from sugrid.sim.corners import models
+    text = (models() / "cornerRES.lib").read_text()
+    block = re.search(rf"^\.LIB {section}$(.*?)^\.ENDL", text, re.MULTILINE | re.DOTALL | re.IGNORECASE).group(1)
+    return float(re.search(r"rsh_rsil\s*=\s*(\S+)", block).group(1))
+
+
+def test_resistor_corner_in_simulation(tmp_path):
+    body = ("i1 0 a 10u\nxr a 0 0 rsil w=1u l=100u\n"
+            ".control\nop\nlet r_kohm = v(a) / 10u / 1e3\necho r_kohm = $&r_kohm\n.endc")
+    runs, _ = run_bench(tmp_path, "rsil", body, corners="ff_hot_high,ff_hot_high_wcs,ss_cold_low,ss_cold_low_bcs",
+                        jobs=2)
+    resistance = {run.corner: run.figures["r_kohm"] for run in runs}
+    ratio = sheet_of_rsil("res_bcs") / sheet_of_rsil("res_wcs")
+    assert ratio < 0.9
+    assert resistance["ff_hot_high"] / resistance["ff_hot_high_wcs"] == pytest.approx(ratio, rel=0.01)
+    assert resistance["ss_cold_low_bcs"] / resistance["ss_cold_low"] == pytest.approx(ratio, rel=0.01)
 
 
 def test_deck_takes_the_corner(tmp_path):
