@@ -31,14 +31,14 @@ def sweep(bench_path, corner_names, samples=0, seed=1, jobs=None, out="build/sim
     """Runs a bench at every named corner and sample, one ngspice process in its own folder for each run."""
     if samples < 0:
         raise SimError(f"--mc must not be negative, got {samples}")
+    ngspice.spiceinit(kit)
+    if shutil.which("ngspice") is None:
+        raise SimError("ngspice is not on PATH")
     bench = read_bench(bench_path)
     corners = pick(read_corners(limits_path), corner_names)
     limits = read_limits(bench.name, limits_path)
     expected = tuple(dict.fromkeys(bench.expected + tuple(limits)))
     runs = plan(bench, corners, samples, seed, netlists, spice, kit)
-    ngspice.spiceinit(kit)
-    if shutil.which("ngspice") is None:
-        raise SimError("ngspice is not on PATH")
 
     root = pathlib.Path(out) / bench.name
 
