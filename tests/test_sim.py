@@ -88,6 +88,18 @@ def test_all_corners_in_the_order_of_the_table():
         pick(corners, ",")
 
 
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimError, match=r"ngspice is not on PATH"):
+        sweep(RB_DC, "tt", limits_path=LOCKED, out=tmp_path / "runs")
+
+
+def test_missing_kit_root_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimError, match=r"PDK_ROOT is not set"):
+        sweep(RB_DC, "tt", limits_path=LOCKED, out=tmp_path / "runs")
+
+
 def chosen(name, mismatch=False):
     corner = read_corners(LOCKED)[name]
     return {path.name: section for path, section in sections(corner, mismatch)}
