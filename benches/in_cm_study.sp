@@ -1,4 +1,5 @@
 in_cm_study: input common mode of the input quad and the pseudo-resistors under gate leakage
+* figures: in_cm_shift_mv in_dm_shift_mv rb_gohm
 
 vdd vdd 0 {vdd}
 vss vss 0 0
