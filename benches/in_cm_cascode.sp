@@ -1,5 +1,5 @@
 in_cm_cascode: input common mode under gate leakage with NMOS cascodes on M1a and M2a
-* figures: in_cm_shift_mv in_dm_shift_mv rb_gohm
+* figures: in_cm_shift_mv in_dm_shift_mv rb_gohm gate_pa
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -75,6 +75,9 @@ let root = 0
 let stable = 0
 let fold_v = 0
 let casgate_v = 0
+let gate_pa = 0
+let mirror_v = 0
+let tail_v = 0
 
 * The net current that the cells deliver into an input falls through zero
 * where the input would settle. Common mode and difference are found in
@@ -87,6 +90,10 @@ while pass < 6
     dc vcm 0.05 1.05 0.005
     let x = v(cm)
     let f = i(vgatep) + i(vchainp) + i(vgaten) + i(vchainn)
+    * point 110 of the first sweep has both inputs at VCM
+    if pass = 0
+      let gate_pa = 1e12 * i(vgatep)[110]
+    end
   else
     alter vcm dc = $&common
     dc vhalf -0.15 0.15 0.0025
@@ -137,6 +144,8 @@ alter vhalf dc = $&halfdiff
 op
 let fold_v = v(fold1)
 let casgate_v = v(casgate)
+let mirror_v = v(mirror3)
+let tail_v = v(tail)
 ac lin 1 0.1 0.1
 if length(frequency) < 1
   echo in_cm_cascode: no ac solution at the operating point
@@ -159,6 +168,9 @@ echo inn_v = $&inn_v
 echo in_cm_shift_mv = $&in_cm_shift_mv
 echo in_dm_shift_mv = $&in_dm_shift_mv
 echo rb_gohm = $&rb_gohm
+echo gate_pa = $&gate_pa
+echo mirror_v = $&mirror_v
+echo tail_v = $&tail_v
 echo fold_v = $&fold_v
 echo casgate_v = $&casgate_v
 quit 0

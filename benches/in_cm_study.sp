@@ -1,5 +1,5 @@
 in_cm_study: input common mode of the input quad and the pseudo-resistors under gate leakage
-* figures: in_cm_shift_mv in_dm_shift_mv rb_gohm
+* figures: in_cm_shift_mv in_dm_shift_mv rb_gohm gate_pa
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -66,6 +66,9 @@ let moved_dm = 1
 let pass = 0
 let root = 0
 let stable = 0
+let gate_pa = 0
+let mirror_v = 0
+let tail_v = 0
 
 * The net current that the cells deliver into an input falls through zero
 * where the input would settle. Common mode and difference are found in
@@ -78,6 +81,10 @@ while pass < 6
     dc vcm 0.05 1.05 0.005
     let x = v(cm)
     let f = i(vgatep) + i(vchainp) + i(vgaten) + i(vchainn)
+    * point 110 of the first sweep has both inputs at VCM
+    if pass = 0
+      let gate_pa = 1e12 * i(vgatep)[110]
+    end
   else
     alter vcm dc = $&common
     dc vhalf -0.15 0.15 0.0025
@@ -125,6 +132,9 @@ end
 destroy all
 alter vcm dc = $&common
 alter vhalf dc = $&halfdiff
+op
+let mirror_v = v(mirror3)
+let tail_v = v(tail)
 ac lin 1 0.1 0.1
 if length(frequency) < 1
   echo in_cm_study: no ac solution at the operating point
@@ -147,6 +157,9 @@ echo inn_v = $&inn_v
 echo in_cm_shift_mv = $&in_cm_shift_mv
 echo in_dm_shift_mv = $&in_dm_shift_mv
 echo rb_gohm = $&rb_gohm
+echo gate_pa = $&gate_pa
+echo mirror_v = $&mirror_v
+echo tail_v = $&tail_v
 quit 0
 .endc
 
