@@ -1,5 +1,5 @@
 quad_noise: input-referred noise of one half input device at 5 uA, the built size and the cascoded attempt's size
-* figures: built_20k_nv built_20m_nv cascoded_20k_nv
+* figures: built_20k_nv built_20m_nv cascoded_20k_nv built_gm_us
 
 * Each device takes 5 uA from an ideal source and sits with its source 0.3 V
 * above its bulk, as in the quad. A large inductor holds its gate 0.14 V below
@@ -29,6 +29,10 @@ set num_threads=1
 let built_20k_nv = 0
 let built_20m_nv = 0
 let cascoded_20k_nv = 0
+let built_gm_us = 0
+
+op
+let built_gm_us = 1e6 * @n.xbuilt.nsg13_lv_nmos[gm]
 
 noise v(drain1) vin1 lin 3 19k 21k
 let built_20k_nv = 1e9 * noise1.inoise_spectrum[1]
@@ -40,6 +44,7 @@ let cascoded_20k_nv = 1e9 * noise5.inoise_spectrum[1]
 echo built_20k_nv = $&built_20k_nv
 echo built_20m_nv = $&built_20m_nv
 echo cascoded_20k_nv = $&cascoded_20k_nv
+echo built_gm_us = $&built_gm_us
 quit 0
 .endc
 
