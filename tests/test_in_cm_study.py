@@ -135,3 +135,12 @@ def test_settling_bench(tmp_path):
     assert outcome.passed, outcome.failures
     assert outcome.figures["inp_v"] == pytest.approx(0.599, abs=2e-5)
     assert outcome.figures["in_cm_shift_mv"] == pytest.approx(1.0, abs=0.02)
+
+
+# With 1e15 Ohm to VCM, 1 pA charges the 4.5 pF of inp at 0.2 V/s to the end of the run.
+def test_settling_bench_still_moving(tmp_path):
+    outcome = simulate(tmp_path, "in_cm_settle", quad("ileak 0 inp 1p"), pseudores("1e15", "1g"),
+                       ("inp_v", "inn_v", "in_cm_shift_mv"))
+    assert not outcome.passed
+    assert not outcome.figures
+    assert "still moving" in (tmp_path / "run" / "run.log").read_text()

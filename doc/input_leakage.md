@@ -43,7 +43,7 @@ The outputs are held, so in_dm_shift_mv is an open-loop difference. In the close
 
 ### Runs
 
-Every figure below comes from commit 08a3aca, built with `make build`, with these commands:
+Every figure below comes from commit afc285f, built with `make build`, with these commands:
 
 ```
 sugrid sim in_cm_study --corners all --jobs 3 --out build/sim/a1
@@ -136,7 +136,7 @@ Attempt 2 misses in_cm at tt, ss_cold_low, sf_cold_low and ss_cold_low_bcs, and 
 * 1 GOhm against 3 GOhm, in both orders, gives 1.0 GOhm;
 * gate currents that follow the other input settle at the solution of the coupled equations (4/3 mV on each input);
 * a current that leaves no zero in the sweep, a current with two settling points, capacitors with no DC path, a negative resistor, coupling too strong to settle in three passes, a missing cell and a broken cell line each give no figure and a failed run;
-* `in_cm_cascode` reads the 1 pA case and `in_cm_settle` settles at 1 mV below VCM in the same way.
+* `in_cm_cascode` reads the 1 pA case, `in_cm_settle` settles at 1 mV below VCM in the same way, and `in_cm_settle` fails when 1 pA charges the inputs through 1e15 Ohm, which leaves them still moving at 40 s.
 
 `tests/test_quad_noise.py` compares the white noise floor of the built half device in `quad_noise` at ss, 125 C with sqrt(2 q I) / gm from its operating point (within 10 %).
 
