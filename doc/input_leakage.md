@@ -1,6 +1,6 @@
 # Input common mode under gate leakage
 
-The CVC inputs (inp, inn) have no DC path other than the two pseudo-resistors of `cvc_rb`, which tie them to the outputs at VCM. The gate oxide of the input quad of `rfc_quad` leaks, so at the operating point each input settles where the gate current of its two half devices equals the current through its Rb. Row in_cm of the specification bounds the distance of either input from VCM. The remedies named in the sugrid architecture (section "Gate leakage at the inputs") and in finding 8 of the design review are compared here on the schematic, one attempt at a time, before `rfc_ota` is drawn.
+The CVC inputs (inp, inn) have no DC path other than the two pseudo-resistors of `cvc_rb`, which tie them to the outputs at VCM. The gate oxide of the input quad of `rfc_quad` leaks, so at the operating point each input settles where the gate current of its two half devices equals the current through its Rb. Row in_cm of the specification bounds the distance of either input from VCM. The remedies named in the sugrid architecture (section "Gate leakage at the inputs") and in finding 8 of "Design review of the CVC plan" are compared here on the schematic, one attempt at a time, before `rfc_ota` is drawn.
 
 ## Testbench
 
@@ -10,7 +10,7 @@ The CVC inputs (inp, inn) have no DC path other than the two pseudo-resistors of
 | --- | --- | --- |
 | outn, outp | 0.6 V | VCM |
 | rotor | 0 V | VB of the sensor model |
-| tail | drain of an NMOS tail at 20 uA | sg13_lv_nmos of 40 um / 2 um in 4 fingers, mirroring an ideal 20 uA from an equal diode; the tail of `rfc_ota` is not drawn yet, so this size is the testbench's own |
+| tail | drain of an NMOS tail at 20 uA | sg13_lv_nmos of 40 um / 2 um in 4 fingers, mirroring an ideal 20 uA from an equal diode (a size of the testbench's own, because the tail of `rfc_ota` is not drawn yet) |
 | a, b | vdd - 0.15 V | the share of M3a in the 0.3 V top headroom of M3a and M5 (architecture, section "Headroom at 1.1 V") |
 | mirror3, mirror4 | vdd - Vsg(M3b) | an ideal buffer of a diode-connected replica of M3b as `rfc_mirror` draws it (sg13_lv_pmos of 16 um / 5 um, 2 fingers) at IT/4 = 5 uA |
 
@@ -33,17 +33,17 @@ The outputs are held, so in_dm_shift_mv is an open-loop difference. In the close
 
 ### Second method
 
-`benches/in_cm_settle.sp` holds the same circuit with the inputs floating on their sensor capacitances. It starts both inputs at VCM, runs a 40 s transient and prints the inputs at 40 s, provided they moved less than 1 mV over the last 10 s. The two methods agree within 0.15 mV.
+`benches/in_cm_settle.sp` holds the same circuit with the inputs floating on their sensor capacitances. It starts both inputs at VCM, runs a 40 s transient and prints the inputs at 40 s, provided they moved less than 1 mV over the last 10 s. The two methods agree within 0.16 mV.
 
 | Corner | inp_v, in_cm_study | inp_v, in_cm_settle |
 | --- | --- | --- |
-| tt | 0.62776 | 0.62791 |
-| ss_cold_low | 0.39916 | 0.39916 |
-| ff_hot_high | 0.72598 | 0.72600 |
+| tt | 0.627757 | 0.627911 |
+| ss_cold_low | 0.399156 | 0.399163 |
+| ff_hot_high | 0.725978 | 0.725996 |
 
 ### Runs
 
-Every figure below comes from commit afc285f, built with `make build`, with these commands:
+Every figure in this report comes from commit afc285f, built with `make build`, with these commands:
 
 ```
 sugrid sim in_cm_study --corners all --jobs 3 --out build/sim/a1
@@ -79,7 +79,7 @@ The corner tables give the nominal run (sample 0). The mismatch tables give the 
 | tt | 20 | 26.0 to 29.7 | 0.51 | 719 |
 | ss_cold_low | 20 | 198.5 to 203.7 | 0.55 | 9.92e4 |
 
-Attempt 1 misses in_cm at seven of the ten corners. At the -40 C corners on 1.1 V the gates draw about 1 pA at VCM, which the chains cannot carry, and the inputs fall until the gate current stops at 0.40 V to 0.44 V, leaving the tail 0.125 V to 0.18 V. On 1.4 V the drains of M1a and M2a sit at 1.25 V and the diode nodes at 0.88 V or more, so the gate-drain overlaps return current into the inputs (20 pA at ff_cold_high, 116 pA at ff_hot_high) and the inputs rise by 126 mV to 207 mV.
+Attempt 1 misses in_cm at seven of the ten corners. At the -40 C corners on 1.1 V the gates draw about 1 pA at VCM, which the chains cannot carry, and the inputs fall until the gate current stops at 0.40 V to 0.44 V, leaving the tail 0.125 V to 0.18 V. On 1.4 V the drains of M1a and M2a sit at 1.25 V and the diode nodes at 0.88 V or more, so the gates return current into the inputs (20 pA at ff_cold_high, 116 pA at ff_hot_high), largely through the gate-drain overlaps and the inputs rise by 126 mV to 207 mV.
 
 ## Attempt 2: NMOS cascodes on M1a and M2a
 
@@ -122,7 +122,7 @@ Values are in nV/sqrt(Hz). The quad column is the half device times sqrt(1.25).
 | tt | 20 | 219.0 to 222.7 | 0.55 | 555 |
 | ss_cold_low | 20 | 342.4 to 343.6 | 0.69 | 8.91e4 |
 
-The cascodes remove most of the gate-drain current of M1a and M2a. At the 125 C corners the inputs now stay within 37 mV of VCM, at ff_cold_high within 85 mV, and Rb at ff_hot_high is 2.43 GOhm. What remains at VCM is the current that the gates draw into the channel, and at tt and at the -40 C corners on 1.1 V it pulls the inputs down by 220 mV to 343 mV. At ss_cold_low the tail is left with 19 mV.
+The cascodes take away most of the current that the gate-drain overlaps of M1a and M2a return, and gate_pa at ff_hot_high falls from 116 pA to 10 pA. At the 125 C corners the inputs now stay within 37 mV of VCM, at ff_cold_high within 85 mV, and Rb at ff_hot_high is 2.43 GOhm. What remains at VCM is the current that the gates draw into the channel, and at tt and at the -40 C corners on 1.1 V it pulls the inputs down by 220 mV to 343 mV. At ss_cold_low the tail is left with 19 mV.
 
 Attempt 2 misses in_cm at tt, ss_cold_low, sf_cold_low and ss_cold_low_bcs, and in every mismatch sample at tt and ss_cold_low. It is not the choice, and neither `sugrid/sizing.py` nor `rfc_quad` is changed. No other cascode bias was run. Attempt 1 is the same circuit with the drains of M1a and M2a at vdd - 0.15 V, the highest that the headroom allows and the bias at which the gate-drain current pushes the inputs up the most, and it still leaves the inputs 201 mV low at ss_cold_low. A bias between the two is therefore not expected to meet that corner.
 
@@ -142,6 +142,6 @@ Attempt 2 misses in_cm at tt, ss_cold_low, sf_cold_low and ss_cold_low_bcs, and 
 
 ## Limits of the study
 
-The kit's mismatch sections vary the threshold, mobility, width and length of each device, but not its oxide thickness or tunnelling parameters. The mismatch samples therefore carry gate-current mismatch only through the channel potential, which is why in_dm_shift_mv stays below 0.7 mV, and they say nothing about the mismatch of the tunnelling itself.
+The kit's mismatch sections vary the threshold, mobility, width and length of each device, but not its oxide thickness or tunnelling parameters. The mismatch samples therefore carry gate-current mismatch only through the channel potential, which is the likely reason why in_dm_shift_mv stays below 0.7 mV, and they say nothing about the mismatch of the tunnelling itself.
 
 The folding nodes, diode nodes and tail bias are held by ideal sources and a testbench tail, not by `rfc_ota`. The NWell junctions of `cvc_rb` are in neither of its netlists and are not simulated. At -40 C, rb_gohm is read low for the reasons given for rb_dc.
