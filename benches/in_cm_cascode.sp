@@ -92,6 +92,10 @@ while pass < 6
     let f = i(vgatep) + i(vchainp) + i(vgaten) + i(vchainn)
     * point 110 of the first sweep has both inputs at VCM
     if pass = 0
+      if abs(x[110] - vcm) > 1u
+        echo in_cm_cascode: sweep point 110 is not at VCM
+        quit 1
+      end
       let gate_pa = 1e12 * i(vgatep)[110]
     end
   else

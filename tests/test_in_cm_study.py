@@ -1,3 +1,6 @@
+import shutil
+import subprocess
+
 import pytest
 from conftest import ROOT
 
@@ -18,14 +21,14 @@ def pseudores(first="1g", second="1g"):
                       f"rsecond inn outp {second}", ".ends cvc_rb", ""])
 
 
-def simulate(folder, bench, quad_text, rb_text, expected=FIGURES):
+def simulate(folder, bench, quad_text, rb_text, expected=FIGURES, benches=BENCHES):
     netlists = []
     for name, text in (("rfc_quad", quad_text), ("cvc_rb", rb_text)):
         path = folder / "cells" / f"{name}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         netlists.append(path)
-    text = deck.assemble(deck.read_bench(BENCHES / f"{bench}.sp"), TT, netlists=netlists).text
+    text = deck.assemble(deck.read_bench(benches / f"{bench}.sp"), TT, netlists=netlists).text
     return ngspice.run(folder / "run", text, netlists, expected, time_out=300)
 
 
@@ -44,9 +47,10 @@ def assert_failed(folder, quad_text, rb_text=None, reason="", bench="in_cm_study
 
 # 1 pA through 1 GOhm to VCM
 
-@pytest.mark.parametrize("source, inp", [("ileak 0 inp 1p", 0.601), ("ileak inp 0 1p", 0.599)])
-def test_one_picoampere(tmp_path, source, inp):
+@pytest.mark.parametrize("source, inp, gate", [("ileak 0 inp 1p", 0.601, 1.0), ("ileak inp 0 1p", 0.599, -1.0)])
+def test_one_picoampere(tmp_path, source, inp, gate):
     figures = measured(tmp_path, quad(source))
+    assert figures["gate_pa"] == pytest.approx(gate, abs=1e-6)
     assert figures["inp_v"] == pytest.approx(inp, abs=2e-5)
     assert figures["inn_v"] == pytest.approx(0.6, abs=2e-5)
     assert figures["in_cm_shift_mv"] == pytest.approx(1.0, abs=0.02)
@@ -144,3 +148,18 @@ def test_settling_bench_still_moving(tmp_path):
     assert not outcome.passed
     assert not outcome.figures
     assert "still moving" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_shifted_sweep_fault(tmp_path):
+    patch = ROOT / "tests" / "faults" / "in_cm_sweep_shifted.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    copy = tmp_path / "copy"
+    (copy / "benches").mkdir(parents=True)
+    shutil.copy(BENCHES / "in_cm_study.sp", copy / "benches")
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    outcome = simulate(tmp_path, "in_cm_study", quad("ileak 0 inp 1p"), pseudores(), benches=copy / "benches")
+    assert not outcome.passed
+    assert not outcome.figures
+    assert "sweep point 110 is not at VCM" in (tmp_path / "run" / "run.log").read_text()
