@@ -43,7 +43,7 @@ The outputs are held, so in_dm_shift_mv is an open-loop difference. In the close
 
 ### Runs
 
-Every figure in this report comes from commit afc285f, built with `make build`, with these commands:
+Every figure in this report comes from commit f2b3fb6, built with `make build`, with these commands:
 
 ```
 sugrid sim in_cm_study --corners all --jobs 3 --out build/sim/a1
@@ -130,12 +130,13 @@ Attempt 2 misses in_cm at tt, ss_cold_low, sf_cold_low and ss_cold_low_bcs, and 
 
 `tests/test_in_cm_study.py` runs the testbenches through the `sugrid sim` deck assembly and reader on ideal stand-ins of `rfc_quad` and `cvc_rb`:
 
-* 1 pA into or out of inp through 1 GOhm to VCM gives inp 1 mV above or below VCM, 1 mV of difference and 1.0 GOhm;
+* 1 pA into or out of inp through 1 GOhm to VCM gives inp 1 mV above or below VCM, 1 mV of difference, 1.0 GOhm and a gate_pa of +1 or -1;
 * 1 pA on inp and 2 pA on inn, and the reverse, both give 2 mV;
 * 99 pA and 101 pA into 1 GOhm read 99 mV and 101 mV;
 * 1 GOhm against 3 GOhm, in both orders, gives 1.0 GOhm;
 * gate currents that follow the other input settle at the solution of the coupled equations (4/3 mV on each input);
 * a current that leaves no zero in the sweep, a current with two settling points, capacitors with no DC path, a negative resistor, coupling too strong to settle in three passes, a missing cell and a broken cell line each give no figure and a failed run;
+* a common-mode sweep shifted by 5 mV (the planted bug `tests/faults/in_cm_sweep_shifted.patch`, applied to a copy) fails, because gate_pa would no longer be read at VCM;
 * `in_cm_cascode` reads the 1 pA case, `in_cm_settle` settles at 1 mV below VCM in the same way, and `in_cm_settle` fails when 1 pA charges the inputs through 1e15 Ohm, which leaves them still moving at 40 s.
 
 `tests/test_quad_noise.py` compares the white noise floor of the built half device in `quad_noise` at ss, 125 C with sqrt(2 q I) / gm from its operating point (within 10 %).
