@@ -251,6 +251,25 @@ def test_nonzero_exit_fails(tmp_path):
     assert run.failures == ["ngspice exited with status 3"]
 
 
+def test_reason_echoed_by_a_failed_bench_is_kept(tmp_path):
+    body = "r1 a 0 1k\n.control\nop\necho message: no crossing in pass 2\nquit 1\n.endc"
+    run = only(run_bench(tmp_path, "message", body)[0])
+    assert run.failures == ["ngspice exited with status 1", "bench says: message: no crossing in pass 2"]
+
+
+def test_reason_of_another_bench_is_not_taken(tmp_path):
+    body = "r1 a 0 1k\n.control\nop\necho other: no crossing\nquit 1\n.endc"
+    run = only(run_bench(tmp_path, "message", body)[0])
+    assert run.failures == ["ngspice exited with status 1"]
+
+
+def test_echo_of_a_passing_bench_is_no_failure(tmp_path):
+    body = "r1 a 0 1k\n.control\nop\necho message: swept once\necho gain_db = 35\n.endc"
+    run = only(run_bench(tmp_path, "message", body)[0])
+    assert run.passed
+    assert run.figures == {"gain_db": 35.0}
+
+
 def test_time_out_fails(tmp_path):
     body = "r1 a 0 1k\n.control\nlet n = 0\ndowhile n >= 0\nlet n = n + 1\nend\necho gain_db = 35\n.endc"
     run = only(run_bench(tmp_path, "forever", body, time_out=2)[0])

@@ -77,6 +77,15 @@ def errors(output):
     return [line.strip() for line in output.splitlines() if ERROR.search(line)]
 
 
+def messages(output, deck):
+    """Lines that the bench echoes as 'BENCH: reason', BENCH being the word that opens its title line."""
+    title = deck.splitlines()[0] if deck else ""
+    name = title.split(":", 1)[0].strip()
+    if ":" not in title or not re.fullmatch(r"\w+", name):
+        return []
+    return [line.strip() for line in output.splitlines() if line.startswith(f"{name}: ")]
+
+
 def run(folder, deck, expected=(), time_out=TIME_OUT, kit=prims.KIT):
     """Runs one deck with ngspice in batch mode, on one thread, in its own emptied folder."""
     program = shutil.which("ngspice")
@@ -110,5 +119,5 @@ def run(folder, deck, expected=(), time_out=TIME_OUT, kit=prims.KIT):
     if not figures and not failures:
         failures.append("the run printed no figure")
     if failures:
-        return Outcome({}, failures)
+        return Outcome({}, failures + [f"bench says: {line}" for line in messages(stdout, deck)])
     return Outcome(figures, [])
