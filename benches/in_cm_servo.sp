@@ -1,5 +1,5 @@
 in_cm_servo: input common mode with a common-mode servo under gate leakage
-* figures: in_cm_shift_mv in_dm_shift_mv rb_gohm gate_pa servo_p_pa servo_n_pa
+* figures: in_cm_shift_mv in_dm_shift_mv rb_gohm gate_pa servo_p_pa servo_n_pa servo_fa gate_fa chain_fa
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -52,6 +52,14 @@ xservo servop servon outn outp nbias pbias vdd vss in_servo
 ibiasn vdd nbias 20n
 ibiasp pbias 0 1n
 
+* sense currents at 1 V/pA, for the noise of each cell into the held inputs
+hservop servocp 0 vservop 1e12
+hservon servocn 0 vservon 1e12
+hgatep gatecp 0 vgatep 1e12
+hgaten gatecn 0 vgaten 1e12
+hchainp chaincp 0 vchainp 1e12
+hchainn chaincn 0 vchainn 1e12
+
 .nodeset v(ref)=0.5 v(tail)=0.3 v(replica)=0.55
 
 * The chain nodes of cvc_rb resolve to no better than ten millivolts at -40 C
@@ -78,6 +86,9 @@ let mirror_v = 0
 let tail_v = 0
 let servo_p_pa = 0
 let servo_n_pa = 0
+let servo_fa = 0
+let gate_fa = 0
+let chain_fa = 0
 
 * The net current that the cells deliver into an input falls through zero
 * where the input would settle. Common mode and difference are found in
@@ -157,6 +168,14 @@ let mirror_v = v(mirror3)
 let tail_v = v(tail)
 let servo_p_pa = 1e12 * i(vservop)
 let servo_n_pa = 1e12 * i(vservon)
+
+* differential noise current of each cell at 20 kHz, in fA/sqrt(Hz)
+noise v(servocp, servocn) vchainp lin 1 20k 20k
+let servo_fa = 1e3 * mean(onoise_spectrum)
+noise v(gatecp, gatecn) vchainp lin 1 20k 20k
+let gate_fa = 1e3 * mean(onoise_spectrum)
+noise v(chaincp, chaincn) vchainp lin 1 20k 20k
+let chain_fa = 1e3 * mean(onoise_spectrum)
 ac lin 1 0.1 0.1
 if length(frequency) < 1
   echo in_cm_servo: no ac solution at the operating point
@@ -184,6 +203,9 @@ echo mirror_v = $&mirror_v
 echo tail_v = $&tail_v
 echo servo_p_pa = $&servo_p_pa
 echo servo_n_pa = $&servo_n_pa
+echo servo_fa = $&servo_fa
+echo gate_fa = $&gate_fa
+echo chain_fa = $&chain_fa
 quit 0
 .endc
 

@@ -1,4 +1,5 @@
 rb_dc_replica: incremental resistance of the replica-biased pseudo-resistors at 0.1 Hz
+* figures: rb_gohm
 
 vss vss 0 0
 vinp inp 0 dc 0 ac 1

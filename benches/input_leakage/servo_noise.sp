@@ -1,4 +1,5 @@
 servo_noise: noise at the inputs of the quad, the pseudo-resistors and the common-mode servo at 20 kHz
+* figures: vn_in_nv
 
 vdd vdd 0 {vdd}
 vss vss 0 0
