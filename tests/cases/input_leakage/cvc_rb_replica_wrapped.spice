@@ -1,0 +1,6 @@
+* cvc_rb_replica behind the ports of cvc_rb, with ideal 10 nA sinks in place of the bias generator
+.subckt cvc_rb inp outn inn outp vss
+xreplica inp outn inn outp biasp biasn vss cvc_rb_replica
+ibiasp biasp vss 10n
+ibiasn biasn vss 10n
+.ends cvc_rb
