@@ -126,6 +126,123 @@ The cascodes take away most of the current that the gate-drain overlaps of M1a a
 
 Attempt 2 misses in_cm at tt, ss_cold_low, sf_cold_low and ss_cold_low_bcs, and in every mismatch sample at tt and ss_cold_low. It is not the choice, and neither `sugrid/sizing.py` nor `rfc_quad` is changed. No other cascode bias was run. Attempt 1 is the same circuit with the drains of M1a and M2a at vdd - 0.15 V, the highest that the headroom allows and the bias at which the gate-drain current pushes the inputs up the most, and it still leaves the inputs 201 mV low at ss_cold_low. A bias between the two is therefore not expected to meet that corner.
 
+## Attempt 3: chains with replica-biased gates
+
+`benches/input_leakage/cvc_rb_replica.spice` holds the candidate cell `cvc_rb_replica`. Each Rb keeps the two anti-parallel chains of attempt 1, an end device of 0.25 um / 0.5 um, eight big devices of 0.5 um / 10 um and a second end device, every one an sg13_lv_pmos with its bulk on its own source. Every gate of both chains of an Rb is on one bias line (biasp for the Rb of inp, biasn for that of inn), the end devices' gates included, because a diode-connected end device carries far less than 1 pA at -40 C, as in attempt 1.
+
+The bias line is the gate and drain of a replica, an sg13_lv_pmos of 120 um / 10 um in 12 fingers whose source and bulk sit on the output end of its Rb (outn or outp), which the common-mode loop holds at VCM. The bias generator sinks 10 nA from each bias line, an NMOS current taken from its distribution. In the testbenches this is an ideal 10 nA sink.
+
+| Quantity | Value |
+| --- | --- |
+| Replica current | 10 nA for each Rb, sunk by the bias generator |
+| Replica | 120 um / 10 um, 12 fingers, source on outn or outp |
+| Current density of a big device | 10 nA x 0.5 / 120 = 42 pA at the replica's Vsg |
+| Big devices, end devices | as attempt 1, gates on the bias line |
+
+The replica sets Vsg of a big device whose source is at VCM, so each big device can carry about 42 pA at every temperature. This is why the chains conduct at -40 C, where the diode-connected chains of attempt 1 do not. Rb at ff, 125 C does not hold. An Rb whose incremental resistance stays at or above 1.59 GOhm over 0.1 V carries at most 0.1 V / 1.59 GOhm = 63 pA at 0.1 V. The gates deliver 116 pA at ff_hot_high (gate_pa), so no fixed bias meets in_cm and row rb there together, and the replica only sets where the two trade.
+
+`benches/in_cm_replica.sp` is `in_cm_study` with the replica cell, its two sinks, ngspice's gmin and source stepping left on and the default vntol. With Newton alone the first sweep point fails at tt and at the -40 C corners, where the devices next to an input forced 0.55 V below VCM are off. Gmin stepping has returned wrong chain voltages for the diode-connected chains, which conduct femtoamperes at -40 C (see the rb_dc testbench), while the biased chains conduct picoamperes there. At the five corners where Newton alone converges, `in_cm_study` on the same cell (through `tests/cases/input_leakage/cvc_rb_replica_wrapped.spice`) agrees with `in_cm_replica` within 0.0001 mV (54.007 mV at ff_hot_high, 8.3849 mV against 8.3848 mV at ff_hot_low). Row rb is read by `benches/input_leakage/rb_dc_replica.sp`, which is `rb_dc` on the same cell with the sinks and the same options.
+
+| Corner | inp_v (V) | in_cm_shift_mv | gate_pa | rb_gohm at the inputs | rb_gohm, rb_dc_replica |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.601 | 0.53 | 0.832 | 1.885 | 0.091 |
+| ss_cold_low | 0.598 | 1.91 | -0.973 | 1.958 | 0.042 |
+| ss_hot_low | 0.598 | 1.76 | -0.432 | 3.377 | 0.334 |
+| ff_hot_high | 0.654 | 54.0 | 116 | 0.371 | 0.136 |
+| ff_cold_high | 0.612 | 12.3 | 20.0 | 0.592 | 0.028 |
+| ff_hot_low | 0.608 | 8.38 | 9.63 | 1.036 | 0.136 |
+| sf_cold_low | 0.597 | 2.65 | -1.31 | 1.320 | 0.031 |
+| fs_hot_high | 0.653 | 53.1 | 50.5 | 0.848 | 0.292 |
+| ss_cold_low_bcs | 0.598 | 1.91 | -0.973 | 1.958 | 0.042 |
+| ff_hot_high_wcs | 0.654 | 54.0 | 116 | 0.371 | 0.136 |
+
+| Corner | Samples | in_cm_shift_mv, least to largest | in_dm_shift_mv, largest | rb_gohm, least |
+| --- | --- | --- | --- | --- |
+| tt | 20 | 0.47 to 0.61 | 0.11 | 1.84 |
+| ss_cold_low | 20 | 1.88 to 1.99 | 0.10 | 1.90 |
+
+Attempt 3 meets in_cm at every corner and in every sample, with 54.0 mV at ff_hot_high the largest. It misses row rb at every corner, with 0.028 GOhm to 0.33 GOhm against 2.355 GOhm for the present `cvc_rb`, and Rb at the settled inputs is below 1.59 GOhm at ff_hot_high, ff_cold_high, ff_hot_low, sf_cold_low and fs_hot_high. The least incremental resistance of rb_dc_replica lies at +0.1 V. There the source of the devices next to the input rises above the replica's source, so they conduct more, and the more so at -40 C, where the thermal voltage is smallest. At 0.136 GOhm the zero of Rb and CFB lies at 23 kHz, above the 20 kHz carrier, and eq. (10) of the reference paper fails by a factor of 12.
+
+Attempt 3 therefore does not meet its aim, and it is not the choice. `pseudores`, `cvc_rb` and `sugrid/sizing.py` are unchanged.
+
+## Attempt 4: input common-mode servo
+
+`benches/input_leakage/in_servo.spice` holds the candidate cell `in_servo`, of kit devices only. A differential-difference stage compares inp + inn with outn + outp and drives ctl. ctl turns on a PMOS sink on each input, and a small fixed PMOS source feeds each input from vdd.
+
+| Part | Devices |
+| --- | --- |
+| sense pairs | sg13_lv_nmos 2 um / 2 um, gates on inp and outn, and on inn and outp, drains joined to ctl and to the mirror |
+| tails | sg13_lv_nmos 1 um / 4 um, 20 nA each, mirrored from nbias |
+| load | sg13_lv_pmos 1 um / 4 um mirror, output ctl |
+| sinks | sg13_lv_pmos 0.15 um / 0.13 um on each input, gate on ctl, bulk on its input in a well of its own |
+| sink cascodes | sg13_lv_pmos 1 um / 1 um, gate on vss, bulk on its source |
+| fixed sources | sg13_lv_pmos 0.15 um / 10 um from vdd, gate on pbias |
+| source replica | sg13_lv_pmos 10 um / 2 um, diode on pbias |
+| bias | 20 nA into nbias (a PMOS current of the bias generator) and 1 nA sunk from pbias (an NMOS current) |
+
+The servo draws 61 nA. The gates deliver current into the inputs at 1.4 V and at 125 C and draw it at -40 C on 1.1 V, so the servo must both sink and source. The fixed sources give the net 1 pA at ss_cold_low, and the sinks take up to 65 pA net at ff_hot_high. The sinks are PMOS because an LV NMOS of least width at ff, 125 C still conducted nanoamperes with its gate on its source in a one-device run outside the repository, while a PMOS is turned off by ctl near vdd. The cascodes are meant to hold the sink drains near |Vth| and so limit the drain junction current of the sinks at 125 C. Their effect was not measured on its own. The pseudo-resistors are those of attempt 1, so row rb keeps the 2.355 GOhm of `rb_dc` at ff_hot_high.
+
+`benches/in_cm_servo.sp` is `in_cm_study` with the servo on both inputs through sense sources of its own, counted in the current that the cells deliver. It keeps Newton alone and vntol = 100 mV. It differs in three points, each for a failure seen in a run. The difference is swept over 60 mV in all instead of 0.3 V, because Newton alone fails from a difference of 0.15 V at ff_hot_high and from 0.05 V in one mismatch sample at ss_cold_low. Ten passes of each search are made instead of three, because under mismatch the servo ties the common mode to the difference. A move of 5 mV counts as settled instead of 1 mV, because at -40 C the chain nodes resolve to about 10 mV and move the common root by up to 3 mV from pass to pass. servo_p_pa is the current that the servo delivers into inp at the settled inputs, positive when it pushes the input up, as gate_pa.
+
+| Corner | inp_v (V) | in_cm_shift_mv | gate_pa | servo_p_pa | rb_gohm at the inputs |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.610 | 10.4 | 0.834 | 0.399 | 733.7 |
+| ss_cold_low | 0.612 | 12.4 | -0.973 | 0.989 | 1.223e5 |
+| ss_hot_low | 0.600 | 0.45 | -0.431 | 0.553 | 22.20 |
+| ff_hot_high | 0.616 | 15.9 | 116 | -65.1 | 2.431 |
+| ff_cold_high | 0.615 | 15.1 | 20.0 | -17.8 | 4183 |
+| ff_hot_low | 0.602 | 1.65 | 9.64 | 4.19 | 2.437 |
+| sf_cold_low | 0.606 | 5.98 | -1.31 | 7.33 | 1.102e4 |
+| fs_hot_high | 0.626 | 25.5 | 50.5 | -41.4 | 14.10 |
+| ss_cold_low_bcs | 0.612 | 12.4 | -0.973 | 0.989 | 1.223e5 |
+| ff_hot_high_wcs | 0.616 | 15.9 | 116 | -65.1 | 2.431 |
+
+| Corner | Samples | in_cm_shift_mv, least to largest | in_dm_shift_mv, largest | rb_gohm, least |
+| --- | --- | --- | --- | --- |
+| tt | 20 | 7.3 to 18.5 | 16.1 | 724 |
+| ss_cold_low | 20 | 8.0 to 21.6 | 11.8 | 1.134e5 |
+
+Attempt 4 meets in_cm at every corner and in every sample, with 25.5 mV at fs_hot_high the largest. The inputs settle 0.4 mV to 26 mV above VCM, because ctl must fall from near vdd before a sink conducts. Under mismatch the two sinks differ, and the difference of their currents flows through the Rb of each input, which gives in_dm_shift_mv up to 16.1 mV at tt against at most 0.55 mV for attempt 1. In the closed CVC this appears as an output differential offset of about the same size.
+
+### Noise of the servo
+
+A current noise i on an input appears at the amplifier input as i / (2 pi f CT), with CT = 5.6 pF (architecture, section "Gain, noise and the feedback factor"), both in the closed CVC and on a floating input. The sinks and sources work in saturation, so each carries about the full shot noise sqrt(2 q I) of its current. The sources carry about 1 nA x (0.15 / 10) / (10 / 2) = 3 pA each, and a sink carries the servo current plus that of its source. The hand estimate therefore takes |servo_p_pa| + 6 pA on each input, uncorrelated between the inputs, and sqrt(2) times that for the difference. The noise of the sense stage reaches both inputs alike and is left out.
+
+The check is the `.noise` run of `in_cm_servo` at the settled inputs, which prints the differential noise current at 20 kHz of the servo (servo_fa), of the quad gates (gate_fa) and of the chains (chain_fa) into the held inputs. `benches/input_leakage/servo_noise.sp` holds the same cells with the inputs floating on their sensor capacitors and CFB and prints the differential noise at the inputs from all of them (vn_in_nv).
+
+| Corner | Hand estimate, servo | servo_fa | Servo at the input | gate_fa | chain_fa | vn_in_nv, all cells |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_hot_low | 2.05 fA, 2.9 nV | 3.34 fA | 4.7 nV | 1.25 fA | 3.39 fA | 7.8 nV |
+| ff_hot_high | 6.74 fA, 9.6 nV | 12.98 fA | 18.4 nV | 8.93 fA | 5.70 fA | 28.9 nV |
+
+Currents are per sqrt(Hz) and voltages in nV/sqrt(Hz), differential, at 20 kHz. The hand estimate is low by a factor of 1.6 at ss_hot_low and 1.9 at ff_hot_high. The part that it leaves out was not separated. The fixed sources at 125 C, the junctions of the sinks and sources, and noise above the shot level in the 0.13 um sinks are the candidates.
+
+The noise row (25 nV/sqrt(Hz)) is read by `ota_noise` with the inputs driven from a voltage source, so a current into the inputs never reaches that figure. Against the budget behind it, the servo takes 4.7 nV/sqrt(Hz) at ss_hot_low, the corner where the row is budgeted, within the 15 % share of the rest (9.7 nV/sqrt(Hz)). At ff_hot_high it takes 18.4 nV/sqrt(Hz), more than that share and more than the gate current itself (8.93 fA, 12.7 nV/sqrt(Hz)), which every attempt carries. Whether the whole CVC stays below 25 nV/sqrt(Hz) at ff_hot_high is open until `rfc_ota` and a noise testbench of `cvc` exist.
+
+## Choice
+
+Attempt 2 misses in_cm (section "Attempt 2"). Attempt 3 meets in_cm but misses row rb at every corner and eq. (10) at ff, 125 C, so it is not built into `pseudores` or `cvc_rb`. Attempt 4 meets in_cm at every corner and in every sample with `cvc_rb` as it is, at the cost of 61 nA, a cell of its own and the noise above at the hot corners. The loop of the servo was simulated at DC and for noise only, and its stability in the CVC was not run.
+
+### Runs of attempts 3 and 4
+
+The figures of attempts 3 and 4 come from commit 55ab4fe, built with `make build`, with these commands:
+
+```
+sugrid sim in_cm_replica --corners all --jobs 3 --out build/sim/a3 --netlist benches/input_leakage/cvc_rb_replica.spice
+sugrid sim in_cm_replica --corners tt,ss_cold_low --mc 20 --seed 1 --jobs 3 --out build/sim/a3mc --netlist benches/input_leakage/cvc_rb_replica.spice
+sugrid sim benches/input_leakage/rb_dc_replica.sp --corners all --jobs 3 --out build/sim/a3rb --netlist benches/input_leakage/cvc_rb_replica.spice
+sugrid sim in_cm_servo --corners all --jobs 3 --out build/sim/a4 --netlist benches/input_leakage/in_servo.spice
+sugrid sim in_cm_servo --corners tt,ss_cold_low --mc 20 --seed 1 --jobs 3 --out build/sim/a4mc --netlist benches/input_leakage/in_servo.spice
+sugrid sim benches/input_leakage/servo_noise.sp --corners ff_hot_high,ss_hot_low --jobs 2 --out build/sim/a4noise --netlist benches/input_leakage/in_servo.spice
+sugrid sim rb_dc --corners ff_hot_high --jobs 1 --out build/sim/a4rb
+```
+
+The comparison with `in_cm_study` comes from commit 794b6f8:
+
+```
+sugrid sim in_cm_study --corners all --jobs 3 --out build/sim/a3newton --netlist tests/cases/input_leakage/cvc_rb_replica_wrapped.spice --netlist benches/input_leakage/cvc_rb_replica.spice
+```
+
 ## Checks of the measurement
 
 `tests/test_in_cm_study.py` runs the testbenches through the `sugrid sim` deck assembly and reader on ideal stand-ins of `rfc_quad` and `cvc_rb`:
