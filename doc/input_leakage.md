@@ -243,6 +243,18 @@ The comparison with `in_cm_study` comes from commit 794b6f8:
 sugrid sim in_cm_study --corners all --jobs 3 --out build/sim/a3newton --netlist tests/cases/input_leakage/cvc_rb_replica_wrapped.spice --netlist benches/input_leakage/cvc_rb_replica.spice
 ```
 
+### Checks of the testbenches of attempts 3 and 4
+
+`tests/test_in_cm_attempts.py` runs `in_cm_replica`, `in_cm_servo`, `rb_dc_replica` and `servo_noise` through the `sugrid sim` deck assembly and reader on ideal stand-ins of the cells:
+
+* in `in_cm_replica`, 1 pA into or out of inp through 1 GOhm gives 1 mV, 99 pA and 101 pA read 99 mV and 101 mV, and 1 GOhm against 3 GOhm in both orders gives 1.0 GOhm;
+* in `in_cm_servo`, a servo of 9 nS on the input common mode with 10 pA into inp alone settles inp 5.5 mV above and inn 4.5 mV below VCM with 4.5 pA out of each input, the solution of the two node equations;
+* servo currents of 1 pA and 2 pA, in both orders, are read on their own inputs, and 99 pA and 101 pA read 99 mV and 101 mV;
+* the noise current of 1 GOhm chains and of a 0.5 GOhm servo stand-in at 27 C is read as sqrt(2) sqrt(4 k T / R) within 2 %, and ideal stand-ins read zero;
+* in `rb_dc_replica`, 2 GOhm against 3 GOhm in both orders gives 2.0 GOhm, and 1.58 GOhm and 1.60 GOhm are read within 0.2 %;
+* in `servo_noise`, 1 GOhm of chain and 1 GOhm of servo on each input against 4.55 pF give the differential noise of the two conductances within 2 %;
+* a difference beyond the 60 mV sweep of `in_cm_servo`, capacitors with no DC path, a capacitor in place of an Rb in `rb_dc_replica`, a missing cell and an operating point that cannot be found each give no figure and a failed run.
+
 ## Checks of the measurement
 
 `tests/test_in_cm_study.py` runs the testbenches through the `sugrid sim` deck assembly and reader on ideal stand-ins of `rfc_quad` and `cvc_rb`:
