@@ -43,7 +43,7 @@ The outputs are held, so in_dm_shift_mv is an open-loop difference. In the close
 
 ### Runs
 
-Every figure in this report comes from commit f2b3fb6, built with `make build`, with these commands:
+The figures of attempts 1 and 2 come from commit f2b3fb6, built with `make build`, with these commands (those of attempts 3 and 4 are listed under "Choice"):
 
 ```
 sugrid sim in_cm_study --corners all --jobs 3 --out build/sim/a1
@@ -143,18 +143,18 @@ The replica sets Vsg of a big device whose source is at VCM, so each big device 
 
 `benches/in_cm_replica.sp` is `in_cm_study` with the replica cell, its two sinks, ngspice's gmin and source stepping left on and the default vntol. With Newton alone the first sweep point fails at tt and at the -40 C corners, where the devices next to an input forced 0.55 V below VCM are off. Gmin stepping has returned wrong chain voltages for the diode-connected chains, which conduct femtoamperes at -40 C (see the rb_dc testbench), while the biased chains conduct picoamperes there. At the five corners where Newton alone converges, `in_cm_study` on the same cell (through `tests/cases/input_leakage/cvc_rb_replica_wrapped.spice`) agrees with `in_cm_replica` within 0.0001 mV (54.007 mV at ff_hot_high, 8.3849 mV against 8.3848 mV at ff_hot_low). Row rb is read by `benches/input_leakage/rb_dc_replica.sp`, which is `rb_dc` on the same cell with the sinks and the same options.
 
-| Corner | inp_v (V) | in_cm_shift_mv | gate_pa | rb_gohm at the inputs | rb_gohm, rb_dc_replica |
-| --- | --- | --- | --- | --- | --- |
-| tt | 0.601 | 0.53 | 0.832 | 1.885 | 0.091 |
-| ss_cold_low | 0.598 | 1.91 | -0.973 | 1.958 | 0.042 |
-| ss_hot_low | 0.598 | 1.76 | -0.432 | 3.377 | 0.334 |
-| ff_hot_high | 0.654 | 54.0 | 116 | 0.371 | 0.136 |
-| ff_cold_high | 0.612 | 12.3 | 20.0 | 0.592 | 0.028 |
-| ff_hot_low | 0.608 | 8.38 | 9.63 | 1.036 | 0.136 |
-| sf_cold_low | 0.597 | 2.65 | -1.31 | 1.320 | 0.031 |
-| fs_hot_high | 0.653 | 53.1 | 50.5 | 0.848 | 0.292 |
-| ss_cold_low_bcs | 0.598 | 1.91 | -0.973 | 1.958 | 0.042 |
-| ff_hot_high_wcs | 0.654 | 54.0 | 116 | 0.371 | 0.136 |
+| Corner | inp_v (V) | in_cm_shift_mv | in_dm_shift_mv | gate_pa | rb_gohm at the inputs | rb_gohm, rb_dc_replica |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.601 | 0.53 | 0.0078 | 0.832 | 1.885 | 0.091 |
+| ss_cold_low | 0.598 | 1.91 | 0.0121 | -0.973 | 1.958 | 0.042 |
+| ss_hot_low | 0.598 | 1.76 | 0.0077 | -0.432 | 3.377 | 0.334 |
+| ff_hot_high | 0.654 | 54.0 | 0.0040 | 116 | 0.371 | 0.136 |
+| ff_cold_high | 0.612 | 12.3 | 0.0121 | 20.0 | 0.592 | 0.028 |
+| ff_hot_low | 0.608 | 8.38 | 0.0042 | 9.63 | 1.036 | 0.136 |
+| sf_cold_low | 0.597 | 2.65 | 0.0154 | -1.31 | 1.320 | 0.031 |
+| fs_hot_high | 0.653 | 53.1 | 0.0048 | 50.5 | 0.848 | 0.292 |
+| ss_cold_low_bcs | 0.598 | 1.91 | 0.0121 | -0.973 | 1.958 | 0.042 |
+| ff_hot_high_wcs | 0.654 | 54.0 | 0.0040 | 116 | 0.371 | 0.136 |
 
 | Corner | Samples | in_cm_shift_mv, least to largest | in_dm_shift_mv, largest | rb_gohm, least |
 | --- | --- | --- | --- | --- |
@@ -184,18 +184,18 @@ The servo draws 61 nA. The gates deliver current into the inputs at 1.4 V and at
 
 `benches/in_cm_servo.sp` is `in_cm_study` with the servo on both inputs through sense sources of its own, counted in the current that the cells deliver. It keeps Newton alone and vntol = 100 mV. It differs in three points, each for a failure seen in a run. The difference is swept over 60 mV in all instead of 0.3 V, because Newton alone fails from a difference of 0.15 V at ff_hot_high and from 0.05 V in one mismatch sample at ss_cold_low. Ten passes of each search are made instead of three, because under mismatch the servo ties the common mode to the difference. A move of 5 mV counts as settled instead of 1 mV, because at -40 C the chain nodes resolve to about 10 mV and move the common root by up to 3 mV from pass to pass. servo_p_pa is the current that the servo delivers into inp at the settled inputs, positive when it pushes the input up, as gate_pa.
 
-| Corner | inp_v (V) | in_cm_shift_mv | gate_pa | servo_p_pa | rb_gohm at the inputs |
-| --- | --- | --- | --- | --- | --- |
-| tt | 0.610 | 10.4 | 0.834 | 0.399 | 733.7 |
-| ss_cold_low | 0.612 | 12.4 | -0.973 | 0.989 | 1.223e5 |
-| ss_hot_low | 0.600 | 0.45 | -0.431 | 0.553 | 22.20 |
-| ff_hot_high | 0.616 | 15.9 | 116 | -65.1 | 2.431 |
-| ff_cold_high | 0.615 | 15.1 | 20.0 | -17.8 | 4183 |
-| ff_hot_low | 0.602 | 1.65 | 9.64 | 4.19 | 2.437 |
-| sf_cold_low | 0.606 | 5.98 | -1.31 | 7.33 | 1.102e4 |
-| fs_hot_high | 0.626 | 25.5 | 50.5 | -41.4 | 14.10 |
-| ss_cold_low_bcs | 0.612 | 12.4 | -0.973 | 0.989 | 1.223e5 |
-| ff_hot_high_wcs | 0.616 | 15.9 | 116 | -65.1 | 2.431 |
+| Corner | inp_v (V) | in_cm_shift_mv | in_dm_shift_mv | gate_pa | servo_p_pa | rb_gohm at the inputs |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.610 | 10.4 | 0.0001 | 0.834 | 0.399 | 733.7 |
+| ss_cold_low | 0.612 | 12.4 | 0.0286 | -0.973 | 0.989 | 1.223e5 |
+| ss_hot_low | 0.600 | 0.45 | 0.0321 | -0.431 | 0.553 | 22.20 |
+| ff_hot_high | 0.616 | 15.9 | 0.0034 | 116 | -65.1 | 2.431 |
+| ff_cold_high | 0.615 | 15.1 | 0.0033 | 20.0 | -17.8 | 4183 |
+| ff_hot_low | 0.602 | 1.65 | 0.0023 | 9.64 | 4.19 | 2.437 |
+| sf_cold_low | 0.606 | 5.98 | 0.0134 | -1.31 | 7.33 | 1.102e4 |
+| fs_hot_high | 0.626 | 25.5 | 0.0007 | 50.5 | -41.4 | 14.10 |
+| ss_cold_low_bcs | 0.612 | 12.4 | 0.0286 | -0.973 | 0.989 | 1.223e5 |
+| ff_hot_high_wcs | 0.616 | 15.9 | 0.0034 | 116 | -65.1 | 2.431 |
 
 | Corner | Samples | in_cm_shift_mv, least to largest | in_dm_shift_mv, largest | rb_gohm, least |
 | --- | --- | --- | --- | --- |
@@ -208,7 +208,7 @@ Attempt 4 meets in_cm at every corner and in every sample, with 25.5 mV at fs_ho
 
 A current noise i on an input appears at the amplifier input as i / (2 pi f CT), with CT = 5.6 pF (architecture, section "Gain, noise and the feedback factor"), both in the closed CVC and on a floating input. The sinks and sources work in saturation, so each carries about the full shot noise sqrt(2 q I) of its current. The sources carry about 1 nA x (0.15 / 10) / (10 / 2) = 3 pA each, and a sink carries the servo current plus that of its source. The hand estimate therefore takes |servo_p_pa| + 6 pA on each input, uncorrelated between the inputs, and sqrt(2) times that for the difference. The noise of the sense stage reaches both inputs alike and is left out.
 
-The check is the `.noise` run of `in_cm_servo` at the settled inputs, which prints the differential noise current at 20 kHz of the servo (servo_fa), of the quad gates (gate_fa) and of the chains (chain_fa) into the held inputs. `benches/input_leakage/servo_noise.sp` holds the same cells with the inputs floating on their sensor capacitors and CFB and prints the differential noise at the inputs from all of them (vn_in_nv).
+The check is the `.noise` run of `in_cm_servo` at the settled inputs, which prints the differential noise current at 20 kHz of the servo (servo_fa), of the quad gates (gate_fa) and of the chains (chain_fa) into the held inputs. `benches/input_leakage/servo_noise.sp` holds the same cells with the inputs floating on their sensor capacitors and CFB and prints the differential noise at the inputs from all of them (vn_in_nv). Its inputs settle at 0.6167 V at ff_hot_high and 0.6009 V at ss_hot_low, within 0.8 mV of `in_cm_servo`. Its operating point leans on ngspice's gmin and source stepping, and with the diode-connected chains at -40 C that can land far from the solution, so it is run at the hot corners only.
 
 | Corner | Hand estimate, servo | servo_fa | Servo at the input | gate_fa | chain_fa | vn_in_nv, all cells |
 | --- | --- | --- | --- | --- | --- | --- |
