@@ -199,3 +199,32 @@ def test_noise_without_operating_point(tmp_path):
     outcome = simulate(tmp_path, STUDY / "servo_noise.sp", cells, ("vn_in_nv",))
     assert not outcome.passed
     assert not outcome.figures
+
+
+# servo_step
+
+def step_run(folder, rb_text, servo_text):
+    cells = {"rfc_quad": quad(), "cvc_rb": rb_text, "in_servo": servo_text}
+    return simulate(folder, STUDY / "servo_step.sp", cells, ("step_mv", "overshoot_pct"))
+
+
+# 10 pA into 1 GOhm of chain and 1 GOhm of servo on 4.55 pF rises as one time constant
+# of 2.275 ms, 4.94 mV at 10 ms, without overshoot.
+def test_step_of_a_resistor(tmp_path):
+    figures = passed(step_run(tmp_path, pseudores(), servo("rleakp inp outn 1g", "rleakn inn outp 1g")))
+    time_constant = 0.5e9 * 4.55e-12
+    assert figures["step_mv"] == pytest.approx(5.0 * (1 - math.exp(-(10e-3 - 1e-6) / time_constant)), rel=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+# with 1e15 Ohm the 10 pA ramps the inputs at 2.2 V/s to the end of the run
+def test_step_still_moving(tmp_path):
+    outcome = step_run(tmp_path, pseudores("1e15", "1e15"), servo("rleakp inp outn 1e15", "rleakn inn outp 1e15"))
+    assert_failed(tmp_path, outcome, "not settled at 10 ms")
+
+
+# a servo that answers the step by pulling the inputs down
+def test_step_the_wrong_way(tmp_path):
+    pull = ("bpullp inp 0 i = 40p * (time > 1u)", "bpulln inn 0 i = 40p * (time > 1u)")
+    outcome = step_run(tmp_path, pseudores(), servo(*pull))
+    assert_failed(tmp_path, outcome, "does not rise")
