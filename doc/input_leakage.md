@@ -219,9 +219,21 @@ Currents are per sqrt(Hz) and voltages in nV/sqrt(Hz), differential, at 20 kHz. 
 
 The noise row (25 nV/sqrt(Hz)) is read by `ota_noise` with the inputs driven from a voltage source, so a current into the inputs never reaches that figure. Against the budget behind it, the servo takes 4.7 nV/sqrt(Hz) at ss_hot_low, the corner where the row is budgeted, within the 15 % share of the rest (9.7 nV/sqrt(Hz)). At ff_hot_high it takes 18.4 nV/sqrt(Hz), more than that share and more than the gate current itself (8.93 fA, 12.7 nV/sqrt(Hz)), which every attempt carries. Whether the whole CVC stays below 25 nV/sqrt(Hz) at ff_hot_high is open until `rfc_ota` and a noise testbench of `cvc` exist.
 
+### Step response of the servo
+
+`benches/input_leakage/servo_step.sp` holds the cells of `servo_noise` with the inputs floating, adds 10 pA into each input at 1 us and follows the input common mode for 10 ms. It prints the step and the overshoot, and fails when the common mode falls first or still moves by more than 1 % of the step between 9 ms and 10 ms. It was run at the corners where its free operating point is found (those of 125 C and tt), and the common mode rose without overshoot at each of them.
+
+| Corner | step_mv | overshoot_pct |
+| --- | --- | --- |
+| tt | 2.34 | 0 |
+| ss_hot_low | 8.23 | 0 |
+| ff_hot_high | 0.193 | 0 |
+| ff_hot_low | 0.618 | 0 |
+| fs_hot_high | 1.66 | 0 |
+
 ## Choice
 
-Attempt 2 misses in_cm (section "Attempt 2"). Attempt 3 meets in_cm but misses row rb at every corner and eq. (10) at ff, 125 C, so it is not built into `pseudores` or `cvc_rb`. Attempt 4 meets in_cm at every corner and in every sample with `cvc_rb` as it is, at the cost of 61 nA, a cell of its own and the noise above at the hot corners. The loop of the servo was simulated at DC and for noise only, and its stability in the CVC was not run.
+Attempt 2 misses in_cm (section "Attempt 2"). Attempt 3 meets in_cm but misses row rb at every corner and eq. (10) at ff, 125 C, so it is not built into `pseudores` or `cvc_rb`. Attempt 4 meets in_cm at every corner and in every sample with `cvc_rb` as it is, at the cost of 61 nA, a cell of its own and the noise above at the hot corners. The loop of the servo was simulated at DC, for noise and for a common-mode step at five corners with the outputs held. Its loop gain and its stability inside the CVC, with the common-mode loop of the outputs moving, were not run.
 
 ### Runs of attempts 3 and 4
 
@@ -235,6 +247,12 @@ sugrid sim in_cm_servo --corners all --jobs 3 --out build/sim/a4 --netlist bench
 sugrid sim in_cm_servo --corners tt,ss_cold_low --mc 20 --seed 1 --jobs 3 --out build/sim/a4mc --netlist benches/input_leakage/in_servo.spice
 sugrid sim benches/input_leakage/servo_noise.sp --corners ff_hot_high,ss_hot_low --jobs 2 --out build/sim/a4noise --netlist benches/input_leakage/in_servo.spice
 sugrid sim rb_dc --corners ff_hot_high --jobs 1 --out build/sim/a4rb
+```
+
+The step response comes from commit beacf11:
+
+```
+sugrid sim benches/input_leakage/servo_step.sp --corners tt,ss_hot_low,ff_hot_high,ff_hot_low,fs_hot_high --jobs 3 --out build/sim/a4step --netlist benches/input_leakage/in_servo.spice
 ```
 
 The comparison with `in_cm_study` comes from commit 794b6f8:
@@ -253,6 +271,7 @@ sugrid sim in_cm_study --corners all --jobs 3 --out build/sim/a3newton --netlist
 * the noise current of 1 GOhm chains and of a 0.5 GOhm servo stand-in at 27 C is read as sqrt(2) sqrt(4 k T / R) within 2 %, and ideal stand-ins read zero;
 * in `rb_dc_replica`, 2 GOhm against 3 GOhm in both orders gives 2.0 GOhm, and 1.58 GOhm and 1.60 GOhm are read within 0.2 %;
 * in `servo_noise`, 1 GOhm of chain and 1 GOhm of servo on each input against 4.55 pF give the differential noise of the two conductances within 2 %;
+* in `servo_step`, 10 pA into 1 GOhm of chain and 1 GOhm of servo on 4.55 pF gives the single time constant's 4.94 mV at 10 ms within 1 % and no overshoot, a ramp that has not settled fails, and a step that pulls the inputs down fails;
 * a difference beyond the 60 mV sweep of `in_cm_servo`, capacitors with no DC path, a capacitor in place of an Rb in `rb_dc_replica`, a missing cell and an operating point that cannot be found each give no figure and a failed run.
 
 ## Checks of the measurement
