@@ -228,3 +228,19 @@ def test_step_the_wrong_way(tmp_path):
     pull = ("bpullp inp 0 i = 40p * (time > 1u)", "bpulln inn 0 i = 40p * (time > 1u)")
     outcome = step_run(tmp_path, pseudores(), servo(*pull))
     assert_failed(tmp_path, outcome, "does not rise")
+
+
+# Each input's current follows the other input: x = 20 mV + 0.9 y and y = -0.9 x,
+# so inp settles 11.05 mV above VCM. Ten passes of each search with 5 mV counted
+# as settled stop about 1 mV short of it.
+@pytest.mark.xfail(strict=True, reason="sugrid:miss:in_cm_servo_settling in_cm_servo accepts a common mode "
+                                       "about 1 mV short of the solution when the inputs are coupled this strongly")
+def test_servo_coupled_inputs(tmp_path):
+    coupled = quad("vref ref 0 0.6", "gfirst 0 inp inn ref 0.9n", "gsecond 0 inn inp ref -0.9n", "ifirst 0 inp 20p")
+    figures = passed(servo_run(tmp_path, coupled, servo()))
+    assert figures["in_cm_shift_mv"] == pytest.approx(20 / 1.81, abs=0.1)
+
+
+def test_servo_unsettled_search(tmp_path):
+    coupled = quad("vref ref 0 0.6", "gfirst 0 inp inn ref 0.98n", "gsecond 0 inn inp ref -0.98n", "ifirst 0 inp 20p")
+    assert_failed(tmp_path, servo_run(tmp_path, coupled, servo()), "not settled")

@@ -182,7 +182,7 @@ Attempt 3 therefore does not meet its aim, and it is not the choice. `pseudores`
 
 The servo draws 61 nA. The gates deliver current into the inputs at 1.4 V and at 125 C and draw it at -40 C on 1.1 V, so the servo must both sink and source. The fixed sources give the net 1 pA at ss_cold_low, and the sinks take up to 65 pA net at ff_hot_high. The sinks are PMOS because an LV NMOS of least width at ff, 125 C still conducted nanoamperes with its gate on its source in a one-device run outside the repository, while a PMOS is turned off by ctl near vdd. The cascodes are meant to hold the sink drains near |Vth| and so limit the drain junction current of the sinks at 125 C. Their effect was not measured on its own. The pseudo-resistors are those of attempt 1, so row rb keeps the 2.355 GOhm of `rb_dc` at ff_hot_high.
 
-`benches/in_cm_servo.sp` is `in_cm_study` with the servo on both inputs through sense sources of its own, counted in the current that the cells deliver. It keeps Newton alone and vntol = 100 mV. It differs in three points, each for a failure seen in a run. The difference is swept over 60 mV in all instead of 0.3 V, because Newton alone fails from a difference of 0.15 V at ff_hot_high and from 0.05 V in one mismatch sample at ss_cold_low. Ten passes of each search are made instead of three, because under mismatch the servo ties the common mode to the difference. A move of 5 mV counts as settled instead of 1 mV, because at -40 C the chain nodes resolve to about 10 mV and move the common root by up to 3 mV from pass to pass. servo_p_pa is the current that the servo delivers into inp at the settled inputs, positive when it pushes the input up, as gate_pa.
+`benches/in_cm_servo.sp` is `in_cm_study` with the servo on both inputs through sense sources of its own, counted in the current that the cells deliver. It keeps Newton alone and vntol = 100 mV. It differs in three points, each for a failure seen in a run. The difference is swept over 60 mV in all instead of 0.3 V, because Newton alone fails from a difference of 0.15 V at ff_hot_high and from 0.05 V in one mismatch sample at ss_cold_low. Ten passes of each search are made instead of three, because under mismatch the servo ties the common mode to the difference. A move of 5 mV counts as settled instead of 1 mV, because at -40 C the chain nodes resolve to about 10 mV and move the common root by up to 3 mV from pass to pass. servo_p_pa is the current that the servo delivers into inp at the settled inputs, positive when it pushes the input up, as gate_pa. With the 5 mV criterion the search can stop short of the solution when the inputs are strongly coupled. A stand-in whose input currents follow the other input at 0.9 nS reads 10.09 mV for 11.05 mV (the failing case of `tests/test_in_cm_attempts.py`), so the mismatch figures below are good to a few millivolts.
 
 | Corner | inp_v (V) | in_cm_shift_mv | in_dm_shift_mv | gate_pa | servo_p_pa | rb_gohm at the inputs |
 | --- | --- | --- | --- | --- | --- | --- |
