@@ -272,7 +272,7 @@ sugrid sim in_cm_study --corners all --jobs 3 --out build/sim/a3newton --netlist
 * in `rb_dc_replica`, 2 GOhm against 3 GOhm in both orders gives 2.0 GOhm, and 1.58 GOhm and 1.60 GOhm are read within 0.2 %;
 * in `servo_noise`, 1 GOhm of chain and 1 GOhm of servo on each input against 4.55 pF give the differential noise of the two conductances within 2 %;
 * in `servo_step`, 10 pA into 1 GOhm of chain and 1 GOhm of servo on 4.55 pF gives the single time constant's 4.94 mV at 10 ms within 1 % and no overshoot, a ramp that has not settled fails, and a step that pulls the inputs down fails;
-* a difference beyond the 60 mV sweep of `in_cm_servo`, capacitors with no DC path, a capacitor in place of an Rb in `rb_dc_replica`, a missing cell and an operating point that cannot be found each give no figure and a failed run.
+* a difference beyond the 60 mV sweep of `in_cm_servo`, inputs coupled too strongly to settle in ten passes, capacitors with no DC path, a capacitor in place of an Rb in `rb_dc_replica`, a missing cell and an operating point that cannot be found each give no figure and a failed run.
 
 ## Checks of the measurement
 
