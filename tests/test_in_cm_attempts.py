@@ -36,7 +36,7 @@ def simulate(folder, bench, cells, expected):
         path.write_text(text)
         netlists.append(path)
     text = deck.assemble(deck.read_bench(bench), TT, netlists=netlists).text
-    return ngspice.run(folder / "run", text, netlists, expected, time_out=300)
+    return ngspice.run(folder / "run", text, expected, time_out=300)
 
 
 REPLICA_FIGURES = ("in_cm_shift_mv", "in_dm_shift_mv", "rb_gohm", "gate_pa")

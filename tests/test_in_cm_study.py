@@ -29,7 +29,7 @@ def simulate(folder, bench, quad_text, rb_text, expected=FIGURES, benches=BENCHE
         path.write_text(text)
         netlists.append(path)
     text = deck.assemble(deck.read_bench(benches / f"{bench}.sp"), TT, netlists=netlists).text
-    return ngspice.run(folder / "run", text, netlists, expected, time_out=300)
+    return ngspice.run(folder / "run", text, expected, time_out=300)
 
 
 def measured(folder, quad_text, rb_text=None, bench="in_cm_study"):

@@ -35,7 +35,7 @@ echo "gm = $&gm"
 # 2 q I at its drain, so its input-referred floor is sqrt(2 q I) / gm.
 def test_thermal_floor_against_hand(tmp_path):
     bench = deck.read_bench(ROOT / "benches" / "quad_noise.sp")
-    outcome = ngspice.run(tmp_path / "bench", deck.assemble(bench, SS_HOT_LOW).text, (), bench.expected, 300)
+    outcome = ngspice.run(tmp_path / "bench", deck.assemble(bench, SS_HOT_LOW).text, bench.expected, 300)
     assert outcome.passed, outcome.failures
     hand = (2 * CHARGE * 5e-6) ** 0.5 / transconductance(tmp_path / "gm") * 1e9
     assert outcome.figures["built_20m_nv"] == pytest.approx(hand, rel=0.1)
@@ -51,13 +51,13 @@ QUAD_SHARE_NV = (0.45 * 25**2) ** 0.5
                                        "17.07 nV/sqrt(Hz) for the quad at ss, 125 C, over its 16.77")
 def test_built_quad_within_its_noise_share(tmp_path):
     bench = deck.read_bench(ROOT / "benches" / "quad_noise.sp")
-    outcome = ngspice.run(tmp_path / "bench", deck.assemble(bench, SS_HOT_LOW).text, (), bench.expected, 300)
+    outcome = ngspice.run(tmp_path / "bench", deck.assemble(bench, SS_HOT_LOW).text, bench.expected, 300)
     assert outcome.passed, outcome.failures
     assert outcome.figures["built_20k_nv"] * 1.25**0.5 <= QUAD_SHARE_NV
 
 
 def test_cascoded_quad_within_its_noise_share(tmp_path):
     bench = deck.read_bench(ROOT / "benches" / "quad_noise.sp")
-    outcome = ngspice.run(tmp_path / "bench", deck.assemble(bench, SS_HOT_LOW).text, (), bench.expected, 300)
+    outcome = ngspice.run(tmp_path / "bench", deck.assemble(bench, SS_HOT_LOW).text, bench.expected, 300)
     assert outcome.passed, outcome.failures
     assert outcome.figures["cascoded_20k_nv"] * 1.25**0.5 <= QUAD_SHARE_NV
