@@ -106,12 +106,12 @@ def chosen(name, mismatch=False):
 
 
 def test_sections_of_a_best_case_corner():
-    assert chosen("ff_hot_high") == {"cornerMOSlv.lib": "mos_ff", "cornerHBT.lib": "hbt_bcs",
+    assert chosen("ff_hot_high") == {"cornerMOSlv.lib": "mos_ff", "cornerMOShv.lib": "mos_ff", "cornerHBT.lib": "hbt_bcs",
                                      "cornerRES.lib": "res_bcs", "cornerCAP.lib": "cap_bcs"}
 
 
 def test_sections_of_a_worst_case_corner():
-    assert chosen("ss_cold_low") == {"cornerMOSlv.lib": "mos_ss", "cornerHBT.lib": "hbt_wcs",
+    assert chosen("ss_cold_low") == {"cornerMOSlv.lib": "mos_ss", "cornerMOShv.lib": "mos_ss", "cornerHBT.lib": "hbt_wcs",
                                      "cornerRES.lib": "res_wcs", "cornerCAP.lib": "cap_wcs"}
 
 
@@ -122,12 +122,21 @@ def test_sections_of_the_passives_against_the_transistors():
 
 
 def test_typical_corner_and_mismatch_sections():
-    assert chosen("tt") == {"cornerMOSlv.lib": "mos_tt", "cornerHBT.lib": "hbt_typ",
+    assert chosen("tt") == {"cornerMOSlv.lib": "mos_tt", "cornerMOShv.lib": "mos_tt", "cornerHBT.lib": "hbt_typ",
                             "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ"}
     assert chosen("ss_cold_low", mismatch=True) == {"cornerMOSlv.lib": "mos_ss_mismatch",
+                                                    "cornerMOShv.lib": "mos_ss_mismatch",
                                                     "cornerHBT.lib": "hbt_wcs_mismatch",
                                                     "cornerRES.lib": "res_wcs_mismatch",
                                                     "cornerCAP.lib": "cap_wcs_mismatch"}
+
+
+def test_thick_oxide_device_runs(tmp_path):
+    body = ("vd d 0 1.2\nvg g 0 1.2\nxhv d g 0 0 sg13_hv_nmos w=1u l=0.45u ng=1\n"
+            ".control\nop\nlet id = -i(vd) * 1e6\necho id_ua = $&id\n.endc")
+    run = only(run_bench(tmp_path, "thick", body)[0])
+    assert run.passed, run.failures
+    assert run.figures["id_ua"] > 1
 
 
 def sheet_of_rsil(section):

@@ -8,7 +8,13 @@ import tomllib
 from .. import prims
 
 LIMITS = pathlib.Path("signoff/cvc.limits.toml")
-LIBRARIES = {"mos": "cornerMOSlv.lib", "hbt": "cornerHBT.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
+LIBRARIES = {
+    "mos": "cornerMOSlv.lib",
+    "mos_hv": "cornerMOShv.lib",
+    "hbt": "cornerHBT.lib",
+    "res": "cornerRES.lib",
+    "cap": "cornerCAP.lib",
+}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SPREADS = ("typ", "bcs", "wcs")
 
@@ -61,6 +67,7 @@ def sections(corner, mismatch=False, kit=prims.KIT):
     suffix = "_mismatch" if mismatch else ""
     chosen = [
         ("mos", f"mos_{corner.process}{suffix}"),
+        ("mos_hv", f"mos_{corner.process}{suffix}"),
         ("hbt", f"hbt_{corner.hbt}{suffix}"),
         ("res", f"res_{corner.res}{suffix}"),
         ("cap", f"cap_{corner.cap}{suffix}"),
