@@ -60,6 +60,12 @@ def dummies(row, devices, count, bulk):
     return sides
 
 
+def check_ports(cell, ports, nets):
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise SizeError(f"{cell}: ports {missing} are on no device")
+
+
 def _mos(mos):
     if mos not in BULK:
         raise SizeError(f"unknown device type {mos!r}: use nmos or pmos")
@@ -69,9 +75,7 @@ def _mos(mos):
 def _sizes(cell, mos, devices, row, dummy_count, ports):
     bulk = _mos(mos)
     nets = {entry[terminal] for entry in devices for terminal in "dgs"} | {bulk}
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise SizeError(f"{cell}: ports {missing} are on no device")
+    check_ports(cell, ports, nets)
     return {
         "cell": cell,
         "kind": "mos_row",
@@ -211,9 +215,7 @@ def hbt_array(cell, ratio, centroid, ports=("unit", "array", "vss")):
         {"name": "QA", "units": array, "c": "array", "b": "array", "e": "vss"},
     ]
     nets = {entry[terminal] for entry in devices for terminal in "cbe"}
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise SizeError(f"{cell}: ports {missing} are on no device")
+    check_ports(cell, ports, nets)
     return {
         "cell": cell,
         "kind": "hbt_array",
@@ -320,9 +322,7 @@ def pseudores(cell, big, end, stages, resistors=(("R", "a", "b"),), ring="vss", 
     if ports is None:
         ports = [net for _, a, b in resistors for net in (a, b)] + [ring]
     nets = {entry[terminal] for entry in devices for terminal in "dgsb"} | {ring}
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise SizeError(f"{cell}: ports {missing} are on no device")
+    check_ports(cell, ports, nets)
     return {
         "cell": cell,
         "kind": "pseudores",

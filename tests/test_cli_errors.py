@@ -1,27 +1,10 @@
 import re
 
 import pytest
+from cli_run import assert_nothing_written, replace, run
 from conftest import PAIR_ARGS as PAIR
 
-from sugrid import build, cli
-
-
-def replace(argv, option, value):
-    argv = list(argv)
-    argv[argv.index(option) + 1] = value
-    return argv
-
-
-def run(argv, capsys):
-    try:
-        code = cli.main(argv)
-    except SystemExit as exit:
-        code = exit.code
-    return code, capsys.readouterr().err
-
-
-def assert_nothing_written(folder):
-    assert not folder.exists() or not any(folder.iterdir()), sorted(path.name for path in folder.rglob("*"))
+from sugrid import build
 
 
 BAD_INPUTS = {

@@ -3,6 +3,7 @@ import re
 
 import klayout.db as db
 import pytest
+from cli_run import replace, run
 from conftest import HBT_ARGS
 from spice_reader import read_spice
 
@@ -14,31 +15,17 @@ HBT_CELLS = {"ptat_hbt": ("sizes/ptat_hbt.json", "spice/ptat_hbt.spice", "gds/pt
              "hbt_array": ("prim/hbt_array.json", "prim/hbt_array.spice", "prim/hbt_array.gds")}
 
 
-def run(argv, capsys):
-    try:
-        code = cli.main(argv)
-    except SystemExit as exit:
-        code = exit.code
-    return code, capsys.readouterr().err
-
-
-def with_ratio(ratio):
-    argv = list(HBT_ARGS)
-    argv[argv.index("--ratio") + 1] = ratio
-    return argv
-
-
 BAD_INPUTS = {
-    "ratio 0:1": (with_ratio("0:1"), r"HBT ratio must be positive, got '0:1'"),
-    "ratio 1:0": (with_ratio("1:0"), r"HBT ratio must be positive, got '1:0'"),
-    "ratio 1:1": (with_ratio("1:1"), r"1:1 has no common-centroid grid.*both counts must be even"),
-    "ratio 1:3": (with_ratio("1:3"), r"1:3 has no common-centroid grid"),
-    "ratio 3:5": (with_ratio("3:5"), r"3:5 has no common-centroid grid"),
-    "garbled ratio": (with_ratio("1to8"), r"UNIT:ARRAY.*'1to8'"),
-    "three-part ratio": (with_ratio("1:8:1"), r"UNIT:ARRAY.*'1:8:1'"),
-    "negative ratio": (with_ratio("-1:8"), r"UNIT:ARRAY.*'-1:8'"),
-    "empty ratio": (with_ratio(""), r"UNIT:ARRAY.*''"),
-    "too many units": (with_ratio("1:64"), r"65 npn13G2 units.*at most 64"),
+    "ratio 0:1": (replace(HBT_ARGS, "--ratio", "0:1"), r"HBT ratio must be positive, got '0:1'"),
+    "ratio 1:0": (replace(HBT_ARGS, "--ratio", "1:0"), r"HBT ratio must be positive, got '1:0'"),
+    "ratio 1:1": (replace(HBT_ARGS, "--ratio", "1:1"), r"1:1 has no common-centroid grid.*both counts must be even"),
+    "ratio 1:3": (replace(HBT_ARGS, "--ratio", "1:3"), r"1:3 has no common-centroid grid"),
+    "ratio 3:5": (replace(HBT_ARGS, "--ratio", "3:5"), r"3:5 has no common-centroid grid"),
+    "garbled ratio": (replace(HBT_ARGS, "--ratio", "1to8"), r"UNIT:ARRAY.*'1to8'"),
+    "three-part ratio": (replace(HBT_ARGS, "--ratio", "1:8:1"), r"UNIT:ARRAY.*'1:8:1'"),
+    "negative ratio": (replace(HBT_ARGS, "--ratio", "-1:8"), r"UNIT:ARRAY.*'-1:8'"),
+    "empty ratio": (replace(HBT_ARGS, "--ratio", ""), r"UNIT:ARRAY.*''"),
+    "too many units": (replace(HBT_ARGS, "--ratio", "1:64"), r"65 npn13G2 units.*at most 64"),
     "no ratio": (["prim", "hbt-array", "--centroid"], r"--ratio"),
     "kit": (HBT_ARGS + ["--kit", "nokit"], r"kit 'nokit'"),
     "cell name": (HBT_ARGS + ["--name", "ptat-hbt"], r"'ptat-hbt' must be a plain identifier"),

@@ -5,11 +5,12 @@ import subprocess
 
 import klayout.db as db
 import pytest
+from cli_run import replace, run
 from conftest import MIM_ARGS, RES_ARGS, ROOT
 from spice_reader import micron, read_spice
 from test_layout import METAL_TEXT, labels, read
 
-from sugrid import cli, netlist, passives, prims, sizing
+from sugrid import netlist, passives, prims, sizing
 from sugrid.order import is_common_centroid
 
 BUILT = {
@@ -18,20 +19,6 @@ BUILT = {
     "cvc_cfb": ("sizes/cvc_cfb.json", "spice/cvc_cfb.spice", "gds/cvc_cfb.gds"),
     "ptat_res": ("sizes/ptat_res.json", "spice/ptat_res.spice", "gds/ptat_res.gds"),
 }
-
-
-def replace(argv, option, value):
-    argv = list(argv)
-    argv[argv.index(option) + 1] = value
-    return argv
-
-
-def run(argv, capsys):
-    try:
-        code = cli.main(argv)
-    except SystemExit as exit:
-        code = exit.code
-    return code, capsys.readouterr().err
 
 
 BAD_INPUTS = {

@@ -3,9 +3,9 @@ import re
 
 import klayout.db as db
 import pytest
+from cli_run import assert_nothing_written, replace, run
 from conftest import PSEUDORES_ARGS
 from spice_reader import micron, read_spice
-from test_cli_errors import assert_nothing_written, run
 from test_layout import METAL_TEXT, labels
 from test_netlist import check_netlist
 
@@ -13,12 +13,6 @@ from sugrid import build, cli, netlist, prims, sizing
 
 LOW, HIGH = prims.LENGTH_RANGE
 NWELL = (31, 0)
-
-
-def with_option(option, value):
-    argv = list(PSEUDORES_ARGS)
-    argv[argv.index(option) + 1] = value
-    return argv
 
 
 def devices_of(sizes):
@@ -48,18 +42,18 @@ def walk(sizes, chain):
 # bad command lines
 
 BAD_INPUTS = {
-    "stages 0": (with_option("--stages", "0"), r"at least one big device.*stages = 0"),
-    "stages negative": (with_option("--stages", "-1"), r"--stages"),
-    "big without length": (with_option("--big", "5u"), r"--big.*W/L.*'5u'"),
-    "big with three parts": (with_option("--big", "5u/20u/1u"), r"--big.*W/L"),
-    "garbled end": (with_option("--end", "0.25u/abc"), r"--end.*W/L.*0\.25u/abc"),
-    "zero width": (with_option("--big", "0u/20u"), r"--big.*positive"),
-    "zero length": (with_option("--end", "0.25u/0"), r"--end.*positive"),
-    "negative width": (with_option("--big", "-5u/20u"), r"--big.*positive"),
-    "negative length": (with_option("--end", "0.25u/-1u"), r"--end.*positive"),
-    "end too short": (with_option("--end", "0.25u/0.1u"), r"L = 0\.1 um.*range of 0\.13 um to 10 um"),
-    "width too narrow": (with_option("--end", "0.1u/0.25u"), r"narrower than 0\.15 um"),
-    "end needs too many segments": (with_option("--end", "0.25u/100.01u"), r"11 segments.*10 at most"),
+    "stages 0": (replace(PSEUDORES_ARGS, "--stages", "0"), r"at least one big device.*stages = 0"),
+    "stages negative": (replace(PSEUDORES_ARGS, "--stages", "-1"), r"--stages"),
+    "big without length": (replace(PSEUDORES_ARGS, "--big", "5u"), r"--big.*W/L.*'5u'"),
+    "big with three parts": (replace(PSEUDORES_ARGS, "--big", "5u/20u/1u"), r"--big.*W/L"),
+    "garbled end": (replace(PSEUDORES_ARGS, "--end", "0.25u/abc"), r"--end.*W/L.*0\.25u/abc"),
+    "zero width": (replace(PSEUDORES_ARGS, "--big", "0u/20u"), r"--big.*positive"),
+    "zero length": (replace(PSEUDORES_ARGS, "--end", "0.25u/0"), r"--end.*positive"),
+    "negative width": (replace(PSEUDORES_ARGS, "--big", "-5u/20u"), r"--big.*positive"),
+    "negative length": (replace(PSEUDORES_ARGS, "--end", "0.25u/-1u"), r"--end.*positive"),
+    "end too short": (replace(PSEUDORES_ARGS, "--end", "0.25u/0.1u"), r"L = 0\.1 um.*range of 0\.13 um to 10 um"),
+    "width too narrow": (replace(PSEUDORES_ARGS, "--end", "0.1u/0.25u"), r"narrower than 0\.15 um"),
+    "end needs too many segments": (replace(PSEUDORES_ARGS, "--end", "0.25u/100.01u"), r"11 segments.*10 at most"),
     "kit": (PSEUDORES_ARGS + ["--kit", "nokit"], r"kit 'nokit'"),
     "name": (PSEUDORES_ARGS + ["--name", "9rb"], r"'9rb'.*identifier"),
 }
