@@ -41,14 +41,18 @@ class Limit:
     high: float | None
 
 
-def models(kit=prims.KIT):
-    """The kit's ngspice model folder; a kit other than the project's or a missing folder fails."""
+def ngspice_folder(kit=prims.KIT):
+    """The kit's ngspice set-up folder; a kit other than the project's or a missing PDK_ROOT fails."""
     if kit != prims.KIT:
         raise SimError(f"unknown kit {kit!r}: sugrid simulates {prims.KIT} only")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimError("PDK_ROOT is not set")
-    folder = pathlib.Path(root) / kit / "libs.tech" / "ngspice" / "models"
+    return pathlib.Path(root) / kit / "libs.tech" / "ngspice"
+
+
+def models(kit=prims.KIT):
+    folder = ngspice_folder(kit) / "models"
     if not folder.is_dir():
         raise SimError(f"no ngspice models of {kit} at {folder}")
     return folder

@@ -8,7 +8,7 @@ import signal
 import subprocess
 
 from .. import prims
-from .corners import SimError
+from .corners import SimError, ngspice_folder
 
 # ngspice bounds the Newton iterations of each operating point (itl1), sweep point (itl2) and time point
 # (itl4), and fails the analysis past them. It has no bound on the total count of time points or on the
@@ -36,12 +36,7 @@ class Outcome:
 
 
 def spiceinit(kit=prims.KIT):
-    if kit != prims.KIT:
-        raise SimError(f"unknown kit {kit!r}: sugrid simulates {prims.KIT} only")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / kit / "libs.tech" / "ngspice" / ".spiceinit"
+    path = ngspice_folder(kit) / ".spiceinit"
     if not path.is_file():
         raise SimError(f"no kit .spiceinit at {path}")
     return path
