@@ -73,6 +73,7 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | `sugrid check build/gds/CELL.gds [--sizes FILE]` | the layout checks of one cell, one line for each check and item, exit status 1 on any failure |
 | `sugrid check --all build` | the layout checks of every built cell (`make layout-check`) |
 | `make rb_dc` | `rb_gohm` of `cvc_rb` at every corner, with `signoff sim` on the extracted netlist |
+| `sugrid sim BENCH --corners tt,ss_cold_low --mc 20 --seed 1` | a testbench of `benches/` at corners of the locked table, nominal and with mismatch samples, one ngspice process and one thread a run; the table of figures is printed and written to `build/sim/BENCH/results.csv` with the worst value of each figure against its row |
 
 Widths and lengths are given in um, with an optional `u` or `n`. Capacitance and resistance are SPICE numbers (50f, 21.5k, 1.2meg), in which m is milli. A bad value is refused with a message before anything is written. Lengths must lie within the kit model's range of 0.13 um to 10 um.
 
@@ -97,8 +98,25 @@ Widths and lengths are given in um, with an optional `u` or `n`. Capacitance and
 
 ## Benches
 
-| Bench | Cell | Figure |
+| Bench | Cells | Figures |
 | --- | --- | --- |
 | `benches/rb_dc.sp` | `cvc_rb` | `rb_gohm`, the smallest incremental resistance of either pseudo-resistor over bias points from -0.1 V to +0.1 V, from an AC run at 0.1 Hz |
+| `benches/in_cm_study.sp` | `rfc_quad`, `cvc_rb` | `in_cm_shift_mv`, `in_dm_shift_mv`, `rb_gohm`, `gate_pa`: where the inputs settle under the gate leakage of the quad, with the folding, diode and output nodes held |
+| `benches/in_cm_settle.sp` | `rfc_quad`, `cvc_rb` | the same inputs from a floating transient, the second method |
+| `benches/in_cm_cascode.sp` | cascoded quad, `cvc_rb` | attempt 2 of the study |
+| `benches/in_cm_replica.sp` | `rfc_quad`, replica-biased chains | attempt 3 of the study |
+| `benches/in_cm_servo.sp` | `rfc_quad`, `cvc_rb`, servo | attempt 4 of the study, with the servo's current into each input |
+| `benches/quad_noise.sp` | one half input device | noise at 20 kHz and gm at ss_hot_low |
 
-`signoff run` leaves row rb unmeasured, because the deck takes no `{vdd}` and `cvc_rb` has no supply, so `make rb_dc` prints the figure at every corner with `signoff sim`. The rb_dc report gives the figures, the checks of the measurement and the operating-point options.
+`signoff run` leaves row rb unmeasured, because the deck takes no `{vdd}` and `cvc_rb` has no supply, so `make rb_dc` prints the figure at every corner with `signoff sim`. The study testbenches run under `sugrid sim`, and `benches/input_leakage/` holds the candidate cells and the further testbenches of attempts 3 and 4.
+
+## Documents
+
+The folder `doc` holds these documents.
+
+| Title | Contents |
+| --- | --- |
+| Design review | every serious finding of the design review and each case of the second review, with its fix and the test or row that covers it |
+| Testbench rb_dc | the rb_dc testbench, its figures at every corner, the checks of the measurement and the operating point at -40 C |
+| Input common mode under gate leakage | the study of where the inputs settle under the gate leakage of the quad, four attempts at every corner and under mismatch, and the choice |
+| Simulation runner | the command `sugrid sim` |
