@@ -3,6 +3,7 @@ import re
 import sys
 
 from . import build, netlist, passives, prims, sizing
+from .check import cell as check_cell
 from .check import command as check_command
 from .sim import command as sim_command
 
@@ -138,6 +139,14 @@ def run(args):
         folder = args.out
         written = build.cell(sizes, f"{folder}/{sizes['cell']}.json", f"{folder}/{sizes['cell']}.spice",
                              f"{folder}/{sizes['cell']}.gds")
+        for path in written:
+            print(f"wrote {path}")
+
+        # the primitive's own guard ring and centroid check
+        results = check_cell.check(f"{folder}/{sizes['cell']}.gds", f"{folder}/{sizes['cell']}.json")
+        for result in results:
+            print(result.line())
+        return 1 if any(not result.passed for result in results) else 0
     else:
         unknown = [cell for cell in args.cells if cell not in sizing.CELLS]
         if unknown:
@@ -150,6 +159,7 @@ def run(args):
         written = build.cells(plans)
     for path in written:
         print(f"wrote {path}")
+    return 0
 
 
 SIZE_OPTIONS = ("--w", "--l", "--cascode-w", "--cascode-l", "--ratio", "--big", "--end", "--c", "--value")
@@ -178,11 +188,10 @@ def main(argv=None):
     if args.command == "sim":
         return sim_command.run(args)
     try:
-        run(args)
+        return run(args)
     except (prims.SizeError, UsageError, build.BuildError, netlist.NetlistError) as error:
         print(f"sugrid: error: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

@@ -75,7 +75,7 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | `make rb_dc` | `rb_gohm` of `cvc_rb` at every corner, with `signoff sim` on the extracted netlist |
 | `sugrid sim BENCH --corners tt,ss_cold_low --mc 20 --seed 1` | a testbench of `benches/` at corners of the locked table, nominal and with mismatch samples, one ngspice process and one thread a run; the table of figures is printed and written to `build/sim/BENCH/results.csv` with the worst value of each figure against its row |
 
-Widths and lengths are given in um, with an optional `u` or `n`. Capacitance and resistance are SPICE numbers (50f, 21.5k, 1.2meg), in which m is milli. A bad value is refused with a message before anything is written. Lengths must lie within the kit model's range of 0.13 um to 10 um.
+Each `sugrid prim` command prints the layout checks of the cell it wrote and exits with status 1 when one fails. Widths and lengths are given in um, with an optional `u` or `n`. Capacitance and resistance are SPICE numbers (50f, 21.5k, 1.2meg), in which m is milli. A bad value is refused with a message before anything is written. Lengths must lie within the kit model's range of 0.13 um to 10 um.
 
 ## Layout checks
 
