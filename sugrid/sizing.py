@@ -4,7 +4,7 @@ import argparse
 import json
 import pathlib
 
-from . import passives, prims
+from . import passives, prims, servo
 
 TAIL_CURRENT = 20e-6
 MIRROR_RATIO = 3
@@ -120,6 +120,37 @@ def ptat_res():
     return passives.serpentine("ptat_res", "rsil", PTAT_RESISTANCE, PTAT_WIDTH)
 
 
+SERVO_DEVICES = [
+    ("MBIAS", "nmos", 1.0, 4.0, 1, "nbias", "nbias", "vss", "vss"),
+    ("MTAILA", "nmos", 1.0, 4.0, 1, "taila", "nbias", "vss", "vss"),
+    ("MTAILB", "nmos", 1.0, 4.0, 1, "tailb", "nbias", "vss", "vss"),
+    ("MSENSEP", "nmos", 2.0, 2.0, 1, "ctl", "inp", "taila", "vss"),
+    ("MREFN", "nmos", 2.0, 2.0, 1, "mirror", "outn", "taila", "vss"),
+    ("MSENSEN", "nmos", 2.0, 2.0, 1, "ctl", "inn", "tailb", "vss"),
+    ("MREFP", "nmos", 2.0, 2.0, 1, "mirror", "outp", "tailb", "vss"),
+    ("MLOADREF", "pmos", 1.0, 4.0, 1, "mirror", "mirror", "vdd", "vdd"),
+    ("MLOADCTL", "pmos", 1.0, 4.0, 1, "ctl", "mirror", "vdd", "vdd"),
+    ("MSINKP", "pmos", 0.15, 0.13, 1, "sinkp", "ctl", "inp", "inp"),
+    ("MSINKN", "pmos", 0.15, 0.13, 1, "sinkn", "ctl", "inn", "inn"),
+    ("MCASCODEP", "pmos", 1.0, 1.0, 1, "vss", "vss", "sinkp", "sinkp"),
+    ("MCASCODEN", "pmos", 1.0, 1.0, 1, "vss", "vss", "sinkn", "sinkn"),
+    ("MREPLICA", "pmos", 10.0, 2.0, 1, "pbias", "pbias", "vdd", "vdd"),
+    ("MSOURCEP", "pmos", 0.15, 10.0, 1, "inp", "pbias", "vdd", "vdd"),
+    ("MSOURCEN", "pmos", 0.15, 10.0, 1, "inn", "pbias", "vdd", "vdd"),
+]
+SERVO_ORDER = [
+    "MCASCODEP", "MSINKP", "MSOURCEP", "MLOADREF", "MREPLICA", "MLOADCTL", "MSOURCEN",
+    "MTAILA", "MSENSEP", "MREFN", "MBIAS", "MREFP", "MSENSEN", "MTAILB", "MSINKN", "MCASCODEN",
+]
+
+
+def in_servo():
+    """Input common-mode servo: sense pairs on inp, outn and inn, outp, PMOS sinks and sources on the inputs."""
+    return servo.cell("in_servo", SERVO_DEVICES, SERVO_ORDER,
+                      ["inp", "inn", "outn", "outp", "nbias", "pbias", "vdd", "vss"],
+                      pairs=[("MSENSEP", "MREFN"), ("MREFP", "MSENSEN")])
+
+
 CELLS = {
     "rfc_quad": rfc_quad,
     "rfc_mirror": rfc_mirror,
@@ -127,6 +158,7 @@ CELLS = {
     "cvc_rb": cvc_rb,
     "cvc_cfb": cvc_cfb,
     "ptat_res": ptat_res,
+    "in_servo": in_servo,
 }
 
 

@@ -6,7 +6,8 @@ import klayout.db as db
 
 from . import extract, placement, ring
 
-KINDS = {"mos_row": "mos", "pseudores": "mos", "hbt_array": "hbt", "mim_row": "mim", "res_serpentine": "res"}
+KINDS = {"mos_row": "mos", "pseudores": "mos", "hbt_array": "hbt", "mim_row": "mim", "res_serpentine": "res",
+         "servo": "mos"}
 REQUIRED = ("cell", "kind", "devices", "order", "centroid", "ring")
 
 
@@ -173,7 +174,12 @@ def placement_checks(extraction, sizes, family, units, result):
             result("order", item, False, placement.sequence_detail(names, asked))
 
     # type and sizes
-    if family == "mos":
+    if family == "mos" and "mos" not in sizes:
+        for entry in devices:
+            kinds = sorted({unit.kind for unit in active if unit.device == entry["name"]})
+            result("type", entry["name"], kinds == [entry.get("mos")],
+                   f"asked {entry.get('mos')}, drawn as {', '.join(kinds) or 'nothing'} (pmos where the gate lies in NWell)")
+    elif family == "mos":
         kinds = sorted({unit.kind for unit in units})
         result("type", sizes.get("mos", "-"), kinds == [sizes.get("mos")],
                f"fingers drawn as {', '.join(kinds)} (pmos where the gate lies in NWell)")

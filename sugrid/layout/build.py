@@ -6,7 +6,7 @@ import pya
 
 sys.path.insert(0, root)  # noqa: F821  (given by klayout -rd)
 
-from sugrid.layout import array, hbt, mim, pseudores, resistor  # noqa: E402
+from sugrid.layout import array, hbt, mim, pseudores, resistor, servo  # noqa: E402
 
 GENERATORS = {
     "mos_row": array.build,
@@ -14,6 +14,7 @@ GENERATORS = {
     "pseudores": pseudores.build,
     "mim_row": mim.build,
     "res_serpentine": resistor.build,
+    "servo": servo.build,
 }
 
 

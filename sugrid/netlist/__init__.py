@@ -6,7 +6,7 @@ import pathlib
 
 import hdl21 as h
 
-from . import array, hbt, passives, pseudores
+from . import array, hbt, passives, pseudores, servo
 
 GENERATORS = {
     "mos_row": array.array,
@@ -14,6 +14,7 @@ GENERATORS = {
     "pseudores": pseudores.pseudores,
     "mim_row": passives.mim_row,
     "res_serpentine": passives.res_serpentine,
+    "servo": servo.servo,
 }
 
 

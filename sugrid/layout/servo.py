@@ -1,0 +1,160 @@
+import pya
+
+from .. import servo as description
+from . import device, draw, ring, tech
+
+GAP = 400
+WELL_GAP = 2000
+WELL_ENCLOSURE = 310
+IMPLANT_OVERLAP = 180
+TAP_TOP = -700
+# taps are tall rather than wide, to reach the least Activ area (Act.d) clear of the drain wire
+TAP_HEIGHT = 450
+TAP_WIDTH = 300
+TRACK_PITCH = 600
+TRACK_WIDTH = 300
+TRACK_OFFSET = 1800
+COLUMN_OFFSET = 800
+COLUMN_PITCH = 900
+LABEL_OFFSET = 800
+RING_MARGIN = 1200
+
+
+def nm(micron):
+    return int(round(micron * 1000))
+
+
+def groups(sizes):
+    """Runs of neighbours in the order that share one well (PMOS of one bulk net) or the substrate (NMOS)."""
+    devices = {entry["name"]: entry for entry in sizes["devices"]}
+    runs = []
+    for name in sizes["order"]:
+        entry = devices[name]
+        key = (entry["mos"], entry["b"] if entry["mos"] == "pmos" else None)
+        if runs and runs[-1][0] == key:
+            runs[-1][1].append(entry)
+        else:
+            runs.append((key, [entry]))
+    return runs
+
+
+def pmos_well(cell, entries, x, terminals):
+    """PMOS devices of one bulk net in one NWell, each with a tap below its source."""
+    first_x = x
+    top = 0
+    for entry in entries:
+        left, right, gate, activ_top, edge = device.finger(cell, "pmos", nm(entry["w"]), nm(entry["l"]), x)
+        terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0), (entry["g"], gate, "high", activ_top)]
+        top = max(top, activ_top)
+
+        # tap on the source, which carries the bulk net
+        tap_right = max(x + TAP_WIDTH, left + TAP_WIDTH // 2)
+        tap = pya.Box(x, TAP_TOP - TAP_HEIGHT, tap_right, TAP_TOP)
+        draw.box(cell, tech.ACTIV, tap.left, tap.bottom, tap.right, tap.top)
+        inset = tech.ACTIV_CONT_ENCLOSURE
+        draw.contacts(cell, tap.left + inset, tap.right - inset, tap.center().y)
+        draw.box(cell, tech.METAL1, tap.left, tap.bottom, tap.right, tap.top)
+        x = edge + GAP
+    last_x = x - GAP
+
+    # one implant and one well over the run, since the PCells' own pSD leaves notches between devices
+    draw.box(cell, tech.PSD, first_x - IMPLANT_OVERLAP, -IMPLANT_OVERLAP - 120, last_x + IMPLANT_OVERLAP,
+             top + IMPLANT_OVERLAP + 120)
+    draw.box(cell, tech.NWELL, first_x - WELL_ENCLOSURE, TAP_TOP - TAP_HEIGHT - WELL_ENCLOSURE,
+             last_x + WELL_ENCLOSURE, top + WELL_ENCLOSURE)
+    return last_x + WELL_ENCLOSURE, top
+
+
+def nmos_run(cell, entries, x, terminals):
+    top = 0
+    for entry in entries:
+        left, right, gate, activ_top, edge = device.finger(cell, "nmos", nm(entry["w"]), nm(entry["l"]), x)
+        terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0), (entry["g"], gate, "high", activ_top)]
+        top = max(top, activ_top)
+        x = edge + GAP
+    return x - GAP, top
+
+
+def build(layout, sizes):
+    """Every device in one row in the order of the sizes file, source at the left, routed on Metal2 tracks.
+
+    Source and drain nets run on tracks below the row and gate nets on tracks above, a net on
+    both sides is joined by a Metal3 column at the right, and vss is the substrate ring, which
+    every vss terminal reaches in Metal1.
+    """
+    description.check(sizes)
+    top = layout.create_cell(sizes["cell"])
+    ring_net = sizes["ring"]
+
+    # devices, well by well
+    terminals = []
+    highest = 0
+    x = 0
+    right = 0
+    for (mos, _), entries in groups(sizes):
+        if mos == "pmos":
+            start = x + (WELL_ENCLOSURE if x == 0 else WELL_GAP + WELL_ENCLOSURE)
+            right, run_top = pmos_well(top, entries, start, terminals)
+        else:
+            start = x if x == 0 else x + WELL_GAP
+            right, run_top = nmos_run(top, entries, start, terminals)
+        highest = max(highest, run_top)
+        x = right
+    row_right = right
+
+    # tracks and columns
+    low_nets = _nets(terminals, "low", ring_net)
+    high_nets = _nets(terminals, "high", ring_net)
+    low_y = {net: -TRACK_OFFSET - index * TRACK_PITCH for index, net in enumerate(low_nets)}
+    high_y = {net: highest + TRACK_OFFSET + index * TRACK_PITCH for index, net in enumerate(high_nets)}
+    joined = [net for net in low_nets if net in high_y]
+    column_x = {net: row_right + COLUMN_OFFSET + index * COLUMN_PITCH for index, net in enumerate(joined)}
+    label_x = -LABEL_OFFSET
+    track_right = max(column_x.values(), default=row_right)
+
+    half_track = TRACK_WIDTH // 2
+    for net, y in list(low_y.items()) + list(high_y.items()):
+        draw.box(top, tech.METAL2, label_x - half_track, y - half_track, track_right + half_track, y + half_track)
+    for net, column in column_x.items():
+        draw.box(top, tech.METAL3, column - half_track, low_y[net], column + half_track, high_y[net])
+        draw.via2(top, column, low_y[net])
+        draw.via2(top, column, high_y[net])
+
+    # ring around everything drawn so far
+    inner = top.bbox()
+    inner = pya.Box(inner.left - RING_MARGIN, inner.bottom - RING_MARGIN,
+                    inner.right + RING_MARGIN, inner.top + RING_MARGIN)
+
+    # terminals to their tracks, ring net to the ring
+    for net, xc, side, activ_top in terminals:
+        if side == "low":
+            start = 100
+            end = low_y.get(net, inner.bottom - ring.WIDTH // 2)
+            half = tech.METAL1_WIDTH // 2
+        else:
+            start = activ_top + device.GATE_CONTACT_BOTTOM
+            end = high_y.get(net, inner.top + ring.WIDTH // 2)
+            half = 130
+        draw.box(top, tech.METAL1, xc - half, start, xc + half, end)
+        if net != ring_net:
+            draw.via1(top, xc, end)
+
+    outer = ring.guard_ring(top, f"{sizes['cell']}_ring", inner, "ptap")
+
+    # port labels
+    for net in sizes["ports"]:
+        if net == ring_net:
+            continue
+        if net not in low_y and net not in high_y:
+            raise ValueError(f"{sizes['cell']}: port {net} is on no device terminal")
+        draw.label(top, "Metal2", net, label_x, low_y.get(net, high_y.get(net)))
+    draw.label(top, "Metal1", ring_net, outer.left + ring.WIDTH // 2, (outer.bottom + outer.top) // 2, half=200)
+    return top
+
+
+def _nets(terminals, side, ring_net):
+    nets = []
+    for net, _, terminal_side, _ in terminals:
+        if terminal_side == side and net != ring_net and net not in nets:
+            nets.append(net)
+    return nets

@@ -1,0 +1,164 @@
+import collections
+import json
+
+import pytest
+from conftest import ROOT
+from spice_reader import micron, read_spice
+
+from sugrid import build, netlist, prims, sizing
+
+CANDIDATE = ROOT / "benches" / "input_leakage" / "in_servo.spice"
+
+
+def devices_of(text, cell="in_servo"):
+    """Every instance of the cell as (model, W, L, fingers, drain, gate, source, bulk), names dropped."""
+    circuit = read_spice(text)[cell]
+    found = collections.Counter()
+    for instance in circuit["instances"].values():
+        parameters = instance["parameters"]
+        assert int(parameters.get("m", "1")) == 1
+        found[(instance["model"], round(micron(parameters["w"]), 4), round(micron(parameters["l"]), 4),
+               int(parameters["ng"]), *instance["nets"])] += 1
+    return circuit["ports"], found
+
+
+def difference(text, reference):
+    """Devices of text missing from reference and extra in text, as two lists."""
+    ports, found = devices_of(text)
+    reference_ports, wanted = devices_of(reference)
+    assert ports == reference_ports
+    return sorted((wanted - found).elements()), sorted((found - wanted).elements())
+
+
+def sizes_devices(sizes):
+    return collections.Counter(
+        (f"sg13_lv_{entry['mos']}", entry["w"], entry["l"], entry["fingers"], entry["d"], entry["g"], entry["s"],
+         entry["b"])
+        for entry in sizes["devices"]
+    )
+
+
+@pytest.fixture
+def fresh(tmp_path):
+    sizes_path = sizing.write("in_servo", tmp_path)
+    spice_path = netlist.write(sizes_path, tmp_path / "in_servo.spice")
+    return sizes_path, spice_path
+
+
+def test_netlist_matches_candidate(fresh):
+    _, spice_path = fresh
+    missing, extra = difference(spice_path.read_text(), CANDIDATE.read_text())
+    assert missing == []
+    assert extra == []
+
+
+def test_built_netlist_matches_candidate(built):
+    missing, extra = difference((built / "spice" / "in_servo.spice").read_text(), CANDIDATE.read_text())
+    assert (missing, extra) == ([], [])
+
+
+def test_sizes_list_the_candidate_devices(fresh):
+    sizes = json.loads(fresh[0].read_text())
+    _, wanted = devices_of(CANDIDATE.read_text())
+
+    assert sizes["ports"] == read_spice(CANDIDATE.read_text())["in_servo"]["ports"]
+    assert sizes_devices(sizes) == wanted
+    assert (sizes["ring"], sizes["centroid"]) == ("vss", [])
+    assert sorted(sizes["order"]) == sorted(entry["name"] for entry in sizes["devices"])
+
+
+def test_matched_pairs_side_by_side():
+    sizes = sizing.in_servo()
+    order = sizes["order"]
+    by_name = {entry["name"]: entry for entry in sizes["devices"]}
+    for first, second in sizes["pairs"]:
+        assert abs(order.index(first) - order.index(second)) == 1
+        assert by_name[first]["s"] == by_name[second]["s"]
+
+
+# the comparison itself: a device dropped, one added, one net moved and one size changed
+def edited(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+COMPARISON_FAULTS = {
+    "device dropped": lambda text: edited(text, "xsinkn sinkn ctl inn inn sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1\n", ""),
+    "device added": lambda text: edited(text, ".ends", "xextra ctl ctl vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1\n.ends"),
+    "bulk moved": lambda text: edited(text, "xsinkp sinkp ctl inp inp", "xsinkp sinkp ctl inp vdd"),
+    "length changed": lambda text: edited(text, "xsourcep inp pbias vdd vdd sg13_lv_pmos w=0.15u l=10u",
+                                          "xsourcep inp pbias vdd vdd sg13_lv_pmos w=0.15u l=9.99u"),
+    "type changed": lambda text: edited(text, "xrefp mirror outp tailb vss sg13_lv_nmos",
+                                        "xrefp mirror outp tailb vss sg13_lv_pmos"),
+}
+
+
+@pytest.mark.parametrize("fault", COMPARISON_FAULTS.values(), ids=COMPARISON_FAULTS.keys())
+def test_comparison_finds_a_changed_device(fault, fresh):
+    changed = fault(CANDIDATE.read_text())
+    missing, extra = difference(fresh[1].read_text(), changed)
+    assert missing or extra
+    missing, extra = difference(changed, fresh[1].read_text())
+    assert missing or extra
+
+
+# garbled sizes files of kind servo
+def garbled(change):
+    def garble(sizes):
+        change(sizes)
+        return json.dumps(sizes)
+
+    return garble
+
+
+def drop(key):
+    return garbled(lambda sizes: sizes["devices"][3].pop(key))
+
+
+def setting(key, value, device=None):
+    def change(sizes):
+        target = sizes if device is None else sizes["devices"][device]
+        target[key] = value
+
+    return garbled(change)
+
+
+GARBLED = {
+    "truncated": (lambda sizes: json.dumps(sizes)[:900], "not JSON|Expecting|Unterminated"),
+    "device without bulk": (drop("b"), "MSENSEP has no b"),
+    "device without type": (drop("mos"), "MSENSEP has no mos"),
+    "unknown device type": (setting("mos", "bjt", 2), "unknown device type 'bjt'"),
+    "width as text": (setting("w", "2u", 3), "gives w as no number"),
+    "finger narrower than the kit's": (setting("w", 0.14, 9), "narrower than 0.15 um"),
+    "length past the model": (setting("l", 10.01, 14), "outside the kit model's range"),
+    "order short of a device": (garbled(lambda sizes: sizes["order"].pop()), "\"order\" must name every device"),
+    "pair apart": (setting("pairs", [["MSENSEP", "MSENSEN"]]), "is not side by side"),
+    "port on no device": (garbled(lambda sizes: sizes["ports"].append("vcas")), r"ports \['vcas'\] are on no device"),
+    "empty bulk": (setting("b", "", 0), "needs a name for b"),
+    "wrong kit": (setting("kit", "nokit"), "unknown kit 'nokit'"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_sizes_file_writes_no_netlist(case, tmp_path):
+    garble, message = case
+    sizes = tmp_path / "in_servo.json"
+    sizes.write_text(garble(sizing.in_servo()))
+    spice = tmp_path / "out" / "in_servo.spice"
+
+    with pytest.raises((prims.SizeError, ValueError), match=message):
+        netlist.write(sizes, spice)
+    assert not spice.exists()
+    assert not spice.parent.exists()
+
+
+def test_garbled_sizes_file_writes_no_layout(tmp_path):
+    sizes = sizing.in_servo()
+    sizes["devices"][3].pop("b")
+    sizes_path = tmp_path / "in_servo.json"
+    sizes_path.write_text(json.dumps(sizes))
+    gds = tmp_path / "out" / "in_servo.gds"
+
+    with pytest.raises(build.BuildError, match="MSENSEP has no b"):
+        build.layout(sizes_path, gds)
+    assert not gds.exists()
