@@ -138,9 +138,10 @@ SERVO_DEVICES = [
     ("MSOURCEP", "pmos", 0.15, 10.0, 1, "inp", "pbias", "vdd", "vdd"),
     ("MSOURCEN", "pmos", 0.15, 10.0, 1, "inn", "pbias", "vdd", "vdd"),
 ]
+# the devices of each input sit together, so that the input tracks stay short
 SERVO_ORDER = [
-    "MCASCODEP", "MSINKP", "MSOURCEP", "MLOADREF", "MREPLICA", "MLOADCTL", "MSOURCEN",
-    "MTAILA", "MSENSEP", "MREFN", "MBIAS", "MREFP", "MSENSEN", "MTAILB", "MSINKN", "MCASCODEN",
+    "MCASCODEP", "MSINKP", "MSOURCEP", "MSENSEP", "MREFN", "MTAILA", "MBIAS", "MTAILB", "MREFP", "MSENSEN",
+    "MSOURCEN", "MSINKN", "MCASCODEN", "MLOADREF", "MREPLICA", "MLOADCTL",
 ]
 
 

@@ -6,6 +6,7 @@ from conftest import ROOT
 from spice_reader import micron, read_spice
 
 from sugrid import build, netlist, prims, sizing
+from sugrid.check import cell
 
 CANDIDATE = ROOT / "benches" / "input_leakage" / "in_servo.spice"
 
@@ -162,3 +163,23 @@ def test_garbled_sizes_file_writes_no_layout(tmp_path):
     with pytest.raises(build.BuildError, match="MSENSEP has no b"):
         build.layout(sizes_path, gds)
     assert not gds.exists()
+
+
+# layout check of the cell, with one device's type turned round in the sizes file
+def test_layout_check_passes(built):
+    found = cell.check(built / "gds" / "in_servo.gds", built / "sizes" / "in_servo.json")
+    assert [result.line() for result in found if not result.passed] == []
+    assert {result.item for result in found if result.check == "type"} == {
+        entry["name"] for entry in sizing.in_servo()["devices"]}
+
+
+@pytest.mark.parametrize("device, asked", [("MSINKP", "nmos"), ("MSENSEP", "pmos")])
+def test_layout_check_finds_a_device_of_the_other_type(built, tmp_path, device, asked):
+    sizes = json.loads((built / "sizes" / "in_servo.json").read_text())
+    next(entry for entry in sizes["devices"] if entry["name"] == device)["mos"] = asked
+    sizes_path = tmp_path / "in_servo.json"
+    sizes_path.write_text(json.dumps(sizes))
+
+    found = cell.check(built / "gds" / "in_servo.gds", sizes_path)
+    assert [result.item for result in found if not result.passed] == [device]
+    assert [result.check for result in found if not result.passed] == ["type"]

@@ -16,7 +16,8 @@ TRACK_WIDTH = 300
 TRACK_OFFSET = 1800
 COLUMN_OFFSET = 800
 COLUMN_PITCH = 900
-LABEL_OFFSET = 800
+TRACK_LENGTH = 1000
+TRACK_SPACE = 1000
 RING_MARGIN = 1200
 
 
@@ -102,19 +103,35 @@ def build(layout, sizes):
         x = right
     row_right = right
 
-    # tracks and columns
+    # track spans, each only as long as its net's terminals and column
     low_nets = _nets(terminals, "low", ring_net)
     high_nets = _nets(terminals, "high", ring_net)
-    low_y = {net: -TRACK_OFFSET - index * TRACK_PITCH for index, net in enumerate(low_nets)}
-    high_y = {net: highest + TRACK_OFFSET + index * TRACK_PITCH for index, net in enumerate(high_nets)}
-    joined = [net for net in low_nets if net in high_y]
-    column_x = {net: row_right + COLUMN_OFFSET + index * COLUMN_PITCH for index, net in enumerate(joined)}
-    label_x = -LABEL_OFFSET
-    track_right = max(column_x.values(), default=row_right)
+    spans = {}
+    for net, xc, side, _ in terminals:
+        if net != ring_net:
+            span = spans.setdefault((side, net), [xc, xc])
+            span[0], span[1] = min(span[0], xc), max(span[1], xc)
+
+    # columns right of each joined net's last terminal, apart from one another
+    joined = [net for net in low_nets if net in high_nets]
+    column_x = {}
+    for net in sorted(joined, key=lambda net: max(spans[("low", net)][1], spans[("high", net)][1])):
+        column = max(spans[("low", net)][1], spans[("high", net)][1]) + COLUMN_OFFSET
+        while any(abs(column - other) < COLUMN_PITCH for other in column_x.values()):
+            column += COLUMN_PITCH
+        column_x[net] = column
+        for side in ("low", "high"):
+            spans[(side, net)][1] = column
+    for span in spans.values():
+        span[1] = max(span[1], span[0] + TRACK_LENGTH)
+
+    low_y = _rows(spans, "low", low_nets, -TRACK_OFFSET, -TRACK_PITCH)
+    high_y = _rows(spans, "high", high_nets, highest + TRACK_OFFSET, TRACK_PITCH)
 
     half_track = TRACK_WIDTH // 2
-    for net, y in list(low_y.items()) + list(high_y.items()):
-        draw.box(top, tech.METAL2, label_x - half_track, y - half_track, track_right + half_track, y + half_track)
+    for (side, net), (left, right) in spans.items():
+        y = low_y[net] if side == "low" else high_y[net]
+        draw.box(top, tech.METAL2, left - half_track, y - half_track, right + half_track, y + half_track)
     for net, column in column_x.items():
         draw.box(top, tech.METAL3, column - half_track, low_y[net], column + half_track, high_y[net])
         draw.via2(top, column, low_y[net])
@@ -147,9 +164,25 @@ def build(layout, sizes):
             continue
         if net not in low_y and net not in high_y:
             raise ValueError(f"{sizes['cell']}: port {net} is on no device terminal")
-        draw.label(top, "Metal2", net, label_x, low_y.get(net, high_y.get(net)))
+        side = "low" if net in low_y else "high"
+        draw.label(top, "Metal2", net, spans[(side, net)][0], low_y.get(net, high_y.get(net)))
     draw.label(top, "Metal1", ring_net, outer.left + ring.WIDTH // 2, (outer.bottom + outer.top) // 2, half=200)
     return top
+
+
+def _rows(spans, side, nets, first, step):
+    """y of each net's track: the row nearest the devices where its span clears every other."""
+    placed = []
+    found = {}
+    for net in nets:
+        left, right = spans[(side, net)]
+        index = 0
+        while any(row == index and left < other_right + TRACK_SPACE and other_left < right + TRACK_SPACE
+                  for row, other_left, other_right in placed):
+            index += 1
+        placed.append((index, left, right))
+        found[net] = first + index * step
+    return found
 
 
 def _nets(terminals, side, ring_net):
