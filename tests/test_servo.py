@@ -7,6 +7,7 @@ from spice_reader import micron, read_spice
 
 from sugrid import build, netlist, prims, sizing
 from sugrid.check import cell
+from sugrid.sim import corners, deck, ngspice
 
 CANDIDATE = ROOT / "benches" / "input_leakage" / "in_servo.spice"
 
@@ -183,3 +184,31 @@ def test_layout_check_finds_a_device_of_the_other_type(built, tmp_path, device, 
     found = cell.check(built / "gds" / "in_servo.gds", sizes_path)
     assert [result.item for result in found if not result.passed] == [device]
     assert [result.check for result in found if not result.passed] == ["type"]
+
+
+# in_cm_servo at ss_cold_low on the devices as drawn
+COLD = corners.pick(corners.read_corners(), ["ss_cold_low"])[0]
+DRAWN = ROOT / "tests" / "cases" / "input_leakage" / "in_servo_drawn.spice"
+
+
+def cold_run(folder, servo_path, built):
+    netlists = [servo_path, built / "spice" / "rfc_quad.spice", built / "spice" / "cvc_rb.spice"]
+    text = deck.assemble(deck.read_bench(ROOT / "benches" / "in_cm_servo.sp"), COLD, netlists=netlists).text
+    return ngspice.run(folder, text, ("in_cm_shift_mv", "servo_p_pa"), time_out=300)
+
+
+def test_drawn_devices_before_layout_settle_cold(built, tmp_path):
+    servo_path = tmp_path / "in_servo.spice"
+    servo_path.write_text(DRAWN.read_text().replace(" pre_layout=0", ""))
+
+    outcome = cold_run(tmp_path / "run", servo_path, built)
+    assert outcome.passed, outcome.failures
+    assert 0 < outcome.figures["in_cm_shift_mv"] < 50
+
+
+@pytest.mark.xfail(strict=True, reason="sugrid:miss:in_cm_servo_post_layout in_cm_servo finds two crossings of "
+                   "the common-mode current at ss_cold_low with the servo's devices set post-layout")
+def test_drawn_devices_after_layout_settle_cold(built, tmp_path):
+    outcome = cold_run(tmp_path / "run", DRAWN, built)
+    assert outcome.passed, outcome.failures
+    assert 0 < outcome.figures["in_cm_shift_mv"] < 50
