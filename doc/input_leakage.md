@@ -231,6 +231,43 @@ The noise row (25 nV/sqrt(Hz)) is read by `ota_noise` with the inputs driven fro
 | ff_hot_low | 0.618 | 0 |
 | fs_hot_high | 1.66 | 0 |
 
+### Built cell
+
+`in_servo` is built as a cell of the library (`sugrid build`) from the same 16 kit devices as the candidate, with the same sizes, types and nets. The candidate stays in `benches/input_leakage/in_servo.spice` unchanged. The layout places every device in one row inside a substrate ring on vss. The sink, the fixed source and the sense device of each input are placed together, and each sense pair is placed side by side in one orientation. Each sink and each cascode lies in an NWell of its own, tied to its bulk net, and the loads, the replica and the fixed sources lie in wells on vdd. The Metal2 tracks run only as far as the terminals of their net. The cell passes drc, lvs and pex in the sign-off and every check of `sugrid check`.
+
+| Port | Function |
+| --- | --- |
+| inp, inn | amplifier inputs, served |
+| outn, outp | amplifier outputs, sensed |
+| nbias | 20 nA into the NMOS bias diode |
+| pbias | 1 nA out of the PMOS replica diode |
+| vdd, vss | supply, vss also on the substrate ring |
+
+The testbenches of the study instantiate `in_servo` by name, so without `--netlist` they take the built netlist. `in_cm_servo` was run on the built netlist and on the netlist that the sign-off extracts from the layout.
+
+| Corner | in_cm_shift_mv, built | in_cm_shift_mv, extracted | in_dm_shift_mv, built | in_dm_shift_mv, extracted | servo_p_pa, built | servo_p_pa, extracted |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 10.4 | 10.4 | 0.0001 | 0.0051 | 0.399 | 0.395 |
+| ss_cold_low | 12.4 | no figure | 0.0286 | no figure | 0.989 | no figure |
+| ss_hot_low | 0.45 | 0.43 | 0.0321 | 0.0149 | 0.553 | 0.568 |
+| ff_hot_high | 15.9 | 15.9 | 0.0034 | 0.0033 | -65.1 | -65.2 |
+| ff_cold_high | 15.1 | 15.1 | 0.0033 | 0.0018 | -17.8 | -17.8 |
+| ff_hot_low | 1.65 | 1.64 | 0.0023 | 0.0009 | 4.19 | 4.22 |
+| sf_cold_low | 5.98 | 6.00 | 0.0134 | 0.0468 | 7.33 | 7.40 |
+| fs_hot_high | 25.5 | 25.5 | 0.0007 | 0.0001 | -41.4 | -41.4 |
+| ss_cold_low_bcs | 12.4 | no figure | 0.0286 | no figure | 0.989 | no figure |
+| ff_hot_high_wcs | 15.9 | 15.9 | 0.0034 | 0.0033 | -65.1 | -65.2 |
+
+The built netlist gives every figure of the attempt 4 table to the printed digits. The extracted netlist moves in_cm_shift_mv by less than 0.02 mV and in_dm_shift_mv by less than 0.04 mV. At ss_cold_low and ss_cold_low_bcs its run fails, because the search finds two stable crossings of the common-mode current in pass 6, with the current within 0.1 pA of zero on both sides of each. The same devices with their junction areas but without the extraction's post-layout switch of the kit model (pre_layout=0, which shortens the modelled gate overlap) settle at ss_cold_low (`tests/test_servo.py`). The failure is therefore the resolution of the testbench at -40 C, which the small change of the model tips. It is listed as the miss sugrid:miss:in_cm_servo_post_layout. The wiring puts at most 3.8 fF from each input to vss and at most 2.9 fF to any other net (vdd on inp, pbias on inn), and less than 0.2 fF from each input to the output that shares its feedback capacitor.
+
+The figures come from commit f23517b, built with `make build`, with these commands:
+
+```
+signoff extract signoff/cvc.toml in_servo
+sugrid sim in_cm_servo --corners all --jobs 3 --netlist build/spice/in_servo.spice --out build/sim/servo_built
+sugrid sim in_cm_servo --corners all --jobs 3 --netlist build/extracted/in_servo.spice --out build/sim/servo_extracted
+```
+
 ## Choice
 
 Attempt 2 misses in_cm (section "Attempt 2"). Attempt 3 meets in_cm but misses row rb at every corner and eq. (10) at ff, 125 C, so it is not built into `pseudores` or `cvc_rb`. Attempt 4 meets in_cm at every corner and in every sample with `cvc_rb` as it is, at the cost of 61 nA, a cell of its own and the noise above at the hot corners. The loop of the servo was simulated at DC, for noise and for a common-mode step at five corners with the outputs held. Its loop gain and its stability inside the CVC, with the common-mode loop of the outputs moving, were not run.
