@@ -6,7 +6,7 @@ from conftest import ROOT
 from spice_reader import micron, read_spice
 
 from sugrid import build, netlist, prims, sizing
-from sugrid.check import cell
+from sugrid.check import cell, extract, placement
 from sugrid.sim import corners, deck, ngspice
 
 CANDIDATE = ROOT / "benches" / "input_leakage" / "in_servo.spice"
@@ -212,3 +212,20 @@ def test_drawn_devices_after_layout_settle_cold(built, tmp_path):
     outcome = cold_run(tmp_path / "run", DRAWN, built)
     assert outcome.passed, outcome.failures
     assert 0 < outcome.figures["in_cm_shift_mv"] < 50
+
+
+def test_sense_pairs_drawn_in_one_orientation(built):
+    sizes = json.loads((built / "sizes" / "in_servo.json").read_text())
+    extraction = extract.Extraction(extract.read(built / "gds" / "in_servo.gds"))
+    units, problems = extraction.mos_units()
+    matcher = placement.Matcher("mos", sizes["devices"], sizes["ports"])
+    assert problems == [] and matcher.match(units) == ([], {})
+
+    def name(net):
+        return net.label or matcher.bindings[net.key]
+
+    ends = {unit.device: tuple(name(net) for net in unit.nets["ends"]) for unit in units}
+    by_name = {entry["name"]: entry for entry in sizes["devices"]}
+    assert sizes["pairs"] == [["MSENSEP", "MREFN"], ["MREFP", "MSENSEN"]]
+    for pair in sizes["pairs"]:
+        assert [ends[device] for device in pair] == [(by_name[device]["s"], by_name[device]["d"]) for device in pair]

@@ -258,7 +258,7 @@ The testbenches of the study instantiate `in_servo` by name, so without `--netli
 | ss_cold_low_bcs | 12.4 | no figure | 0.0286 | no figure | 0.989 | no figure |
 | ff_hot_high_wcs | 15.9 | 15.9 | 0.0034 | 0.0033 | -65.1 | -65.2 |
 
-The built netlist gives every figure of the attempt 4 table to the printed digits. The extracted netlist moves in_cm_shift_mv by less than 0.02 mV and in_dm_shift_mv by less than 0.04 mV. At ss_cold_low and ss_cold_low_bcs its run fails, because the search finds two stable crossings of the common-mode current in pass 6, with the current within 0.1 pA of zero on both sides of each. The same devices with their junction areas but without the extraction's post-layout switch of the kit model (pre_layout=0, which shortens the modelled gate overlap) settle at ss_cold_low (`tests/test_servo.py`). The failure is therefore the resolution of the testbench at -40 C, which the small change of the model tips. It is listed as the miss sugrid:miss:in_cm_servo_post_layout. The wiring puts at most 3.8 fF from each input to vss and at most 2.9 fF to any other net (vdd on inp, pbias on inn), and less than 0.2 fF from each input to the output that shares its feedback capacitor.
+The built netlist gives every figure of the attempt 4 table to the printed digits. The extracted netlist moves in_cm_shift_mv by less than 0.02 mV and in_dm_shift_mv by less than 0.04 mV. At ss_cold_low and ss_cold_low_bcs its run fails, because the search finds two stable crossings of the common-mode current in pass 6, with the current within 0.1 pA of zero on both sides of each. The same devices with their junction areas but without the extraction's post-layout switch of the kit model (pre_layout=0, which shortens the modelled gate overlap) settle at ss_cold_low (`tests/test_servo.py`). The failure points to the resolution of the testbench at -40 C, which the small change of the model tips, rather than to the layout. It is listed as the miss sugrid:miss:in_cm_servo_post_layout. The wiring puts at most 3.8 fF from each input to vss and at most 2.9 fF to any other net (vdd on inp, pbias on inn), and less than 0.2 fF from each input to the output that shares its feedback capacitor.
 
 The figures come from commit f23517b, built with `make build`, with these commands:
 
