@@ -63,7 +63,8 @@ def check(sizes):
         bad = [key for key in ("name", *TERMINALS) if not _text(entry[key])]
         if bad:
             raise prims.SizeError(f"{cell_name}: {label} needs a name for {', '.join(bad)}")
-        numbers = [key for key in ("w", "l") if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float))]
+        numbers = [key for key in ("w", "l")
+                   if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float))]
         if numbers:
             raise prims.SizeError(f"{cell_name}: {label} gives {', '.join(numbers)} as no number")
         if entry["mos"] not in prims.BULK:

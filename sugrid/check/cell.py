@@ -178,7 +178,8 @@ def placement_checks(extraction, sizes, family, units, result):
         for entry in devices:
             kinds = sorted({unit.kind for unit in active if unit.device == entry["name"]})
             result("type", entry["name"], kinds == [entry.get("mos")],
-                   f"asked {entry.get('mos')}, drawn as {', '.join(kinds) or 'nothing'} (pmos where the gate lies in NWell)")
+                   f"asked {entry.get('mos')}, drawn as {', '.join(kinds) or 'nothing'} "
+                   "(pmos where the gate lies in NWell)")
     elif family == "mos":
         kinds = sorted({unit.kind for unit in units})
         result("type", sizes.get("mos", "-"), kinds == [sizes.get("mos")],

@@ -45,7 +45,8 @@ def pmos_well(cell, entries, x, terminals):
     top = 0
     for entry in entries:
         left, right, gate, activ_top, edge = device.finger(cell, "pmos", nm(entry["w"]), nm(entry["l"]), x)
-        terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0), (entry["g"], gate, "high", activ_top)]
+        terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0),
+                      (entry["g"], gate, "high", activ_top)]
         top = max(top, activ_top)
 
         # tap on the source, which carries the bulk net
@@ -70,7 +71,8 @@ def nmos_run(cell, entries, x, terminals):
     top = 0
     for entry in entries:
         left, right, gate, activ_top, edge = device.finger(cell, "nmos", nm(entry["w"]), nm(entry["l"]), x)
-        terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0), (entry["g"], gate, "high", activ_top)]
+        terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0),
+                      (entry["g"], gate, "high", activ_top)]
         top = max(top, activ_top)
         x = edge + GAP
     return x - GAP, top
@@ -79,9 +81,10 @@ def nmos_run(cell, entries, x, terminals):
 def build(layout, sizes):
     """Every device in one row in the order of the sizes file, source at the left, routed on Metal2 tracks.
 
-    Source and drain nets run on tracks below the row and gate nets on tracks above, a net on
-    both sides is joined by a Metal3 column at the right, and vss is the substrate ring, which
-    every vss terminal reaches in Metal1.
+    Source and drain nets run on tracks below the row and gate nets on tracks above, each track
+    only as long as its net and sharing a row with tracks it clears. A net on both sides is joined
+    by a Metal3 column right of its last terminal, and vss is the substrate ring, which every vss
+    terminal reaches in Metal1.
     """
     description.check(sizes)
     top = layout.create_cell(sizes["cell"])
@@ -101,7 +104,6 @@ def build(layout, sizes):
             right, run_top = nmos_run(top, entries, start, terminals)
         highest = max(highest, run_top)
         x = right
-    row_right = right
 
     # track spans, each only as long as its net's terminals and column
     low_nets = _nets(terminals, "low", ring_net)
