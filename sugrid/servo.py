@@ -13,9 +13,10 @@ def device(name, mos, w, l, fingers, drain, gate, source, bulk):
     return entry
 
 
-def cell(name, devices, order, ports, ring="vss", pairs=()):
+def cell(name, devices, order, ports, ring="vss", pairs=(), quiet=()):
     """A servo cell: devices is a list of (name, mos, w, l, fingers, d, g, s, b), placed in one row
-    in order; pairs names the matched pairs that the layout keeps side by side."""
+    in order; pairs names the matched pairs that the layout keeps side by side, and quiet the nets
+    whose tracks the layout keeps apart from the others."""
     entries = [device(*row) for row in devices]
     sizes = {
         "cell": name,
@@ -25,6 +26,7 @@ def cell(name, devices, order, ports, ring="vss", pairs=()):
         "ports": list(ports),
         "devices": entries,
         "pairs": [list(pair) for pair in pairs],
+        "quiet": list(quiet),
         "order": list(order),
         "centroid": [],
         "ring": ring,
@@ -84,10 +86,16 @@ def check(sizes):
             raise prims.SizeError(f"{cell_name}: a matched pair names two devices, got {pair!r}")
         if abs(order.index(pair[0]) - order.index(pair[1])) != 1:
             raise prims.SizeError(f"{cell_name}: matched pair {pair[0]}, {pair[1]} is not side by side in the order")
+    quiet = sizes.get("quiet", [])
+    if not isinstance(quiet, list) or not all(_text(net) for net in quiet):
+        raise prims.SizeError(f"{cell_name}: \"quiet\" must be a list of net names")
     ports = sizes["ports"]
     if not isinstance(ports, list) or not all(_text(port) for port in ports):
         raise prims.SizeError(f"{cell_name}: \"ports\" must be a list of net names")
     nets = {entry[terminal] for entry in devices for terminal in TERMINALS}
+    strangers = [net for net in quiet if net not in nets]
+    if strangers:
+        raise prims.SizeError(f"{cell_name}: quiet nets {strangers} are on no device")
     unused = [port for port in ports if port not in nets]
     if unused:
         raise prims.SizeError(f"{cell_name}: ports {unused} are on no device")

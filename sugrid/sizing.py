@@ -138,9 +138,10 @@ SERVO_DEVICES = [
     ("MSOURCEP", "pmos", 0.15, 10.0, 1, "inp", "pbias", "vdd", "vdd"),
     ("MSOURCEN", "pmos", 0.15, 10.0, 1, "inn", "pbias", "vdd", "vdd"),
 ]
-# the devices of each input sit together, so that the input tracks stay short
+# the devices of each input sit together, so that the input tracks stay short, and the tails stand
+# between the sense pairs and the wells, to keep the pairs clear of the well edges' implant scatter
 SERVO_ORDER = [
-    "MCASCODEP", "MSINKP", "MSOURCEP", "MSENSEP", "MREFN", "MTAILA", "MBIAS", "MTAILB", "MREFP", "MSENSEN",
+    "MCASCODEP", "MSINKP", "MSOURCEP", "MTAILA", "MSENSEP", "MREFN", "MBIAS", "MREFP", "MSENSEN", "MTAILB",
     "MSOURCEN", "MSINKN", "MCASCODEN", "MLOADREF", "MREPLICA", "MLOADCTL",
 ]
 
@@ -149,7 +150,7 @@ def in_servo():
     """Input common-mode servo: sense pairs on inp, outn and inn, outp, PMOS sinks and sources on the inputs."""
     return servo.cell("in_servo", SERVO_DEVICES, SERVO_ORDER,
                       ["inp", "inn", "outn", "outp", "nbias", "pbias", "vdd", "vss"],
-                      pairs=[("MSENSEP", "MREFN"), ("MREFP", "MSENSEN")])
+                      pairs=[("MSENSEP", "MREFN"), ("MREFP", "MSENSEN")], quiet=["inp", "inn"])
 
 
 CELLS = {

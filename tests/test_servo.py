@@ -5,8 +5,12 @@ import pytest
 from conftest import ROOT
 from spice_reader import micron, read_spice
 
+import klayout.db as klayout_db
+import pya  # noqa: F401  (sugrid.layout draws with it)
+
 from sugrid import build, netlist, prims, sizing
 from sugrid.check import cell, extract, placement
+from sugrid.layout import servo as servo_layout
 from sugrid.sim import corners, deck, ngspice
 
 CANDIDATE = ROOT / "benches" / "input_leakage" / "in_servo.spice"
@@ -138,6 +142,8 @@ GARBLED = {
     "port on no device": (garbled(lambda sizes: sizes["ports"].append("vcas")), r"ports \['vcas'\] are on no device"),
     "empty bulk": (setting("b", "", 0), "needs a name for b"),
     "wrong kit": (setting("kit", "nokit"), "unknown kit 'nokit'"),
+    "quiet net on no device": (setting("quiet", ["inp", "vcas"]), r"quiet nets \['vcas'\] are on no device"),
+    "quiet as text": (setting("quiet", "inp"), "\"quiet\" must be a list of net names"),
 }
 
 
@@ -229,3 +235,44 @@ def test_sense_pairs_drawn_in_one_orientation(built):
     assert sizes["pairs"] == [["MSENSEP", "MREFN"], ["MREFP", "MSENSEN"]]
     for pair in sizes["pairs"]:
         assert [ends[device] for device in pair] == [(by_name[device]["s"], by_name[device]["d"]) for device in pair]
+
+
+# rows of the tracks: a quiet net keeps the next row clear over its span, and only there
+@pytest.mark.parametrize("gap, row", [(999, -1800), (1001, 0)])
+def test_track_beside_a_quiet_net(gap, row):
+    spans = {("low", "inp"): [0, 10000], ("low", "ctl"): [10000 + gap, 20000], ("low", "vdd"): [0, 30000]}
+    found = servo_layout._rows(spans, "low", ["vdd", "ctl", "inp"], 0, -600, ["inp"])
+    assert found["inp"] == 0
+    assert found["vdd"] == -1200
+    assert found["ctl"] == row
+
+
+@pytest.mark.parametrize("quiet", [["inp"], []])
+def test_quiet_rows_in_either_order(quiet):
+    spans = {("low", "inp"): [0, 10000], ("low", "vdd"): [0, 30000]}
+    for nets in (["vdd", "inp"], ["inp", "vdd"]):
+        found = servo_layout._rows(spans, "low", nets, 0, -600, quiet)
+        if quiet:
+            assert (found["inp"], found["vdd"]) == (0, -1200)
+        else:
+            assert abs(found["inp"] - found["vdd"]) == 600
+
+
+def test_built_inputs_have_no_track_beside_them(built):
+    sizes = json.loads((built / "sizes" / "in_servo.json").read_text())
+    assert sizes["quiet"] == ["inp", "inn"]
+    layout = klayout_db.Layout()
+    layout.read(str(built / "gds" / "in_servo.gds"))
+    top = layout.top_cell()
+    metal2 = klayout_db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged()
+    labels = {shape.text_string: shape.text.trans.disp
+              for shape in top.shapes(layout.layer(10, 25)).each(klayout_db.Shapes.STexts)}
+    for net in sizes["quiet"]:
+        point = labels[net]
+        track = metal2.interacting(klayout_db.Region(klayout_db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        assert track.count() == 1
+        # the next row lies one pitch away, so a band of 0.6 um either side holds no other Metal2
+        box = track.bbox()
+        band = klayout_db.Region(klayout_db.Box(box.left, box.bottom - 600, box.right, box.top + 600))
+        others = (metal2 - track).interacting(band) & band
+        assert others.is_empty(), f"{net}: Metal2 of other nets beside its track at {others.bbox()}"

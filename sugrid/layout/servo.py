@@ -127,8 +127,9 @@ def build(layout, sizes):
     for span in spans.values():
         span[1] = max(span[1], span[0] + TRACK_LENGTH)
 
-    low_y = _rows(spans, "low", low_nets, -TRACK_OFFSET, -TRACK_PITCH)
-    high_y = _rows(spans, "high", high_nets, highest + TRACK_OFFSET, TRACK_PITCH)
+    quiet = sizes.get("quiet", [])
+    low_y = _rows(spans, "low", low_nets, -TRACK_OFFSET, -TRACK_PITCH, quiet)
+    high_y = _rows(spans, "high", high_nets, highest + TRACK_OFFSET, TRACK_PITCH, quiet)
 
     half_track = TRACK_WIDTH // 2
     for (side, net), (left, right) in spans.items():
@@ -172,17 +173,22 @@ def build(layout, sizes):
     return top
 
 
-def _rows(spans, side, nets, first, step):
-    """y of each net's track: the row nearest the devices where its span clears every other."""
+def _rows(spans, side, nets, first, step, quiet=()):
+    """y of each net's track: the row nearest the devices where its span clears every other.
+
+    Quiet nets are placed first, and no other track runs beside them in the next row, so that
+    their coupling is to tracks two rows away at least.
+    """
     placed = []
     found = {}
-    for net in nets:
+    for net in [net for net in nets if net in quiet] + [net for net in nets if net not in quiet]:
         left, right = spans[(side, net)]
         index = 0
-        while any(row == index and left < other_right + TRACK_SPACE and other_left < right + TRACK_SPACE
-                  for row, other_left, other_right in placed):
+        while any(abs(row - index) <= (1 if net in quiet or other in quiet else 0)
+                  and left < other_right + TRACK_SPACE and other_left < right + TRACK_SPACE
+                  for row, other, other_left, other_right in placed):
             index += 1
-        placed.append((index, left, right))
+        placed.append((index, net, left, right))
         found[net] = first + index * step
     return found
 
