@@ -233,7 +233,7 @@ The noise row (25 nV/sqrt(Hz)) is read by `ota_noise` with the inputs driven fro
 
 ### Built cell
 
-`in_servo` is built as a cell of the library (`sugrid build`) from the same 16 kit devices as the candidate, with the same sizes, types and nets. The candidate stays in `benches/input_leakage/in_servo.spice` unchanged. The layout places every device in one row inside a substrate ring on vss. The sink, the fixed source and the sense device of each input are placed together, and each sense pair is placed side by side in one orientation. Each sink and each cascode lies in an NWell of its own, tied to its bulk net, and the loads, the replica and the fixed sources lie in wells on vdd. The Metal2 tracks run only as far as the terminals of their net. The cell passes drc, lvs and pex in the sign-off and every check of `sugrid check`.
+`in_servo` is built as a cell of the library (`sugrid build`) from the same 16 kit devices as the candidate, with the same sizes, types and nets. The candidate stays in `benches/input_leakage/in_servo.spice` unchanged. The layout places every device in one row inside a substrate ring on vss. The sink, the fixed source and the sense device of each input are placed together, and each sense pair is placed side by side in one orientation, with a tail between it and the nearest well. Each sink and each cascode lies in an NWell of its own, tied to its bulk net, and the loads, the replica and the fixed sources lie in wells on vdd. The Metal2 tracks run only as far as the terminals of their net, and no other track runs in the row beside an input track. The cell passes drc, lvs and pex in the sign-off and every check of `sugrid check`.
 
 | Port | Function |
 | --- | --- |
@@ -247,20 +247,22 @@ The testbenches of the study instantiate `in_servo` by name, so without `--netli
 
 | Corner | in_cm_shift_mv, built | in_cm_shift_mv, extracted | in_dm_shift_mv, built | in_dm_shift_mv, extracted | servo_p_pa, built | servo_p_pa, extracted |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 10.4 | 10.4 | 0.0001 | 0.0051 | 0.399 | 0.395 |
+| tt | 10.4 | 10.4 | 0.0001 | 0.0034 | 0.399 | 0.395 |
 | ss_cold_low | 12.4 | no figure | 0.0286 | no figure | 0.989 | no figure |
-| ss_hot_low | 0.45 | 0.43 | 0.0321 | 0.0149 | 0.553 | 0.568 |
-| ff_hot_high | 15.9 | 15.9 | 0.0034 | 0.0033 | -65.1 | -65.2 |
-| ff_cold_high | 15.1 | 15.1 | 0.0033 | 0.0018 | -17.8 | -17.8 |
-| ff_hot_low | 1.65 | 1.64 | 0.0023 | 0.0009 | 4.19 | 4.22 |
-| sf_cold_low | 5.98 | 6.00 | 0.0134 | 0.0468 | 7.33 | 7.40 |
-| fs_hot_high | 25.5 | 25.5 | 0.0007 | 0.0001 | -41.4 | -41.4 |
+| ss_hot_low | 0.45 | 0.43 | 0.0321 | 0.0094 | 0.553 | 0.568 |
+| ff_hot_high | 15.9 | 15.9 | 0.0034 | 0.0026 | -65.1 | -65.2 |
+| ff_cold_high | 15.1 | 15.1 | 0.0033 | 0.0014 | -17.8 | -17.8 |
+| ff_hot_low | 1.65 | 1.64 | 0.0023 | 0.0004 | 4.19 | 4.22 |
+| sf_cold_low | 5.98 | 6.01 | 0.0134 | 0.0592 | 7.33 | 7.40 |
+| fs_hot_high | 25.5 | 25.5 | 0.0007 | 0.0007 | -41.4 | -41.4 |
 | ss_cold_low_bcs | 12.4 | no figure | 0.0286 | no figure | 0.989 | no figure |
-| ff_hot_high_wcs | 15.9 | 15.9 | 0.0034 | 0.0033 | -65.1 | -65.2 |
+| ff_hot_high_wcs | 15.9 | 15.9 | 0.0034 | 0.0026 | -65.1 | -65.2 |
 
-The built netlist gives every figure of the attempt 4 table to the printed digits. The extracted netlist moves in_cm_shift_mv by less than 0.02 mV and in_dm_shift_mv by less than 0.04 mV. At ss_cold_low and ss_cold_low_bcs its run fails, because the search finds two stable crossings of the common-mode current in pass 6, with the current within 0.1 pA of zero on both sides of each. The same devices with their junction areas but without the extraction's post-layout switch of the kit model (pre_layout=0, which shortens the modelled gate overlap) settle at ss_cold_low (`tests/test_servo.py`). The failure points to the resolution of the testbench at -40 C, which the small change of the model tips, rather than to the layout. It is listed as the miss sugrid:miss:in_cm_servo_post_layout. The wiring puts at most 3.8 fF from each input to vss and at most 2.9 fF to any other net (vdd on inp, pbias on inn), and less than 0.2 fF from each input to the output that shares its feedback capacitor.
+The built netlist gives every figure of the attempt 4 table to the printed digits. The extracted netlist moves in_cm_shift_mv by less than 0.03 mV and in_dm_shift_mv by less than 0.05 mV. At ss_cold_low and ss_cold_low_bcs its run fails, because the first sweep of the common mode finds two crossings near 0.41 V. That sweep starts from a false operating point, with pbias at 2.04 V, above vdd, so the fixed sources are off. Newton alone does not leave it, since the testbench sets no node of the servo. Of the extraction's changes, the kit model's post-layout switch (pre_layout=0) is the one that tips it, because the same devices with their junction areas but without that switch settle at ss_cold_low (`tests/test_servo.py`). The built netlist holds pbias at 0.824 V there. The assembled deck of the failing run, with `v(pbias)=0.8` added to its `.nodeset` line and run by hand with ngspice, settles at 11.8 mV with servo_p_pa = 1.05 pA. The failure is therefore the testbench's search for the operating point and not the cell. It is listed as the miss sugrid:miss:in_cm_servo_false_op.
 
-The figures come from commit f23517b, built with `make build`, with these commands:
+The wiring puts at most 3.8 fF from each input to vss, at most 1.4 fF to any other net (vdd on inp, ctl on inn), and less than 0.2 fF from each input to the output that shares its feedback capacitor.
+
+The figures come from commit a935036, built with `make build`, with these commands:
 
 ```
 signoff extract signoff/cvc.toml in_servo
