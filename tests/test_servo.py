@@ -1,0 +1,291 @@
+import collections
+import json
+
+import pytest
+from conftest import ROOT
+from spice_reader import micron, read_spice
+
+import klayout.db as klayout_db
+import pya  # noqa: F401  (sugrid.layout draws with it)
+
+from sugrid import build, netlist, prims, sizing
+from sugrid.check import cell, extract, placement
+from sugrid.layout import servo as servo_layout
+from sugrid.sim import corners, deck, ngspice
+
+CANDIDATE = ROOT / "benches" / "input_leakage" / "in_servo.spice"
+
+
+def devices_of(text, cell="in_servo"):
+    """Every instance of the cell as (model, W, L, fingers, drain, gate, source, bulk), names dropped."""
+    circuit = read_spice(text)[cell]
+    found = collections.Counter()
+    for instance in circuit["instances"].values():
+        parameters = instance["parameters"]
+        assert int(parameters.get("m", "1")) == 1
+        found[(instance["model"], round(micron(parameters["w"]), 4), round(micron(parameters["l"]), 4),
+               int(parameters["ng"]), *instance["nets"])] += 1
+    return circuit["ports"], found
+
+
+def difference(text, reference):
+    """Devices of text missing from reference and extra in text, as two lists."""
+    ports, found = devices_of(text)
+    reference_ports, wanted = devices_of(reference)
+    assert ports == reference_ports
+    return sorted((wanted - found).elements()), sorted((found - wanted).elements())
+
+
+def sizes_devices(sizes):
+    return collections.Counter(
+        (f"sg13_lv_{entry['mos']}", entry["w"], entry["l"], entry["fingers"], entry["d"], entry["g"], entry["s"],
+         entry["b"])
+        for entry in sizes["devices"]
+    )
+
+
+@pytest.fixture
+def fresh(tmp_path):
+    sizes_path = sizing.write("in_servo", tmp_path)
+    spice_path = netlist.write(sizes_path, tmp_path / "in_servo.spice")
+    return sizes_path, spice_path
+
+
+def test_netlist_matches_candidate(fresh):
+    _, spice_path = fresh
+    missing, extra = difference(spice_path.read_text(), CANDIDATE.read_text())
+    assert missing == []
+    assert extra == []
+
+
+def test_built_netlist_matches_candidate(built):
+    missing, extra = difference((built / "spice" / "in_servo.spice").read_text(), CANDIDATE.read_text())
+    assert (missing, extra) == ([], [])
+
+
+def test_sizes_list_the_candidate_devices(fresh):
+    sizes = json.loads(fresh[0].read_text())
+    _, wanted = devices_of(CANDIDATE.read_text())
+
+    assert sizes["ports"] == read_spice(CANDIDATE.read_text())["in_servo"]["ports"]
+    assert sizes_devices(sizes) == wanted
+    assert (sizes["ring"], sizes["centroid"]) == ("vss", [])
+    assert sorted(sizes["order"]) == sorted(entry["name"] for entry in sizes["devices"])
+
+
+def test_matched_pairs_side_by_side():
+    sizes = sizing.in_servo()
+    order = sizes["order"]
+    by_name = {entry["name"]: entry for entry in sizes["devices"]}
+    for first, second in sizes["pairs"]:
+        assert abs(order.index(first) - order.index(second)) == 1
+        assert by_name[first]["s"] == by_name[second]["s"]
+
+
+# the comparison itself: a device dropped, one added, one net moved and one size changed
+def edited(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+COMPARISON_FAULTS = {
+    "device dropped": lambda text: edited(text, "xsinkn sinkn ctl inn inn sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1\n", ""),
+    "device added": lambda text: edited(text, ".ends", "xextra ctl ctl vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1\n.ends"),
+    "bulk moved": lambda text: edited(text, "xsinkp sinkp ctl inp inp", "xsinkp sinkp ctl inp vdd"),
+    "length changed": lambda text: edited(text, "xsourcep inp pbias vdd vdd sg13_lv_pmos w=0.15u l=10u",
+                                          "xsourcep inp pbias vdd vdd sg13_lv_pmos w=0.15u l=9.99u"),
+    "type changed": lambda text: edited(text, "xrefp mirror outp tailb vss sg13_lv_nmos",
+                                        "xrefp mirror outp tailb vss sg13_lv_pmos"),
+}
+
+
+@pytest.mark.parametrize("fault", COMPARISON_FAULTS.values(), ids=COMPARISON_FAULTS.keys())
+def test_comparison_finds_a_changed_device(fault, fresh):
+    changed = fault(CANDIDATE.read_text())
+    missing, extra = difference(fresh[1].read_text(), changed)
+    assert missing or extra
+    missing, extra = difference(changed, fresh[1].read_text())
+    assert missing or extra
+
+
+# garbled sizes files of kind servo
+def garbled(change):
+    def garble(sizes):
+        change(sizes)
+        return json.dumps(sizes)
+
+    return garble
+
+
+def drop(key):
+    return garbled(lambda sizes: sizes["devices"][3].pop(key))
+
+
+def setting(key, value, device=None):
+    def change(sizes):
+        target = sizes if device is None else sizes["devices"][device]
+        target[key] = value
+
+    return garbled(change)
+
+
+GARBLED = {
+    "truncated": (lambda sizes: json.dumps(sizes)[:900], "not JSON|Expecting|Unterminated"),
+    "device without bulk": (drop("b"), "MSENSEP has no b"),
+    "device without type": (drop("mos"), "MSENSEP has no mos"),
+    "unknown device type": (setting("mos", "bjt", 2), "unknown device type 'bjt'"),
+    "width as text": (setting("w", "2u", 3), "gives w as no number"),
+    "finger narrower than the kit's": (setting("w", 0.14, 9), "narrower than 0.15 um"),
+    "length past the model": (setting("l", 10.01, 14), "outside the kit model's range"),
+    "order short of a device": (garbled(lambda sizes: sizes["order"].pop()), "\"order\" must name every device"),
+    "pair apart": (setting("pairs", [["MSENSEP", "MSENSEN"]]), "is not side by side"),
+    "port on no device": (garbled(lambda sizes: sizes["ports"].append("vcas")), r"ports \['vcas'\] are on no device"),
+    "empty bulk": (setting("b", "", 0), "needs a name for b"),
+    "wrong kit": (setting("kit", "nokit"), "unknown kit 'nokit'"),
+    "quiet net on no device": (setting("quiet", ["inp", "vcas"]), r"quiet nets \['vcas'\] are on no device"),
+    "quiet as text": (setting("quiet", "inp"), "\"quiet\" must be a list of net names"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_sizes_file_writes_no_netlist(case, tmp_path):
+    garble, message = case
+    sizes = tmp_path / "in_servo.json"
+    sizes.write_text(garble(sizing.in_servo()))
+    spice = tmp_path / "out" / "in_servo.spice"
+
+    with pytest.raises((prims.SizeError, ValueError), match=message):
+        netlist.write(sizes, spice)
+    assert not spice.exists()
+    assert not spice.parent.exists()
+
+
+def test_garbled_sizes_file_writes_no_layout(tmp_path):
+    sizes = sizing.in_servo()
+    sizes["devices"][3].pop("b")
+    sizes_path = tmp_path / "in_servo.json"
+    sizes_path.write_text(json.dumps(sizes))
+    gds = tmp_path / "out" / "in_servo.gds"
+
+    with pytest.raises(build.BuildError, match="MSENSEP has no b"):
+        build.layout(sizes_path, gds)
+    assert not gds.exists()
+
+
+# layout check of the cell, with one device's type turned round in the sizes file
+def test_layout_check_passes(built):
+    found = cell.check(built / "gds" / "in_servo.gds", built / "sizes" / "in_servo.json")
+    assert [result.line() for result in found if not result.passed] == []
+    assert {result.item for result in found if result.check == "type"} == {
+        entry["name"] for entry in sizing.in_servo()["devices"]}
+
+
+@pytest.mark.parametrize("device, asked", [("MSINKP", "nmos"), ("MSENSEP", "pmos")])
+def test_layout_check_finds_a_device_of_the_other_type(built, tmp_path, device, asked):
+    sizes = json.loads((built / "sizes" / "in_servo.json").read_text())
+    next(entry for entry in sizes["devices"] if entry["name"] == device)["mos"] = asked
+    sizes_path = tmp_path / "in_servo.json"
+    sizes_path.write_text(json.dumps(sizes))
+
+    found = cell.check(built / "gds" / "in_servo.gds", sizes_path)
+    assert [result.item for result in found if not result.passed] == [device]
+    assert [result.check for result in found if not result.passed] == ["type"]
+
+
+# in_cm_servo at ss_cold_low on the devices as drawn
+COLD = corners.pick(corners.read_corners(), ["ss_cold_low"])[0]
+DRAWN = ROOT / "tests" / "cases" / "input_leakage" / "in_servo_drawn.spice"
+
+
+def cold_run(folder, servo_path, built):
+    netlists = [servo_path, built / "spice" / "rfc_quad.spice", built / "spice" / "cvc_rb.spice"]
+    text = deck.assemble(deck.read_bench(ROOT / "benches" / "in_cm_servo.sp"), COLD, netlists=netlists).text
+    return ngspice.run(folder, text, ("in_cm_shift_mv", "servo_p_pa"), time_out=300)
+
+
+def test_drawn_devices_before_layout_settle_cold(built, tmp_path):
+    servo_path = tmp_path / "in_servo.spice"
+    servo_path.write_text(DRAWN.read_text().replace(" pre_layout=0", ""))
+
+    outcome = cold_run(tmp_path / "run", servo_path, built)
+    assert outcome.passed, outcome.failures
+    assert 0 < outcome.figures["in_cm_shift_mv"] < 50
+
+
+@pytest.mark.xfail(strict=True, reason="sugrid:miss:in_cm_servo_false_op in_cm_servo at ss_cold_low, Newton alone "
+                   "with no nodeset on the servo, starts from a false operating point (pbias above vdd) once the "
+                   "servo's devices are set post-layout, and finds two crossings near 0.41 V")
+def test_drawn_devices_after_layout_settle_cold(built, tmp_path):
+    outcome = cold_run(tmp_path / "run", DRAWN, built)
+    assert outcome.passed, outcome.failures
+    assert 0 < outcome.figures["in_cm_shift_mv"] < 50
+
+
+def test_sense_pairs_drawn_in_one_orientation(built):
+    sizes = json.loads((built / "sizes" / "in_servo.json").read_text())
+    extraction = extract.Extraction(extract.read(built / "gds" / "in_servo.gds"))
+    units, problems = extraction.mos_units()
+    matcher = placement.Matcher("mos", sizes["devices"], sizes["ports"])
+    assert problems == [] and matcher.match(units) == ([], {})
+
+    def name(net):
+        return net.label or matcher.bindings[net.key]
+
+    ends = {unit.device: tuple(name(net) for net in unit.nets["ends"]) for unit in units}
+    by_name = {entry["name"]: entry for entry in sizes["devices"]}
+    assert sizes["pairs"] == [["MSENSEP", "MREFN"], ["MREFP", "MSENSEN"]]
+    for pair in sizes["pairs"]:
+        assert [ends[device] for device in pair] == [(by_name[device]["s"], by_name[device]["d"]) for device in pair]
+
+
+# rows of the tracks: a quiet net keeps the next row clear over its span, and only there
+@pytest.mark.parametrize("gap, row", [(999, -1800), (1001, 0)])
+def test_track_beside_a_quiet_net(gap, row):
+    spans = {("low", "inp"): [0, 10000], ("low", "ctl"): [10000 + gap, 20000], ("low", "vdd"): [0, 30000]}
+    found = servo_layout._rows(spans, "low", ["vdd", "ctl", "inp"], 0, -600, ["inp"])
+    assert found["inp"] == 0
+    assert found["vdd"] == -1200
+    assert found["ctl"] == row
+
+
+@pytest.mark.parametrize("quiet", [["inp"], []])
+def test_quiet_rows_in_either_order(quiet):
+    spans = {("low", "inp"): [0, 10000], ("low", "vdd"): [0, 30000]}
+    for nets in (["vdd", "inp"], ["inp", "vdd"]):
+        found = servo_layout._rows(spans, "low", nets, 0, -600, quiet)
+        if quiet:
+            assert (found["inp"], found["vdd"]) == (0, -1200)
+        else:
+            assert abs(found["inp"] - found["vdd"]) == 600
+
+
+def test_built_inputs_have_no_track_beside_them(built):
+    sizes = json.loads((built / "sizes" / "in_servo.json").read_text())
+    assert sizes["quiet"] == ["inp", "inn"]
+    layout = klayout_db.Layout()
+    layout.read(str(built / "gds" / "in_servo.gds"))
+    top = layout.top_cell()
+    metal2 = klayout_db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged()
+    labels = {shape.text_string: shape.text.trans.disp
+              for shape in top.shapes(layout.layer(10, 25)).each(klayout_db.Shapes.STexts)}
+    for net in sizes["quiet"]:
+        point = labels[net]
+        track = metal2.interacting(klayout_db.Region(klayout_db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        assert track.count() == 1
+        # the next row lies one pitch away, so a band of 0.6 um either side holds no other Metal2
+        box = track.bbox()
+        band = klayout_db.Region(klayout_db.Box(box.left, box.bottom - 600, box.right, box.top + 600))
+        others = (metal2 - track).interacting(band) & band
+        assert others.is_empty(), f"{net}: Metal2 of other nets beside its track at {others.bbox()}"
+
+
+@pytest.mark.xfail(strict=True, reason="sugrid:miss:check_bulk sugrid check maps MOS units by gate, drain and "
+                   "source alone, so a device whose well sits on another net than its sizes entry passes")
+def test_layout_check_finds_a_bulk_on_another_net(built, tmp_path):
+    sizes = json.loads((built / "sizes" / "in_servo.json").read_text())
+    next(entry for entry in sizes["devices"] if entry["name"] == "MSINKP")["b"] = "vdd"
+    sizes_path = tmp_path / "in_servo.json"
+    sizes_path.write_text(json.dumps(sizes))
+
+    found = cell.check(built / "gds" / "in_servo.gds", sizes_path)
+    assert [result.item for result in found if not result.passed] == ["MSINKP"]
