@@ -60,7 +60,7 @@ hgaten gatecn 0 vgaten 1e12
 hchainp chaincp 0 vchainp 1e12
 hchainn chaincn 0 vchainn 1e12
 
-.nodeset v(ref)=0.5 v(tail)=0.3 v(replica)=0.55
+.nodeset v(ref)=0.5 v(tail)=0.3 v(replica)=0.55 v(pbias)=0.8
 
 * The chain nodes of cvc_rb resolve to no better than ten millivolts at -40 C
 * (see the rb_dc testbench), so vntol is raised as there.

@@ -212,9 +212,6 @@ def test_drawn_devices_before_layout_settle_cold(built, tmp_path):
     assert 0 < outcome.figures["in_cm_shift_mv"] < 50
 
 
-@pytest.mark.xfail(strict=True, reason="sugrid:miss:in_cm_servo_false_op in_cm_servo at ss_cold_low, Newton alone "
-                   "with no nodeset on the servo, starts from a false operating point (pbias above vdd) once the "
-                   "servo's devices are set post-layout, and finds two crossings near 0.41 V")
 def test_drawn_devices_after_layout_settle_cold(built, tmp_path):
     outcome = cold_run(tmp_path / "run", DRAWN, built)
     assert outcome.passed, outcome.failures
