@@ -247,26 +247,26 @@ The testbenches of the study instantiate `in_servo` by name, so without `--netli
 
 | Corner | in_cm_shift_mv, built | in_cm_shift_mv, extracted | in_dm_shift_mv, built | in_dm_shift_mv, extracted | servo_p_pa, built | servo_p_pa, extracted |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 10.4 | 10.4 | 0.0001 | 0.0034 | 0.399 | 0.395 |
-| ss_cold_low | 12.4 | no figure | 0.0286 | no figure | 0.989 | no figure |
-| ss_hot_low | 0.45 | 0.43 | 0.0321 | 0.0094 | 0.553 | 0.568 |
-| ff_hot_high | 15.9 | 15.9 | 0.0034 | 0.0026 | -65.1 | -65.2 |
-| ff_cold_high | 15.1 | 15.1 | 0.0033 | 0.0014 | -17.8 | -17.8 |
-| ff_hot_low | 1.65 | 1.64 | 0.0023 | 0.0004 | 4.19 | 4.22 |
-| sf_cold_low | 5.98 | 6.01 | 0.0134 | 0.0592 | 7.33 | 7.40 |
-| fs_hot_high | 25.5 | 25.5 | 0.0007 | 0.0007 | -41.4 | -41.4 |
-| ss_cold_low_bcs | 12.4 | no figure | 0.0286 | no figure | 0.989 | no figure |
-| ff_hot_high_wcs | 15.9 | 15.9 | 0.0034 | 0.0026 | -65.1 | -65.2 |
+| tt | 10.4 | 10.4 | 0.0021 | 0.0093 | 0.388 | 0.383 |
+| ss_cold_low | 12.3 | 11.8 | 0.0626 | 0.0109 | 1.02 | 1.05 |
+| ss_hot_low | 0.442 | 0.422 | 0.0159 | 0.0027 | 0.571 | 0.569 |
+| ff_hot_high | 15.9 | 15.9 | 0.0037 | 0.0027 | -65.1 | -65.2 |
+| ff_cold_high | 15.1 | 15.1 | 0.0026 | 0.0012 | -17.8 | -17.7 |
+| ff_hot_low | 1.65 | 1.64 | 0.0013 | 0.0022 | 4.26 | 4.22 |
+| sf_cold_low | 5.98 | 5.98 | 0.0126 | 0.0113 | 7.26 | 7.28 |
+| fs_hot_high | 25.5 | 25.5 | 0.0019 | 0.0004 | -41.5 | -41.5 |
+| ss_cold_low_bcs | 12.3 | 11.8 | 0.0626 | 0.0109 | 1.02 | 1.05 |
+| ff_hot_high_wcs | 15.9 | 15.9 | 0.0037 | 0.0027 | -65.1 | -65.2 |
 
-The built netlist gives every figure of the attempt 4 table to the printed digits. The extracted netlist moves in_cm_shift_mv by less than 0.03 mV and in_dm_shift_mv by less than 0.05 mV. At ss_cold_low and ss_cold_low_bcs its run fails, because the first sweep of the common mode finds two crossings near 0.41 V. That sweep starts from a false operating point, with pbias at 2.04 V, above vdd, so the fixed sources are off. Newton alone does not leave it, since the testbench sets no node of the servo. Of the extraction's changes, the kit model's post-layout switch (pre_layout=0) is the one that tips it, because the same devices with their junction areas but without that switch settle at ss_cold_low (`tests/test_servo.py`). The built netlist holds pbias at 0.824 V there. The assembled deck of the failing run, with `v(pbias)=0.8` added to its `.nodeset` line and run by hand with ngspice, settles at 11.8 mV with servo_p_pa = 1.05 pA. The failure is therefore the testbench's search for the operating point and not the cell. It is listed as the miss sugrid:miss:in_cm_servo_false_op.
+The extracted netlist moves in_cm_shift_mv by at most 0.6 mV (at ss_cold_low) and in_dm_shift_mv by less than 0.06 mV. At first the extracted run failed at ss_cold_low and ss_cold_low_bcs, because the first sweep of the common mode started from a false operating point with pbias at 2.04 V, above vdd, where the fixed sources are off, and Newton alone did not leave it. Of the extraction's changes, the kit model's post-layout switch (pre_layout=0) is the one that tips it, because the same devices with their junction areas but without that switch settled (`tests/test_servo.py`). The testbench now starts pbias at 0.8 V in its `.nodeset` line, near the 0.82 V of the settled servo, and both netlists settle at every corner. With the new start the figures of the built netlist differ from the attempt 4 table by at most 0.1 mV in in_cm_shift_mv and 0.1 pA in servo_p_pa.
 
 The wiring puts at most 3.8 fF from each input to vss, at most 1.4 fF to any other net (vdd on inp, ctl on inn), and less than 0.2 fF from each input to the output that shares its feedback capacitor.
 
-The figures come from commit a935036, built with `make build`, with these commands:
+The figures come from commit 94b4f84, built with `make build`, with these commands:
 
 ```
 signoff extract signoff/cvc.toml in_servo
-sugrid sim in_cm_servo --corners all --jobs 3 --netlist build/spice/in_servo.spice --out build/sim/servo_built
+sugrid sim in_cm_servo --corners all --jobs 3 --netlist build/spice/in_servo.spice --out build/sim/servo_spice
 sugrid sim in_cm_servo --corners all --jobs 3 --netlist build/extracted/in_servo.spice --out build/sim/servo_extracted
 ```
 
