@@ -53,8 +53,8 @@ First review
    * - 8
      - Gate leakage of the input quad moves the inputs 0.46 V below VCM at ss and tt, -40 °C in a one-stage run, which turns the quad off.
      - serious
-     - Row in_cm holds every input within 100 mV of VCM; a schematic study tries the chains as drawn, cascoded M1a and M2a, replica-biased chains and an input common-mode servo.
-     - Row in_cm, study ``sugrid:study:input_leakage`` and the mismatch rows (pending).
+     - Row in_cm holds every input within 100 mV of VCM. Of the four remedies studied on the schematic, the input common-mode servo is chosen and built as ``in_servo``.
+     - The study "Input common mode under gate leakage" ran each attempt at every corner and under 20 mismatch samples at tt and ss_cold_low with ``sugrid sim``. The chains as drawn leave an input up to 207.5 mV from VCM and cascoded M1a and M2a up to 342.7 mV (commit f2b3fb6). Chains with replica-biased gates meet in_cm but fall to 0.028 GOhm to 0.33 GOhm against row rb, and the servo meets in_cm with at most 25.5 mV (commit 55ab4fe). ``in_servo`` passes drc, lvs and pex, and its extracted netlist holds the inputs within 25.5 mV at every corner (commit 94b4f84). Row in_cm itself waits for ``cvc_supply`` and ``cvc`` (pending ``cvc:spec:in_cm``). The servo's noise at ff_hot_high and the leakage of the wells are listed misses (``sugrid:miss:servo_noise``, ``sugrid:miss:well_leakage``).
    * - 9
      - The RFC was compared with a folded cascode on unity-gain frequency, where the recycled part of Gm is lost.
      - serious
@@ -77,7 +77,7 @@ All three cases concern parts that are not built yet, so none was simulated on t
    * - 1
      - At -40 °C a 10 % mismatch of the input gate currents leaves a difference that only the pseudo-resistors can carry, since the amplifier holds inp and inn equal. The mismatch rows run only at tt, 27 °C, where the chains conduct far more, so the outputs can separate past their range unseen.
      - Before the leakage remedy is chosen, ``cvc_supply`` and ``cvc_ac`` run under 20 mismatch samples at every -40 °C corner. Both outputs stay at least 0.25 V above vss and 0.3 V below vdd, and the gain stays at 30 dB or more.
-     - Rows cl_gain_cold_mc, out_floor_cold_mc and out_room_cold_mc; ``sugrid:miss:cold_input_mismatch``.
+     - Rows cl_gain_cold_mc, out_floor_cold_mc and out_room_cold_mc; ``sugrid:miss:cold_input_mismatch``. The input leakage study's 20 mismatch samples at ss_cold_low leave the open-loop input difference at most 0.55 mV with the chains as drawn and 11.8 mV with the servo, but the kit's mismatch sections do not vary the gate tunnelling current, so the case itself was not simulated.
    * - 2
      - ``ref_start`` counts a start when itest passes 1 uA once, so a reference that pulses and collapses passes; ``cvc_start`` compares the outputs with the instantaneous VCM, which collapses with it.
      - ``ref_start`` also prints held, which needs itest within 10 % of its operating-point value from 200 us after each ramp to the end of a longer run. ``cvc_start`` compares the output common mode with the operating-point VCM.

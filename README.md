@@ -31,8 +31,9 @@ Two commands do all the set-up on a machine that has the tools below:
 | `ptat_res` | R of the PTAT core, rsil segments in series | 21.5 kOhm, w = 1 um, 40 segments of 77.01 um |
 | `cvc_rb` | both pseudo-resistors, inp to outn and inn to outp, each two anti-parallel chains of diode-connected sg13_lv_pmos, every device in its own NWell tied to its source | ends 0.25 um / 0.5 um, 8 big devices of 0.5 um / 10 um in each chain |
 | `cvc_cfb` | CFBp (inp to outn) and CFBn (inn to outp), cmim units in the order ABBA between one dummy unit at each end, bottom plates on the outputs | 50 fF each, two units of 4.03 um square |
+| `in_servo` | input common-mode servo: NMOS sense pairs on inp, outn and inn, outp with tails from nbias, a PMOS mirror load onto ctl, a PMOS sink on each input in a well of its own on that input with a PMOS cascode below it, and fixed PMOS sources from vdd mirrored from a replica on pbias | sense 2 um / 2 um; tails, bias and loads 1 um / 4 um; sinks 0.15 um / 0.13 um; cascodes 1 um / 1 um; sources 0.15 um / 10 um; replica 10 um / 2 um |
 
-Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. The MOS cells are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above.
+Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. `rfc_quad` and `rfc_mirror` are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above. `in_servo` is the remedy that the input leakage study chose, and it takes its two bias currents from the bias generator.
 
 ### Ports
 
@@ -58,6 +59,12 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | `cvc_cfb` | inp, inn | top plates, on TopMetal1 |
 | | outn, outp | bottom plates, on Metal5 |
 | | vss | dummies, guard ring and substrate |
+| `in_servo` | inp, inn | amplifier inputs, fed and drained by the servo |
+| | outn, outp | amplifier outputs, sensed |
+| | nbias | 20 nA into the NMOS bias diode |
+| | pbias | 1 nA out of the PMOS replica diode |
+| | vdd | sources, load, replica and their wells |
+| | vss | guard ring and substrate |
 
 ## Commands
 
