@@ -16,6 +16,22 @@ def nm(micron):
     return int(round(micron * 1000))
 
 
+def terminal_straps(top, terminals, low_y, high_y, inner, ring_net):
+    """Metal1 from each terminal to its track; a terminal on the ring net runs on to the ring instead."""
+    for net, xc, side, activ_top in terminals:
+        if side == "low":
+            start = 100
+            end = low_y.get(net, inner.bottom - ring.WIDTH // 2)
+            half = tech.METAL1_WIDTH // 2
+        else:
+            start = activ_top + device.GATE_CONTACT_BOTTOM
+            end = high_y.get(net, inner.top + ring.WIDTH // 2)
+            half = 130
+        draw.box(top, tech.METAL1, xc - half, start, xc + half, end)
+        if net != ring_net:
+            draw.via1(top, xc, end)
+
+
 def build(layout, sizes):
     """A row of matched MOS fingers in the order of the sizes file, routed on Metal2 tracks.
 
@@ -79,18 +95,7 @@ def build(layout, sizes):
         draw.via2(top, xc, low_y[net])
         draw.via2(top, xc, high_y[net])
 
-    for net, xc, side, activ_top in terminals:
-        if side == "low":
-            start = 100
-            end = low_y.get(net, inner.bottom - ring.WIDTH // 2)
-            half = tech.METAL1_WIDTH // 2
-        else:
-            start = activ_top + device.GATE_CONTACT_BOTTOM
-            end = high_y.get(net, inner.top + ring.WIDTH // 2)
-            half = 130
-        draw.box(top, tech.METAL1, xc - half, start, xc + half, end)
-        if net != bulk:
-            draw.via1(top, xc, end)
+    terminal_straps(top, terminals, low_y, high_y, inner, bulk)
 
     kind = "ptap" if mos == "nmos" else "ntap"
     outer = ring.guard_ring(top, f"{sizes['cell']}_ring", inner, kind)

@@ -1,7 +1,7 @@
 import pya
 
 from .. import servo as description
-from . import device, draw, ring, tech
+from . import array, device, draw, ring, tech
 
 GAP = 400
 WELL_GAP = 2000
@@ -146,18 +146,7 @@ def build(layout, sizes):
                     inner.right + RING_MARGIN, inner.top + RING_MARGIN)
 
     # terminals to their tracks, ring net to the ring
-    for net, xc, side, activ_top in terminals:
-        if side == "low":
-            start = 100
-            end = low_y.get(net, inner.bottom - ring.WIDTH // 2)
-            half = tech.METAL1_WIDTH // 2
-        else:
-            start = activ_top + device.GATE_CONTACT_BOTTOM
-            end = high_y.get(net, inner.top + ring.WIDTH // 2)
-            half = 130
-        draw.box(top, tech.METAL1, xc - half, start, xc + half, end)
-        if net != ring_net:
-            draw.via1(top, xc, end)
+    array.terminal_straps(top, terminals, low_y, high_y, inner, ring_net)
 
     outer = ring.guard_ring(top, f"{sizes['cell']}_ring", inner, "ptap")
 
