@@ -1,19 +1,9 @@
-import hdl21 as h
-
 from . import devices, dummies
 
 
 def array(sizes):
     """The module of a matched row: its devices, its dummies, every port of the sizes file."""
-    module = h.Module(name=sizes["cell"])
-    nets = {}
-    for port in sizes["ports"]:
-        nets[port] = module.add(h.Port(), name=port)
-    for entry in sizes["devices"]:
-        for terminal in "dgs":
-            net = entry[terminal]
-            if net not in nets:
-                nets[net] = module.add(h.Signal(), name=net)
+    module, nets = devices.module_with_nets(sizes, "dgs")
     bulk = nets[sizes["bulk"]]
     for entry in sizes["devices"]:
         instance = devices.mos(sizes["mos"], entry)(

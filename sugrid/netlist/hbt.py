@@ -1,5 +1,6 @@
-import hdl21 as h
 from ihp_hdl21 import primitives
+
+from . import devices
 
 
 def instance_names(entry):
@@ -10,15 +11,7 @@ def instance_names(entry):
 
 def hbt_array(sizes):
     """The module of an HBT array: one kit npn13G2 for every unit, substrate on the ring net."""
-    module = h.Module(name=sizes["cell"])
-    nets = {}
-    for port in sizes["ports"]:
-        nets[port] = module.add(h.Port(), name=port)
-    for entry in sizes["devices"]:
-        for terminal in "cbe":
-            net = entry[terminal]
-            if net not in nets:
-                nets[net] = module.add(h.Signal(), name=net)
+    module, nets = devices.module_with_nets(sizes, "cbe")
     substrate = nets[sizes["substrate"]]
     for entry in sizes["devices"]:
         for name in instance_names(entry):
