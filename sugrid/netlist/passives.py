@@ -2,25 +2,14 @@ import hdl21 as h
 from hdl21.prefix import µ
 from ihp_hdl21 import primitives
 
+from . import devices
+
 RESISTORS = {"rsil": primitives.RSIL, "rppd": primitives.RPPD}
-
-
-def _module(sizes, terminals):
-    module = h.Module(name=sizes["cell"])
-    nets = {}
-    for port in sizes["ports"]:
-        nets[port] = module.add(h.Port(), name=port)
-    for entry in sizes["devices"]:
-        for terminal in terminals:
-            net = entry[terminal]
-            if net not in nets:
-                nets[net] = module.add(h.Signal(), name=net)
-    return module, nets
 
 
 def mim_row(sizes):
     """Every unit of every capacitor and every dummy as its own cap_cmim, top plate first."""
-    module, nets = _module(sizes, ("top", "bottom"))
+    module, nets = devices.module_with_nets(sizes, ("top", "bottom"))
     dummies = sizes["dummies"]["left"] + sizes["dummies"]["right"]
     for entry in sizes["devices"] + dummies:
         for net in (entry["top"], entry["bottom"]):
@@ -35,7 +24,7 @@ def mim_row(sizes):
 
 def res_serpentine(sizes):
     """The segments in series, each a kit resistor with its bulk on the ring's net."""
-    module, nets = _module(sizes, ("plus", "minus", "bulk"))
+    module, nets = devices.module_with_nets(sizes, ("plus", "minus", "bulk"))
     kind = RESISTORS[sizes["type"]]
     for entry in sizes["devices"]:
         resistor = kind(w=entry["w"] * µ, l=entry["l"] * µ)
