@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import extract, placement, ring
+from . import bulk, extract, placement, ring
 
 KINDS = {"mos_row": "mos", "pseudores": "mos", "hbt_array": "hbt", "mim_row": "mim", "res_serpentine": "res",
          "servo": "mos"}
@@ -118,7 +118,9 @@ def _check(gds_path, sizes_path, results):
         result("device", "-", False, "no devices found in the layout")
         return
 
-    placement_checks(extraction, sizes, family, units, result)
+    bindings = placement_checks(extraction, sizes, family, units, result)
+    if family == "mos":
+        bulk.check(extraction, sizes, units, bindings, result)
 
     if sizes["ring"] is None:
         result("ring", "none", True, "the sizes file asks for no ring")
@@ -208,6 +210,7 @@ def placement_checks(extraction, sizes, family, units, result):
             where = " ".join(f"({x:.3f}, {y:.3f})" for x, y in points)
             result("centroid", item, distance <= placement.CENTROID_TOLERANCE + 1e-9,
                    f"spread {distance:.4f} um (tolerance {placement.CENTROID_TOLERANCE} um), centroids {where} um")
+    return matcher.bindings
 
 
 def dummy_checks(row, dummies, net, family, item, result):

@@ -255,6 +255,23 @@ class Extraction:
             units.append(unit)
         return units, problems
 
+    def tap_nets(self, pieces):
+        """Net of each tap diffusion in pieces, through its contacts and metal."""
+        return {self.net(self.diffusion, inside_point(piece)) for piece in (pieces & self.diffusion).merged().each()}
+
+    def wells(self):
+        """Every merged NWell with the nets of the ntaps inside it."""
+        taps = self.taps("ntap")
+        found = []
+        for polygon in self.regions[layers.NWELL].merged().each():
+            well = db.Region(polygon)
+            found.append((polygon, well, self.tap_nets(taps.interacting(well))))
+        return found
+
+    def substrate(self):
+        """Nets of the ptaps, which the substrate joins."""
+        return self.tap_nets(self.taps("ptap"))
+
     def taps(self, kind):
         region = self.regions
         activ, psd, nwell = region[layers.ACTIV], region[layers.PSD], region[layers.NWELL]
