@@ -276,8 +276,6 @@ def test_built_inputs_have_no_track_beside_them(built):
         assert others.is_empty(), f"{net}: Metal2 of other nets beside its track at {others.bbox()}"
 
 
-@pytest.mark.xfail(strict=True, reason="sugrid:miss:check_bulk sugrid check maps MOS units by gate, drain and "
-                   "source alone, so a device whose well sits on another net than its sizes entry passes")
 def test_layout_check_finds_a_bulk_on_another_net(built, tmp_path):
     sizes = json.loads((built / "sizes" / "in_servo.json").read_text())
     next(entry for entry in sizes["devices"] if entry["name"] == "MSINKP")["b"] = "vdd"
