@@ -191,6 +191,121 @@ def test_row_of_the_other_type_fails(tmp_path):
     assert verdicts(found, "type") == [False]
 
 
+# bulk
+
+def wells(tmp_path, fingers, bulks, devices=layouts.WELL_DEVICES, internal=(), ring_net="vss", **options):
+    drawing = layouts.well_row("case", fingers, devices, internal=internal, **options)
+    return results(tmp_path, drawing, layouts.well_sizes("case", fingers, bulks, devices, internal, ring_net))
+
+
+def others(found, check="bulk"):
+    return [result.line() for result in found if result.check != check and not result.passed]
+
+
+@pytest.mark.parametrize("drawn, asked", [("vdd", "vdd"), ("s", "s"), ("vdd", "s"), ("s", "vdd")])
+def test_pmos_well_against_its_bulk(tmp_path, drawn, asked):
+    found = wells(tmp_path, "PN", {"MP": asked, "MN": "vss"}, taps=[(drawn,), ()])
+
+    assert verdicts(found, "bulk", "MP") == [drawn == asked]
+    assert verdicts(found, "bulk", "MN") == [True]
+    assert not others(found)
+    if drawn != asked:
+        assert f"1 NWell on {drawn}, but the sizes file asks {asked}" in failed(found, "bulk")[0].detail
+
+
+@pytest.mark.parametrize("drawn, asked", [("vdd", "vdd"), ("x", "x"), ("vdd", "x"), ("x", "vdd")])
+def test_pmos_well_on_an_unlabelled_net(tmp_path, drawn, asked):
+    found = wells(tmp_path, "PQ", {"MP": "vdd", "MQ": asked}, layouts.CHAIN_DEVICES, ("x",), taps=[("vdd",), (drawn,)])
+
+    assert verdicts(found, "bulk", "MQ") == [drawn == asked]
+    assert verdicts(found, "bulk", "MP") == [True]
+    assert not others(found)
+
+
+def test_pmos_well_on_a_floating_net_fails(tmp_path):
+    found = wells(tmp_path, "PN", {"MP": "vdd", "MN": "vss"}, internal=("y",), taps=[("y",), ()])
+
+    assert verdicts(found, "bulk", "MP") == [False]
+    assert "on no mapped terminal" in failed(found, "bulk")[0].detail
+
+
+def test_pmos_well_without_tap_fails(tmp_path):
+    found = wells(tmp_path, "PN", {"MP": "vdd", "MN": "vss"}, taps=[(), ()])
+
+    assert verdicts(found, "bulk", "MP") == [False]
+    assert "carries no ntap" in failed(found, "bulk")[0].detail
+    assert not others(found)
+
+
+@pytest.mark.parametrize("nets", [("vdd", "s"), ("s", "vdd")])
+def test_pmos_well_with_taps_on_two_nets_fails(tmp_path, nets):
+    found = wells(tmp_path, "P", {"MP": "vdd"}, taps=[nets])
+
+    assert verdicts(found, "bulk", "MP") == [False]
+    assert "carries ntaps on nets s, vdd" in failed(found, "bulk")[0].detail
+
+
+@pytest.mark.parametrize("taps, passed", [((("vdd",), ("s",)), False), ((("s",), ("vdd",)), False),
+                                          ((("vdd",), ("vdd",)), True)])
+def test_device_in_two_wells(tmp_path, taps, passed):
+    found = wells(tmp_path, "PP", {"MP": "vdd"}, taps=list(taps))
+
+    assert verdicts(found, "bulk", "MP") == [passed]
+    assert not others(found)
+    if not passed:
+        assert "the bodies of its units are on different nets" in failed(found, "bulk")[0].detail
+    else:
+        assert "2 units in 2 NWells on vdd" in [result.detail for result in found if result.check == "bulk"][0]
+
+
+@pytest.mark.parametrize("drawn, asked", [("vss", "vss"), ("sub", "sub"), ("vss", "sub"), ("sub", "vss")])
+def test_nmos_against_the_substrate(tmp_path, drawn, asked):
+    found = wells(tmp_path, "N", {"MN": asked}, layouts.NMOS_DEVICES, ring_net=drawn, ring_options={"label": drawn})
+
+    assert verdicts(found, "bulk", "MN") == [drawn == asked]
+    assert not others(found)
+    if drawn != asked:
+        assert f"the substrate on {drawn}, but the sizes file asks {asked}" in failed(found, "bulk")[0].detail
+
+
+def test_substrate_with_taps_on_two_nets_fails(tmp_path):
+    found = wells(tmp_path, "PN", {"MP": "s", "MN": "vss"}, taps=[("s",), ("s",)])
+
+    assert verdicts(found, "bulk", "MN") == [False]
+    assert verdicts(found, "bulk", "MP") == [True]
+    assert "the ptaps are on nets s, vss" in failed(found, "bulk")[0].detail
+
+
+def test_substrate_without_tap_fails(tmp_path):
+    found = wells(tmp_path, "N", {"MN": "vss"}, layouts.NMOS_DEVICES, ring_net=None, with_ring=False)
+
+    assert verdicts(found, "bulk", "MN") == [False]
+    assert "the substrate has no ptap" in failed(found, "bulk")[0].detail
+
+
+def test_row_bulk_other_than_the_substrate_fails(tmp_path):
+    drawing = layouts.mos_row("case", "ABBA")
+    found = results(tmp_path, drawing, dict(layouts.mos_sizes("case", "ABBA"), bulk="vdd"))
+
+    assert verdicts(found, "bulk") == [False, False, False]
+    assert [result.item for result in failed(found, "bulk")] == ["MA", "MB", "dummies"]
+    assert not others(found)
+
+
+@pytest.mark.parametrize("bulk", [None, "", 3])
+def test_device_without_bulk_net_fails(tmp_path, bulk):
+    sizes = layouts.well_sizes("case", "PN", {"MP": "vdd", "MN": "vss"})
+    entry = sizes["devices"][0]
+    if bulk is None:
+        del entry["b"]
+    else:
+        entry["b"] = bulk
+    found = results(tmp_path, layouts.well_row("case", "PN"), sizes)
+
+    assert verdicts(found, "bulk", "MP") == [False]
+    assert "gives no bulk net for MP" in failed(found, "bulk")[0].detail
+
+
 # further kinds
 
 HBT_GOOD = [["Q2", "Q2", "Q2"], ["Q2", "Q1", "Q2"], ["Q2", "Q2", "Q2"]]
@@ -387,6 +502,7 @@ def test_built_cells_pass(built, name, folder):
     assert all(result.passed for result in found), [result.line() for result in found if not result.passed]
     assert {"map", "order", "ring.diffusion", "ring.contact", "ring.metal", "ring.tie"} <= checks
     assert "centroid" in checks or not json.loads(sizes.read_text())["centroid"]
+    assert ("bulk" in checks) == (cell.KINDS[json.loads(sizes.read_text())["kind"]] == "mos")
 
 
 def test_sizes_name_groups_and_ring():

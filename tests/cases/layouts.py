@@ -14,6 +14,7 @@ METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
 METAL2_TEXT = (10, 25)
 PSD = (14, 0)
+NWELL = (31, 0)
 VIA1 = (19, 0)
 RES = (24, 0)
 VIA2 = (29, 0)
@@ -41,10 +42,16 @@ SIDE = 500
 FINGER_GAP = 500
 TRACK_PITCH = 600
 TRACK_WIDTH = 300
+WELL_PITCH = 4500
+WELL_START = 1000
+TAP_SIZE = 400
 
 PAIR_DEVICES = {"MA": ("da", "ga", "s"), "MB": ("db", "gb", "s")}
 TRIPLE_DEVICES = dict(PAIR_DEVICES, MC=("dc", "gc", "s"))
 CASCODE_DEVICES = {"MA": ("x", "ga", "s"), "MB": ("db", "gb", "x")}
+WELL_DEVICES = {"MP": ("pmos", "dp", "gp", "s"), "MN": ("nmos", "dn", "gn", "vss")}
+NMOS_DEVICES = {"MN": ("nmos", "dn", "gn", "sn")}
+CHAIN_DEVICES = {"MP": ("pmos", "x", "gp", "vdd"), "MQ": ("pmos", "dq", "gq", "x")}
 
 
 class Drawing:
@@ -153,12 +160,7 @@ def mos_row(name, drawn, devices=PAIR_DEVICES, dummies=1, shifts=None, ring_opti
     seen = {}
     for index, device in enumerate(fingers):
         x = start + (shifts.get(index - dummies, 0) if device != "dummy" else 0)
-        drawing.box(ACTIV, x, 0, x + 2 * SIDE + LENGTH, FINGER_WIDTH)
-        drawing.box(GATPOLY, x + SIDE, -180, x + SIDE + LENGTH, 1800)
-        drawing.contact(x + SIDE + LENGTH // 2, 1580)
-        drawing.box(METAL1, x + SIDE + 100, 1430, x + SIDE + LENGTH - 100, 1730)
-        for offset in (SIDE // 2, SIDE + LENGTH + SIDE // 2):
-            drawing.contact(x + offset, FINGER_WIDTH // 2)
+        finger(drawing, x)
         if device == "dummy":
             nets = ("vss", "vss", "vss")
         else:
@@ -172,7 +174,26 @@ def mos_row(name, drawn, devices=PAIR_DEVICES, dummies=1, shifts=None, ring_opti
             terminals.append((net, place, side))
         start += 2 * SIDE + LENGTH + FINGER_GAP
     row_right = start - FINGER_GAP
+    unlabelled = set(internal) | {f"{net}_{half}" for net in split for half in (0, 1)}
+    bridge_x = (dummies + 2) * (2 * SIDE + LENGTH + FINGER_GAP) - FINGER_GAP // 2 if bridge else None
+    route(drawing, terminals, row_right, unlabelled, ring_options, bridge_x)
+    return drawing
 
+
+def finger(drawing, x):
+    """One finger at x, its gate contacted above the diffusion."""
+    drawing.box(ACTIV, x, 0, x + 2 * SIDE + LENGTH, FINGER_WIDTH)
+    drawing.box(GATPOLY, x + SIDE, -180, x + SIDE + LENGTH, 1800)
+    drawing.contact(x + SIDE + LENGTH // 2, 1580)
+    drawing.box(METAL1, x + SIDE + 100, 1430, x + SIDE + LENGTH - 100, 1730)
+    for offset in (SIDE // 2, SIDE + LENGTH + SIDE // 2):
+        drawing.contact(x + offset, FINGER_WIDTH // 2)
+
+
+def route(drawing, terminals, row_right, unlabelled=(), ring_options=None, bridge_x=None, with_ring=True):
+    """Each net of terminals on a Metal2 track, below the row for "low" terminals and above it
+    for "high" ones, labelled unless unlabelled; vss terminals run to the ptap ring instead.
+    bridge_x places a ptap strip across the ring, and with_ring False leaves the ring out."""
     low_nets, high_nets = [], []
     for net, _, side in terminals:
         names = low_nets if side == "low" else high_nets
@@ -182,14 +203,12 @@ def mos_row(name, drawn, devices=PAIR_DEVICES, dummies=1, shifts=None, ring_opti
     high_y = {net: 2400 + index * TRACK_PITCH for index, net in enumerate(high_nets)}
     bottom = min(low_y.values()) - 900
     top = max(high_y.values()) + 900
-    unlabelled = set(internal) | {f"{net}_{half}" for net in split for half in (0, 1)}
 
     inner = db.Box(-1500, bottom, row_right + 1000, top)
     _, ring_bottom, _, ring_top = centre_line(inner)
-    if bridge:
-        middle = (dummies + 2) * (2 * SIDE + LENGTH + FINGER_GAP) - FINGER_GAP // 2
-        drawing.box(ACTIV, middle - 100, ring_bottom, middle + 100, ring_top)
-        drawing.box(PSD, middle - 130, ring_bottom, middle + 130, ring_top)
+    if bridge_x is not None:
+        drawing.box(ACTIV, bridge_x - 100, ring_bottom, bridge_x + 100, ring_top)
+        drawing.box(PSD, bridge_x - 130, ring_bottom, bridge_x + 130, ring_top)
     for net, xc, side in terminals:
         if side == "low":
             end = low_y.get(net, ring_bottom)
@@ -203,8 +222,8 @@ def mos_row(name, drawn, devices=PAIR_DEVICES, dummies=1, shifts=None, ring_opti
         drawing.box(METAL2, -1000, y - TRACK_WIDTH // 2, row_right + 300, y + TRACK_WIDTH // 2)
         if net not in unlabelled:
             drawing.text(METAL2_TEXT, net, -900, y)
-    ring(drawing, inner, **(ring_options or {}))
-    return drawing
+    if with_ring:
+        ring(drawing, inner, **(ring_options or {}))
 
 
 def mos_sizes(name, asked, devices=PAIR_DEVICES, dummies=1, centroid=None, ring_net="vss", internal=()):
@@ -223,6 +242,58 @@ def mos_sizes(name, asked, devices=PAIR_DEVICES, dummies=1, centroid=None, ring_
         "dummies": {"left": side, "right": [dict(item, name=f"DR{index}") for index, item in enumerate(side)]},
         "order": list(asked),
         "centroid": [list(devices)] if centroid is None else centroid,
+        "ring": ring_net,
+    }
+
+
+def well_row(name, fingers, devices=WELL_DEVICES, taps=None, internal=(), ring_options=None, with_ring=True):
+    """Single MOS fingers from plain shapes, left to right, each net on a Metal2 track, in a ptap ring on vss.
+
+    fingers names the device of each finger (letters, P for MP). Each PMOS finger lies in an NWell of
+    its own. taps gives for each finger in turn the nets of its taps (ntaps in the well of a PMOS
+    finger, ptaps beside an NMOS one), each tied in Metal1 to its net's track: the first tap left of
+    the finger, a second right of it. Where taps is None, every PMOS well has one tap on vdd and no
+    NMOS finger has a tap. Nets in internal get no label.
+    """
+    drawing = Drawing(name)
+    terminals = []
+    x = WELL_START
+    for index, letter in enumerate(fingers):
+        mos, drain, gate, source = devices[f"M{letter}"]
+        finger(drawing, x)
+        terminals += [(source, x + SIDE // 2, "low"), (drain, x + SIDE + LENGTH + SIDE // 2, "low"),
+                      (gate, x + SIDE + LENGTH // 2, "high")]
+        nets = taps[index] if taps is not None else ("vdd",) if mos == "pmos" else ()
+        for net, left in zip(nets, (x - 900, x + 2000)):
+            drawing.box(ACTIV, left, 300, left + TAP_SIZE, 300 + TAP_SIZE)
+            drawing.contact(left + TAP_SIZE // 2, 300 + TAP_SIZE // 2)
+            if mos == "nmos":
+                drawing.box(PSD, left - 30, 270, left + TAP_SIZE + 30, 330 + TAP_SIZE)
+            terminals.append((net, left + TAP_SIZE // 2, "low"))
+        if mos == "pmos":
+            finger_right = x + 2 * SIDE + LENGTH
+            drawing.box(PSD, x - 100, -100, finger_right + 100, FINGER_WIDTH + 100)
+            drawing.box(NWELL, x - 1200, -300, x + 2700 if len(nets) > 1 else finger_right + 300, FINGER_WIDTH + 300)
+        x += WELL_PITCH
+    route(drawing, terminals, x - WELL_PITCH + 2700, set(internal), ring_options, with_ring=with_ring)
+    return drawing
+
+
+def well_sizes(name, fingers, bulks, devices=WELL_DEVICES, internal=(), ring_net="vss"):
+    """A sizes file of the servo kind for well_row, bulks giving the "b" of each device."""
+    counts = {f"M{letter}": fingers.count(letter) for letter in fingers}
+    entries = []
+    for device, count in counts.items():
+        mos, drain, gate, source = devices[device]
+        entries.append({"name": device, "mos": mos, "w": count * FINGER_WIDTH / 1000, "l": LENGTH / 1000,
+                        "fingers": count, "d": drain, "g": gate, "s": source, "b": bulks[device]})
+    nets = {entry[role] for entry in entries for role in "dgsb"} | ({ring_net} if ring_net else set())
+    return {
+        "cell": name, "kind": "servo", "kit": "ihp-sg13g2", "unit": "um",
+        "ports": sorted(nets - set(internal)),
+        "devices": entries,
+        "order": [f"M{letter}" for letter in fingers],
+        "centroid": [],
         "ring": ring_net,
     }
 
