@@ -92,7 +92,7 @@ def device(name, owned, asked, bodies, bindings, result):
     found, problems = bodies.of(owned)
     nets = {net for _, net in found}
     if len(nets) > 1:
-        problems.append("its bodies are on different nets: "
+        problems.append("the bodies of its units are on different nets: "
                         + ", ".join(f"{where} on {_describe(net, bindings)}" for where, net in found))
     if problems:
         result("bulk", name, False, "; ".join(problems))
