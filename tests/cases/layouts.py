@@ -263,7 +263,7 @@ def well_row(name, fingers, devices=WELL_DEVICES, taps=None, internal=(), ring_o
         finger(drawing, x)
         terminals += [(source, x + SIDE // 2, "low"), (drain, x + SIDE + LENGTH + SIDE // 2, "low"),
                       (gate, x + SIDE + LENGTH // 2, "high")]
-        nets = taps[index] if taps is not None else ("vdd",) if mos == "pmos" else ()
+        nets = taps[index] if taps is not None else (("vdd",) if mos == "pmos" else ())
         for net, left in zip(nets, (x - 900, x + 2000)):
             drawing.box(ACTIV, left, 300, left + TAP_SIZE, 300 + TAP_SIZE)
             drawing.contact(left + TAP_SIZE // 2, 300 + TAP_SIZE // 2)
