@@ -100,6 +100,7 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 | dummies | each row ends in the sizes file's dummies, every terminal on the dummy net | 1 nm in size |
 | size, type | width and length of each finger or unit, and the MOS type | 1 nm |
 | centroid | the centroids of each matched group coincide | 0.01 um |
+| bulk | each MOS device's body lies on its bulk net of the sizes file, for a PMOS the net of the taps of every NWell its fingers lie in and for an NMOS the net of the substrate taps, with the taps of each well and of the substrate on one net | none |
 
 `make check` runs these checks on every built cell between the unit tests and the sign-off.
 
