@@ -71,8 +71,8 @@ def build(layout, sizes):
         implant = top.bbox_per_layer(draw.layer(layout, tech.PSD))
         draw.box(top, tech.PSD, implant.left, implant.bottom, implant.right, implant.top)
 
-    low_nets = _nets(terminals, "low", bulk)
-    high_nets = _nets(terminals, "high", bulk)
+    low_nets = track_nets(terminals, "low", bulk)
+    high_nets = track_nets(terminals, "high", bulk)
     low_y = {net: -TRACK_OFFSET - index * TRACK_PITCH for index, net in enumerate(low_nets)}
     high_y = {net: highest + TRACK_OFFSET + index * TRACK_PITCH for index, net in enumerate(high_nets)}
     joined = [net for net in low_nets if net in high_y]
@@ -112,9 +112,10 @@ def build(layout, sizes):
     return top
 
 
-def _nets(terminals, side, bulk):
+def track_nets(terminals, side, ring_net):
+    """Nets with a terminal on this side of the row, in order of first use; the ring net takes no track."""
     nets = []
     for net, _, terminal_side, _ in terminals:
-        if terminal_side == side and net != bulk and net not in nets:
+        if terminal_side == side and net != ring_net and net not in nets:
             nets.append(net)
     return nets

@@ -106,8 +106,8 @@ def build(layout, sizes):
         x = right
 
     # track spans, each only as long as its net's terminals and column
-    low_nets = _nets(terminals, "low", ring_net)
-    high_nets = _nets(terminals, "high", ring_net)
+    low_nets = array.track_nets(terminals, "low", ring_net)
+    high_nets = array.track_nets(terminals, "high", ring_net)
     spans = {}
     for net, xc, side, _ in terminals:
         if net != ring_net:
@@ -181,10 +181,3 @@ def _rows(spans, side, nets, first, step, quiet=()):
         found[net] = first + index * step
     return found
 
-
-def _nets(terminals, side, ring_net):
-    nets = []
-    for net, _, terminal_side, _ in terminals:
-        if terminal_side == side and net != ring_net and net not in nets:
-            nets.append(net)
-    return nets
