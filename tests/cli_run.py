@@ -1,3 +1,5 @@
+import re
+
 from sugrid import cli
 
 
@@ -17,3 +19,13 @@ def run(argv, capsys):
 
 def assert_nothing_written(folder):
     assert not folder.exists() or not any(folder.iterdir()), sorted(path.name for path in folder.rglob("*"))
+
+
+def assert_refused(argv, message, folder, capsys):
+    """The command exits with status 2, says why, and writes nothing into folder."""
+    out = folder / "out"
+    code, error = run(argv + ["--out", str(out)], capsys)
+
+    assert code == 2
+    assert re.search(message, error), error
+    assert_nothing_written(out)

@@ -4,19 +4,18 @@ import re
 import shutil
 import subprocess
 
+from sugrid.sim.ngspice import SimError, spiceinit
+
 
 class SimulationError(RuntimeError):
     pass
 
 
 def kit_spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise SimulationError(f"no kit .spiceinit at {path}")
-    return path
+    try:
+        return spiceinit()
+    except SimError as error:
+        raise SimulationError(str(error)) from None
 
 
 def run(folder, deck):

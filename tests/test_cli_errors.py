@@ -1,7 +1,5 @@
-import re
-
 import pytest
-from cli_run import assert_nothing_written, replace, run
+from cli_run import assert_nothing_written, assert_refused, replace, run
 from conftest import PAIR_ARGS as PAIR
 
 from sugrid import build
@@ -33,12 +31,7 @@ BAD_INPUTS = {
 
 @pytest.mark.parametrize("argv, message", BAD_INPUTS.values(), ids=BAD_INPUTS.keys())
 def test_bad_input_fails_cleanly(argv, message, tmp_path, capsys):
-    out = tmp_path / "out"
-    code, error = run(argv + ["--out", str(out)], capsys)
-
-    assert code == 2
-    assert re.search(message, error), error
-    assert_nothing_written(out)
+    assert_refused(argv, message, tmp_path, capsys)
 
 
 def test_negative_width_with_equals_sign(tmp_path, capsys):

@@ -1,9 +1,8 @@
 import json
-import re
 
 import klayout.db as db
 import pytest
-from cli_run import replace, run
+from cli_run import assert_refused, replace
 from conftest import HBT_ARGS
 from spice_reader import read_spice
 
@@ -34,12 +33,7 @@ BAD_INPUTS = {
 
 @pytest.mark.parametrize("argv, message", BAD_INPUTS.values(), ids=BAD_INPUTS.keys())
 def test_bad_input_fails_cleanly(argv, message, tmp_path, capsys):
-    out = tmp_path / "out"
-    code, error = run(argv + ["--out", str(out)], capsys)
-
-    assert code == 2
-    assert re.search(message, error), error
-    assert not out.exists() or not any(out.iterdir())
+    assert_refused(argv, message, tmp_path, capsys)
 
 
 @pytest.mark.parametrize("ratio, shape", [("1:8", (3, 3)), ("2:3", (1, 5)), ("4:5", (3, 3)), ("1:14", (3, 5)),

@@ -5,7 +5,7 @@ import subprocess
 
 import klayout.db as db
 import pytest
-from cli_run import replace, run
+from cli_run import assert_refused, replace
 from conftest import MIM_ARGS, RES_ARGS, ROOT
 from spice_reader import micron, read_spice
 from test_layout import METAL_TEXT, labels, read
@@ -45,12 +45,7 @@ BAD_INPUTS = {
 
 @pytest.mark.parametrize("argv, message", BAD_INPUTS.values(), ids=BAD_INPUTS.keys())
 def test_bad_input_fails_cleanly(argv, message, tmp_path, capsys):
-    out = tmp_path / "out"
-    code, error = run(argv + ["--out", str(out)], capsys)
-
-    assert code == 2
-    assert re.search(message, error), error
-    assert not out.exists() or not any(out.iterdir())
+    assert_refused(argv, message, tmp_path, capsys)
 
 
 @pytest.mark.parametrize("text, value", [

@@ -1,9 +1,8 @@
 import json
-import re
 
 import klayout.db as db
 import pytest
-from cli_run import assert_nothing_written, replace, run
+from cli_run import assert_refused, replace
 from conftest import PSEUDORES_ARGS
 from spice_reader import micron, read_spice
 from test_layout import METAL_TEXT, labels
@@ -61,12 +60,7 @@ BAD_INPUTS = {
 
 @pytest.mark.parametrize("argv, message", BAD_INPUTS.values(), ids=BAD_INPUTS.keys())
 def test_bad_input_fails_cleanly(argv, message, tmp_path, capsys):
-    out = tmp_path / "out"
-    code, error = run(argv + ["--out", str(out)], capsys)
-
-    assert code == 2
-    assert re.search(message, error), error
-    assert_nothing_written(out)
+    assert_refused(argv, message, tmp_path, capsys)
 
 
 # sizes

@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import pathlib
 import re
 import shutil
 import subprocess
@@ -9,8 +8,9 @@ import subprocess
 import pytest
 from conftest import ROOT
 
+from sugrid.sim.ngspice import spiceinit
+
 DECK = ROOT / "benches" / "rb_dc.sp"
-NGSPICE_KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 HOT_FAST = ".lib cornerMOSlv.lib mos_ff\n.temp 125\n"
 COLD_SLOW = ".lib cornerMOSlv.lib mos_ss\n.temp -40\n"
 FIGURE = re.compile(r"^rb_gohm[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
@@ -132,7 +132,7 @@ print i(vsource)
 # At zero bias every chain node sits at VCM, so the pseudo-resistor is the
 # parallel pair of two series chains of the devices' own zero-bias conductances.
 def device_sum_gohm(folder, built, corner):
-    shutil.copy(NGSPICE_KIT / ".spiceinit", folder)
+    shutil.copy(spiceinit(), folder)
     devices = json.loads((built / "sizes" / "cvc_rb.json").read_text())["devices"]
     assert len({device["device"] for device in devices}) == len(devices), "segmented devices"
 
