@@ -5,6 +5,7 @@ import pytest
 from cli_run import assert_refused, replace
 from conftest import HBT_ARGS
 from spice_reader import read_spice
+from test_layout import labels, read
 
 from sugrid import build, cli, grid, netlist, prims, sizing
 
@@ -119,21 +120,6 @@ def test_fresh_netlist_holds_the_sizes_devices(ratio, tmp_path):
     sizes_path = tmp_path / "hbt.json"
     sizes_path.write_text(json.dumps(sizes))
     check_netlist(sizes, netlist.write(sizes_path, tmp_path / "hbt.spice").read_text())
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def labels(layout, cell):
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            found.setdefault(shape.text_string, []).append(((info.layer, info.datatype), shape.text.trans.disp))
-    return found
 
 
 def net_of(layout, label):
