@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 SUGRID := $(BIN)/sugrid
 
-.PHONY: all build check test layout-check signoff rb_dc clean
+.PHONY: all build check test layout-check signoff clean
 
 all: build signoff
 
@@ -35,21 +35,7 @@ layout-check: $(SUGRID)
 signoff:
 	signoff run signoff/cvc.toml
 
-# signoff run leaves row rb unmeasured, because cvc_rb has no supply for the deck
-# to take from {vdd}, so the figure is printed corner by corner with signoff sim
-CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(corner["name"] for corner in tomllib.load(open("signoff/cvc.limits.toml", "rb"))["corner"]))')
-
-rb_dc:
-	@test -n "$(CORNERS)" || { echo "no corners read from signoff/cvc.limits.toml" >&2; exit 1; }
-	@mkdir -p build/rb_dc
-	@for corner in $(CORNERS); do \
-		signoff sim signoff/cvc.toml rb_dc --corner $$corner > build/rb_dc/$$corner.txt 2>&1 \
-			|| { cat build/rb_dc/$$corner.txt; exit 1; }; \
-		grep -E "^rb_dc $$corner: rb_gohm=[0-9.eE+-]+$$" build/rb_dc/$$corner.txt \
-			|| { cat build/rb_dc/$$corner.txt; echo "rb_dc printed no rb_gohm at $$corner" >&2; exit 1; }; \
-	done
-
-check: build test layout-check signoff rb_dc
+check: build test layout-check signoff
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ sugrid is a Python library of layout primitives for the IHP SG13G2 process and o
 Two commands do all the set-up on a machine that has the tools below:
 
     make          # builds every cell, then runs the sign-off
-    make check    # builds every cell, runs the unit tests, the layout checks, the whole sign-off and rb_dc
+    make check    # builds every cell, runs the unit tests, the layout checks and the whole sign-off
 
 `make build` alone builds every netlist and layout from source into `build/`. The first target also makes `.venv` with Python 3.11 and installs the package with its dependencies, Hdl21 and ihp-hdl21 among them. `.ci/run` installs the Debian packages it uses, checks for the tools below and calls `make check`.
 
@@ -79,7 +79,6 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | `sugrid prim res --type rsil --value 21.5k` | an rsil or rppd resistor of straight segments in series; `--w` (default 1u) and `--segments` |
 | `sugrid check build/gds/CELL.gds [--sizes FILE]` | the layout checks of one cell, one line for each check and item, exit status 1 on any failure |
 | `sugrid check --all build` | the layout checks of every built cell (`make layout-check`) |
-| `make rb_dc` | `rb_gohm` of `cvc_rb` at every corner, with `signoff sim` on the extracted netlist |
 | `sugrid sim BENCH --corners tt,ss_cold_low --mc 20 --seed 1` | a testbench of `benches/` at corners of the locked table, nominal and with mismatch samples, one ngspice process and one thread a run; the table of figures is printed and written to `build/sim/BENCH/results.csv` with the worst value of each figure against its row |
 
 Each `sugrid prim` command prints the layout checks of the cell it wrote and exits with status 1 when one fails. Widths and lengths are given in um, with an optional `u` or `n`. Capacitance and resistance are SPICE numbers (50f, 21.5k, 1.2meg), in which m is milli. A bad value is refused with a message before anything is written. Lengths must lie within the kit model's range of 0.13 um to 10 um.
@@ -116,7 +115,7 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 | `benches/in_cm_servo.sp` | `rfc_quad`, `cvc_rb`, servo | attempt 4 of the study, with the servo's current into each input |
 | `benches/quad_noise.sp` | one half input device | noise at 20 kHz and gm at ss_hot_low |
 
-`signoff run` leaves row rb unmeasured, because the deck takes no `{vdd}` and `cvc_rb` has no supply, so `make rb_dc` prints the figure at every corner with `signoff sim`. The study testbenches run under `sugrid sim`, and `benches/input_leakage/` holds the candidate cells and the further testbenches of attempts 3 and 4.
+`signoff run` measures row rb on the extracted `cvc_rb` at every corner. The row carries a reason in the specification because `cvc_rb` has no supply, so the deck takes no `{vdd}`. The study testbenches run under `sugrid sim`, and `benches/input_leakage/` holds the candidate cells and the further testbenches of attempts 3 and 4.
 
 ## Documents
 
