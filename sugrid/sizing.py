@@ -2,9 +2,10 @@
 
 import argparse
 import json
+import math
 import pathlib
 
-from . import passives, prims, servo
+from . import blocks, passives, prims, servo
 
 TAIL_CURRENT = 20e-6
 MIRROR_RATIO = 3
@@ -32,6 +33,12 @@ FEEDBACK_DUMMIES = 1
 
 PTAT_RESISTANCE = 21.5e3
 PTAT_WIDTH = 1.0
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ROOM = 300.15
+PTAT_AREA_RATIO = 8
+VCM_WIDTH = 0.5
 
 
 def currents():
@@ -153,6 +160,125 @@ def in_servo():
                       pairs=[("MSENSEP", "MREFN"), ("MREFP", "MSENSEN")], quiet=["inp", "inn"])
 
 
+def ptat_current(resistance=PTAT_RESISTANCE, temperature=ROOM):
+    """Core branch current I = VT ln 8 / R of the Delta-VBE reference, in A."""
+    thermal = BOLTZMANN * temperature / CHARGE
+    return thermal * math.log(PTAT_AREA_RATIO) / resistance
+
+
+def vcm_resistance(vcm=VCM, current=None):
+    """R_rppd that turns the core current into VCM = I R_rppd, in Ohm."""
+    return vcm / (ptat_current() if current is None else current)
+
+
+# bias_gen: (name, type, w, l, fingers, drain, gate, source, bulk); one unit is 4 um / 2 um at I / 2
+BIAS_UNIT = (4.0, 2.0)
+BIAS_CORE = [
+    ("MAT", "nmos", 2.0, 4.0, 1, "atail", "nref", "vss", "vss"),
+    ("MNR", "nmos", 2.0, 2.0, 1, "nref", "nref", "vss", "vss"),
+    ("MS2", "nmos", 1.0, 1.0, 1, "start", "nref", "vss", "vss"),
+    ("MS1", "nmos", 0.3, 4.0, 1, "pgate", "start", "vss", "vss"),
+    ("MNB", "nmos", 0.5, 2.0, 1, "pcas", "nref", "vss", "vss"),
+    ("MNCB", "nmos", 0.5, 10.0, 1, "ncas", "ncas", "vss", "vss"),
+    ("MOS", "nmos", 2.0, 2.0, 1, "ota_start_source", "nref", "vss", "vss"),
+    ("MOSC", "nmos", 2.0, 0.5, 1, "ota_start", "ncas", "ota_start_source", "vss"),
+    ("MSU1", "pmos", 0.15, 10.0, 1, "start_pull1", "vss", "vdd", "vdd"),
+    ("MSU2", "pmos", 0.15, 10.0, 1, "start_pull2", "vss", "start_pull1", "vdd"),
+    ("MAL1", "pmos", 10.0, 10.0, 1, "amirror", "amirror", "vdd", "vdd"),
+    ("MAL2", "pmos", 10.0, 10.0, 1, "pgate", "amirror", "vdd", "vdd"),
+    ("MSU3", "pmos", 0.15, 10.0, 1, "start_pull3", "vss", "start_pull2", "vdd"),
+    ("MC", "pmos", 10.0, 10.0, 1, "vdd", "pgate", "vdd", "vdd"),
+    ("MSU4", "pmos", 0.15, 10.0, 1, "start", "vss", "start_pull3", "vdd"),
+    ("MP1", "pmos", 8.0, 2.0, 1, "va", "pgate", "vdd", "vdd"),
+    ("MP2", "pmos", 8.0, 2.0, 1, "vb", "pgate", "vdd", "vdd"),
+    ("MPN", "pmos", 4.0, 2.0, 1, "nref", "pgate", "vdd", "vdd"),
+    ("MPB", "pmos", 0.5, 10.0, 1, "pcas", "pcas", "vdd", "vdd"),
+    ("MPCB", "pmos", 1.0, 2.0, 1, "ncas", "pgate", "vdd", "vdd"),
+    ("MO1", "pmos", 8.0, 2.0, 1, "itest_source", "pgate", "vdd", "vdd"),
+    ("MO1C", "pmos", 4.0, 0.5, 1, "itest", "pcas", "itest_source", "vdd"),
+    ("MV", "pmos", 8.0, 2.0, 1, "vcm_source", "pgate", "vdd", "vdd"),
+    ("MVC", "pmos", 4.0, 0.5, 1, "vcm", "pcas", "vcm_source", "vdd"),
+    ("MOT", "pmos", 4.0, 2.0, 1, "ota_tail_source", "pgate", "vdd", "vdd"),
+    ("MOTC", "pmos", 2.0, 0.5, 1, "ota_tail", "pcas", "ota_tail_source", "vdd"),
+    ("MCT", "pmos", 4.0, 2.0, 1, "cmfb_tail_source", "pgate", "vdd", "vdd"),
+    ("MCTC", "pmos", 2.0, 0.5, 1, "cmfb_tail", "pcas", "cmfb_tail_source", "vdd"),
+]
+BIAS_CORE_PAIRS = [("MAL1", "MAL2"), ("MP1", "MP2")]
+# the divider mirrors: nref sets pdiv, one finger of pdiv is servo_nbias, one sets ndiv, and two
+# fingers of ndiv in series are servo_pbias; the end of each row is left free for one more output
+BIAS_DIVIDER = [
+    ("MNDF", "nmos", 0.4, 8.0, 1, "pdiv", "nref", "vss", "vss"),
+    ("MDN", "nmos", 1.5, 10.0, 10, "ndiv", "ndiv", "vss", "vss"),
+    ("MSP1", "nmos", 0.15, 10.0, 1, "servo_pbias", "ndiv", "servo_pbias_series", "vss"),
+    ("MSP2", "nmos", 0.15, 10.0, 1, "servo_pbias_series", "ndiv", "vss", "vss"),
+    ("MPD", "pmos", 2.0, 10.0, 5, "pdiv", "pdiv", "vdd", "vdd"),
+    ("MSN", "pmos", 0.4, 10.0, 1, "servo_nbias", "pdiv", "vdd", "vdd"),
+    ("MDP", "pmos", 0.4, 10.0, 1, "ndiv", "pdiv", "vdd", "vdd"),
+]
+BIAS_AMPLIFIER = (40.0, 10.0, 4)
+BIAS_PORTS = ["vdd", "vss", "vcm", "itest", "ota_tail", "ota_start", "cmfb_tail", "servo_nbias", "servo_pbias"]
+
+
+def _aspect(table, name):
+    entry = next(row for row in table if row[0] == name)
+    return entry[2] / entry[3]
+
+
+def bias_currents(current=None):
+    """Design value of each output of bias_gen and of its divider mirrors, in A, from the mirror ratios."""
+    core = ptat_current() if current is None else current
+    unit = core / 2
+    unit_aspect = BIAS_UNIT[0] / BIAS_UNIT[1]
+
+    def mirrored(name):
+        return unit * _aspect(BIAS_CORE, name) / unit_aspect
+
+    pdiv = mirrored("MPN") * _aspect(BIAS_DIVIDER, "MNDF") / _aspect(BIAS_CORE, "MNR")
+    pdiv_fingers = next(row[4] for row in BIAS_DIVIDER if row[0] == "MPD")
+    ndiv_fingers = next(row[4] for row in BIAS_DIVIDER if row[0] == "MDN")
+    servo_nbias = pdiv / pdiv_fingers
+    # two fingers in series conduct about half of one
+    servo_pbias = servo_nbias / ndiv_fingers / 2
+    return {
+        "core": core,
+        "itest": mirrored("MO1"),
+        "vcm": mirrored("MV"),
+        "ota_tail": mirrored("MOT"),
+        "cmfb_tail": mirrored("MCT"),
+        "ota_start": mirrored("MPN") * _aspect(BIAS_CORE, "MOS") / _aspect(BIAS_CORE, "MNR"),
+        "amplifier_tail": mirrored("MPN") * _aspect(BIAS_CORE, "MAT") / _aspect(BIAS_CORE, "MNR"),
+        "pdiv": pdiv,
+        "servo_nbias": servo_nbias,
+        "servo_pbias": servo_pbias,
+    }
+
+
+def bias_gen():
+    """The PTAT reference with its amplifier, start-up, VCM and current distribution."""
+    cell = "bias_gen"
+    core_ports = ["vdd", "vss", "va", "vb", "amirror", "pgate", "atail", "nref", "vcm", "itest", "ota_tail",
+                  "ota_start", "cmfb_tail"]
+    core = servo.cell(f"{cell}_core", BIAS_CORE, [row[0] for row in BIAS_CORE], core_ports,
+                      pairs=BIAS_CORE_PAIRS)
+    divider = servo.cell(f"{cell}_divider", BIAS_DIVIDER, [row[0] for row in BIAS_DIVIDER],
+                         ["vdd", "vss", "nref", "servo_nbias", "servo_pbias"])
+    width, length, fingers = BIAS_AMPLIFIER
+    pair = prims.pair(f"{cell}_pair", "nmos", width, length, fingers, "ABBA", 1,
+                      nets=[("MA1", "amirror", "vb", "atail"), ("MA2", "pgate", "va", "atail")],
+                      ports=["amirror", "pgate", "va", "vb", "atail", "vss"])
+    hbt = blocks.rename(ptat_hbt(), f"{cell}_hbt", {"unit": "va", "array": "vr"})
+    resistor = blocks.rename(ptat_res(), f"{cell}_res", {"plus": "vb", "minus": "vr"})
+    vcm = blocks.rename(passives.serpentine(f"{cell}_vcm", "rppd", vcm_resistance(), VCM_WIDTH), f"{cell}_vcm",
+                        {"plus": "vcm", "minus": "vss"})
+    currents = bias_currents()
+    design = {"ptat_resistance_ohm": PTAT_RESISTANCE, "vcm_resistance_ohm": vcm_resistance(), "vcm_v": VCM}
+    design.update({f"{name}_a": value for name, value in currents.items()})
+    return blocks.block(cell, BIAS_PORTS,
+                        [("core", core), ("pair", pair), ("divider", divider), ("hbt", hbt), ("res", resistor),
+                         ("vcm", vcm)],
+                        [["pair", "core"], ["divider", "hbt", "res", "vcm"]], design=design)
+
+
 CELLS = {
     "rfc_quad": rfc_quad,
     "rfc_mirror": rfc_mirror,
@@ -161,6 +287,7 @@ CELLS = {
     "cvc_cfb": cvc_cfb,
     "ptat_res": ptat_res,
     "in_servo": in_servo,
+    "bias_gen": bias_gen,
 }
 
 

@@ -6,7 +6,7 @@ import pya
 
 sys.path.insert(0, root)  # noqa: F821  (given by klayout -rd)
 
-from sugrid.layout import array, hbt, mim, pseudores, resistor, servo  # noqa: E402
+from sugrid.layout import array, block, hbt, mim, pseudores, resistor, servo  # noqa: E402
 
 GENERATORS = {
     "mos_row": array.build,
@@ -15,6 +15,7 @@ GENERATORS = {
     "mim_row": mim.build,
     "res_serpentine": resistor.build,
     "servo": servo.build,
+    "block": block.build,
 }
 
 

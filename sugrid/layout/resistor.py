@@ -53,12 +53,20 @@ def build(layout, sizes):
         draw.box(top, tech.METAL1, centre - half, box.center().y, centre + half, pad_y + (PAD // 2 if upward else -PAD // 2))
         draw.box(top, tech.VIA1, centre - half_via, pad_y - half_via, centre + half_via, pad_y + half_via)
         draw.box(top, tech.METAL2, centre - PAD // 2, pad_y - PAD // 2, centre + PAD // 2, pad_y + PAD // 2)
-        draw.label(top, "Metal2", net, centre, pad_y)
+        if net != sizes["ring"]:
+            draw.label(top, "Metal2", net, centre, pad_y)
 
     bounds = top.bbox()
     inner = pya.Box(bounds.left - RING_MARGIN, bounds.bottom - RING_MARGIN, bounds.right + RING_MARGIN,
                     bounds.top + RING_MARGIN)
     outer = ring.guard_ring(top, f"{sizes['cell']}_ring", inner, "ptap")
+
+    # an end on the ring net runs on to the ring in Metal1
+    for net, box, upward in ends:
+        if net == sizes["ring"]:
+            half = box.width() // 2
+            end = inner.top + ring.WIDTH // 2 if upward else inner.bottom - ring.WIDTH // 2
+            draw.box(top, tech.METAL1, box.center().x - half, box.center().y, box.center().x + half, end)
     draw.label(top, "Metal1", sizes["ring"], outer.left + ring.WIDTH // 2, (outer.bottom + outer.top) // 2, half=200)
 
     labelled = {net for net, _, _ in ends} | {sizes["ring"]}

@@ -39,25 +39,40 @@ def groups(sizes):
     return runs
 
 
+def fingers(entry):
+    """Width and length in nm of each finger of a device, and the finger count."""
+    return nm(entry["w"] / entry["fingers"]), nm(entry["l"]), entry["fingers"]
+
+
 def pmos_well(cell, entries, x, terminals):
-    """PMOS devices of one bulk net in one NWell, each with a tap below its source."""
+    """PMOS devices of one bulk net in one NWell, each finger with a tap below its source."""
     first_x = x
     top = 0
+    tapped = False
     for entry in entries:
-        left, right, gate, activ_top, edge = device.finger(cell, "pmos", nm(entry["w"]), nm(entry["l"]), x)
-        terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0),
-                      (entry["g"], gate, "high", activ_top)]
-        top = max(top, activ_top)
+        width, length, count = fingers(entry)
+        for _ in range(count):
+            left, right, gate, activ_top, edge = device.finger(cell, "pmos", width, length, x)
+            terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0),
+                          (entry["g"], gate, "high", activ_top)]
+            top = max(top, activ_top)
 
-        # tap on the source, which carries the bulk net
-        tap_right = max(x + TAP_WIDTH, left + TAP_WIDTH // 2)
-        tap = pya.Box(x, TAP_TOP - TAP_HEIGHT, tap_right, TAP_TOP)
-        draw.box(cell, tech.ACTIV, tap.left, tap.bottom, tap.right, tap.top)
-        inset = tech.ACTIV_CONT_ENCLOSURE
-        draw.contacts(cell, tap.left + inset, tap.right - inset, tap.center().y)
-        draw.box(cell, tech.METAL1, tap.left, tap.bottom, tap.right, tap.top)
-        x = edge + GAP
+            # tap on a source that carries the bulk net; the well of the run ties the others
+            if entry["s"] != entry["b"]:
+                x = edge + GAP
+                continue
+            tapped = True
+            tap_right = max(x + TAP_WIDTH, left + TAP_WIDTH // 2)
+            tap = pya.Box(x, TAP_TOP - TAP_HEIGHT, tap_right, TAP_TOP)
+            draw.box(cell, tech.ACTIV, tap.left, tap.bottom, tap.right, tap.top)
+            inset = tech.ACTIV_CONT_ENCLOSURE
+            draw.contacts(cell, tap.left + inset, tap.right - inset, tap.center().y)
+            draw.box(cell, tech.METAL1, tap.left, tap.bottom, tap.right, tap.top)
+            x = edge + GAP
     last_x = x - GAP
+    if not tapped:
+        raise ValueError(f"the well of {', '.join(entry['name'] for entry in entries)} has no device whose source "
+                         "is its bulk net, so it has no tap")
 
     # one implant and one well over the run, since the PCells' own pSD leaves notches between devices
     draw.box(cell, tech.PSD, first_x - IMPLANT_OVERLAP, -IMPLANT_OVERLAP - 120, last_x + IMPLANT_OVERLAP,
@@ -70,11 +85,13 @@ def pmos_well(cell, entries, x, terminals):
 def nmos_run(cell, entries, x, terminals):
     top = 0
     for entry in entries:
-        left, right, gate, activ_top, edge = device.finger(cell, "nmos", nm(entry["w"]), nm(entry["l"]), x)
-        terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0),
-                      (entry["g"], gate, "high", activ_top)]
-        top = max(top, activ_top)
-        x = edge + GAP
+        width, length, count = fingers(entry)
+        for _ in range(count):
+            left, right, gate, activ_top, edge = device.finger(cell, "nmos", width, length, x)
+            terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0),
+                          (entry["g"], gate, "high", activ_top)]
+            top = max(top, activ_top)
+            x = edge + GAP
     return x - GAP, top
 
 

@@ -6,7 +6,7 @@ import pathlib
 
 import hdl21 as h
 
-from . import array, hbt, passives, pseudores, servo
+from . import array, block, hbt, passives, pseudores, servo
 
 GENERATORS = {
     "mos_row": array.array,
@@ -16,6 +16,7 @@ GENERATORS = {
     "res_serpentine": passives.res_serpentine,
     "servo": servo.servo,
 }
+GENERATORS["block"] = lambda sizes: block.block(sizes, GENERATORS)
 
 
 class NetlistError(ValueError):

@@ -1,0 +1,181 @@
+import pya
+
+from . import array, draw, hbt, pseudores, resistor, ring, servo, tech
+
+GENERATORS = {
+    "mos_row": array.build,
+    "hbt_array": hbt.build,
+    "pseudores": pseudores.build,
+    "res_serpentine": resistor.build,
+    "servo": servo.build,
+}
+TEXT_LAYERS = {spec[2]: (name, spec[0]) for name, spec in tech.PIN_LAYERS.items()}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4"]
+CUTS = {"Metal1": tech.VIA1, "Metal2": tech.VIA2, "Metal3": tech.VIA3}
+METALS = {"Metal1": tech.METAL1, "Metal2": tech.METAL2, "Metal3": tech.METAL3, "Metal4": tech.METAL4,
+          "Metal5": tech.METAL5}
+INSTANCE_GAP = 4000
+ROW_GAP = 4000
+TRUNK_PITCH = 1000
+WIRE = 300
+PAD_SHORT = 155
+PAD_LONG = 250
+RING_MARGIN = 1500
+
+
+def pins(cell):
+    """Labels drawn in a cell itself, as {net: [(metal, point)]}."""
+    layout = cell.layout()
+    found = {}
+    for text_spec, (metal, _) in TEXT_LAYERS.items():
+        for shape in cell.shapes(draw.layer(layout, text_spec)).each():
+            if shape.is_text():
+                found.setdefault(shape.text_string, []).append((metal, pya.Point(shape.text_pos.x, shape.text_pos.y)))
+    return found
+
+
+def stack(cell, x, y, low, high="Metal4"):
+    """Vias with their pads from metal low up to metal high at (x, y)."""
+    for index in range(STACK.index(low), STACK.index(high)):
+        lower, upper = STACK[index], STACK[index + 1]
+        pad(cell, x, y, METALS[lower], METALS[upper], CUTS[lower])
+
+
+def pad(cell, x, y, lower, upper, cut):
+    """One cut with pads that meet the least metal area, long along the tracks of each metal:
+    Metal1 and Metal2 across, Metal3 and above upright."""
+    half_cut = tech.VIA_SIZE // 2
+    draw.box(cell, cut, x - half_cut, y - half_cut, x + half_cut, y + half_cut)
+    for metal in (lower, upper):
+        across = metal in (tech.METAL1, tech.METAL2)
+        half_x, half_y = (PAD_LONG, PAD_SHORT) if across else (PAD_SHORT, PAD_LONG)
+        draw.box(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def build(layout, sizes):
+    """Instances in the rows of the floor plan inside one substrate ring, joined on Metal4 and Metal5.
+
+    Each joined net has a Metal5 trunk of its own in the channel below the first row, and a Metal4
+    drop from each instance's label of the net to the trunk.
+    """
+    top = layout.create_cell(sizes["cell"])
+    instances = {entry["name"]: entry["sizes"] for entry in sizes["instances"]}
+    ring_net = sizes["ring"]
+
+    cells = {name: GENERATORS[inner["kind"]](layout, inner) for name, inner in instances.items()}
+
+    # rows, top first, each left to right
+    joined = sizes["joined"]
+    channel = (len(joined) + 1) * TRUNK_PITCH
+    placed = {}
+    y = 0
+    for index, row in enumerate(sizes["rows"]):
+        height = max(cells[name].bbox().height() for name in row)
+        x = 0
+        for name in row:
+            box = cells[name].bbox()
+            shift = pya.Trans(pya.Point(x - box.left, y - height - box.bottom))
+            top.insert(pya.CellInstArray(cells[name].cell_index(), shift))
+            placed[name] = shift
+            x += box.width() + INSTANCE_GAP
+        y -= height + (channel + 2 * ROW_GAP if index == 0 else ROW_GAP)
+    trunk_top = -max(cells[name].bbox().height() for name in sizes["rows"][0]) - ROW_GAP
+
+    bounds = top.bbox()
+    inner = pya.Box(bounds.left - RING_MARGIN, bounds.bottom - RING_MARGIN, bounds.right + RING_MARGIN,
+                    bounds.top + RING_MARGIN)
+    outer = ring.guard_ring(top, f"{sizes['cell']}_ring", inner, "ptap")
+
+    # every label of a joined net in each instance, with the metal shape under it
+    ends = {net: [] for net in joined}
+    for name, cell in cells.items():
+        for net, found in pins(cell).items():
+            if net in ends:
+                metal, point = found[0]
+                ends[net].append((metal, point, name))
+
+    # trunks and drops
+    drops = []
+    labels = {}
+    half = WIRE // 2
+    for index, net in enumerate(joined):
+        trunk_y = trunk_top - (index + 1) * TRUNK_PITCH
+        points = []
+        for metal, point, name in ends[net]:
+            foot = _foot(cells[name], net, metal, point, placed[name], trunk_y, drops)
+            points.append((metal, foot))
+            drops.append((net, foot.x, min(foot.y, trunk_y), max(foot.y, trunk_y)))
+        if net == ring_net:
+            points.append(("Metal1", pya.Point(outer.left + ring.WIDTH // 2, trunk_y)))
+        if not points or (len(points) < 2 and net not in sizes["ports"]):
+            raise ValueError(f"{sizes['cell']}: net {net} has {len(points)} labelled ends to join")
+        labels[net] = points[0]
+        if len(points) < 2:
+            continue
+        xs = [point.x for _, point in points]
+        draw.box(top, tech.METAL5, min(xs) - half, trunk_y - half, max(xs) + half, trunk_y + half)
+        for metal, point in points:
+            stack(top, point.x, point.y, metal)
+            draw.box(top, tech.METAL4, point.x - half, min(point.y, trunk_y), point.x + half, max(point.y, trunk_y))
+            pad(top, point.x, trunk_y, tech.METAL4, tech.METAL5, tech.VIA4)
+
+    # port labels in the top cell
+    for net in sizes["ports"]:
+        if net == ring_net:
+            draw.label(top, "Metal1", net, outer.left + ring.WIDTH // 2, (outer.bottom + outer.top) // 2, half=200)
+            continue
+        metal, point = labels[net]
+        draw.label(top, metal, net, point.x, point.y)
+    return top
+
+
+def _foot(cell, net, metal, point, shift, trunk_y, drops):
+    """A point in the cell on the metal under the label at point, for the foot of a drop: clear of
+    the cell's metals above the label's, which the stack passes, and of the drops placed so far.
+    Returns the drop's (x, y) in the block."""
+    layout = cell.layout()
+    under = []
+    shapes = cell.begin_shapes_rec_touching(draw.layer(layout, METALS[metal]), pya.Box(point, point))
+    while not shapes.at_end():
+        box = shapes.shape().bbox().transformed(shapes.trans())
+        if box.contains(point):
+            under.append(box)
+        shapes.next()
+    if not under:
+        raise ValueError(f"{cell.name}: no {metal} under the label at {point}")
+    span = max(under, key=lambda box: max(box.width(), box.height()))
+
+    # metals that the stack passes, less the piece of this net that the label stands on
+    obstacles = pya.Region()
+    for above in STACK[STACK.index(metal) + 1:STACK.index("Metal4")]:
+        obstacles += pya.Region(cell.begin_shapes_rec(draw.layer(layout, METALS[above])))
+    obstacles.merge()
+    if metal == "Metal2":
+        # a column of this net meets its track through a Via2 on it
+        cuts = pya.Region(cell.begin_shapes_rec(draw.layer(layout, tech.VIA2))) & pya.Region(span)
+        obstacles -= obstacles.interacting(cuts)
+    same = pya.Region(cell.begin_shapes_rec(draw.layer(layout, METALS[metal]))).merged()
+    same = same.interacting(pya.Region(pya.Box(point, point).enlarged(1)))
+    if metal == "Metal3":
+        obstacles -= same
+
+    clearance = PAD_SHORT + tech.METALN_SPACE + 20
+    gap = WIRE + tech.METALN_SPACE + 100
+    step = 20
+    along_x = span.width() >= span.height()
+    low, high = (span.left, span.right) if along_x else (span.bottom, span.top)
+    start = point.x if along_x else point.y
+    offsets = sorted(set(range(low + PAD_SHORT - start, high - PAD_SHORT - start + 1, step)) | {high - PAD_SHORT - start, 0},
+                     key=abs)
+    for offset in offsets:
+        foot = pya.Point(point.x + offset, point.y) if along_x else pya.Point(point.x, point.y + offset)
+        keep = pya.Region(pya.Box(foot, foot).enlarged(clearance))
+        if not (obstacles & keep).is_empty():
+            continue
+        block = shift.trans(foot)
+        low_y, high_y = min(block.y, trunk_y), max(block.y, trunk_y)
+        if any(other_net != net and abs(block.x - other) < gap and low_y < other_high + gap
+               and other_low < high_y + gap for other_net, other, other_low, other_high in drops):
+            continue
+        return block
+    raise ValueError(f"{cell.name}: no room for a drop from the label at {point}")
