@@ -26,6 +26,10 @@ gds-%: build/sizes/%.json
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r sugrid/layout/build.py \
 		-rd root=. -rd sizes=$< -rd gds=build/gds/$*.gds
 
+# one cell built by this tree's own package, as the faults that change sizes need
+cell-%: $(SUGRID)
+	PYTHONPATH=. $(BIN)/python -m sugrid.cli build $*
+
 test: $(SUGRID)
 	$(BIN)/pytest -q
 

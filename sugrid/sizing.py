@@ -276,7 +276,7 @@ def bias_gen():
     return blocks.block(cell, BIAS_PORTS,
                         [("core", core), ("pair", pair), ("divider", divider), ("hbt", hbt), ("res", resistor),
                          ("vcm", vcm)],
-                        [["pair", "core"], ["divider", "hbt", "res", "vcm"]], design=design)
+                        [["pair", "core"], ["hbt", "res", "vcm"], ["divider"]], design=design)
 
 
 CELLS = {

@@ -82,7 +82,10 @@ def _check(gds_path, sizes_path, results):
         results.append(Result(cell, check_name, item or "-", passed, detail))
 
     try:
-        sizes = read_sizes(sizes_path)
+        if _kind(sizes_path) == "block":
+            sizes = read_block(sizes_path)
+        else:
+            sizes = read_sizes(sizes_path)
         cell = str(sizes["cell"])
         layout = extract.read(gds_path)
     except extract.InputError as error:
@@ -92,13 +95,70 @@ def _check(gds_path, sizes_path, results):
     if top != cell:
         result("input", "-", False, f"{gds_path}: top cell {top}, but the sizes file describes {cell}")
         return
-    family = KINDS.get(sizes["kind"])
-    if family is None:
-        result("kind", sizes["kind"], False,
-               f"the layout check cannot read kind {sizes['kind']!r} yet; it reads {', '.join(KINDS)}")
-        return
+    if sizes["kind"] == "block":
+        _check_block(layout, sizes, results)
+    else:
+        _check_layout(layout, sizes, results)
+
+
+def _kind(path):
+    path = pathlib.Path(path)
+    try:
+        sizes = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError, UnicodeDecodeError):
+        return None
+    return sizes.get("kind") if isinstance(sizes, dict) else None
+
+
+def read_block(path):
+    """A block's sizes file: the block's ports and ring, and each instance with the sizes of its cell."""
+    sizes = json.loads(pathlib.Path(path).read_text())
+    missing = [key for key in ("cell", "ports", "ring", "instances") if key not in sizes]
+    if missing:
+        raise extract.InputError(f"{path}: keys {', '.join(missing)} are missing")
+    instances = sizes["instances"]
+    if not isinstance(instances, list) or not instances or not all(
+            isinstance(entry, dict) and isinstance(entry.get("sizes"), dict) for entry in instances):
+        raise extract.InputError(f"{path}: \"instances\" must be a list of instances, each with its sizes")
+    for entry in instances:
+        missing = [key for key in REQUIRED if key not in entry["sizes"]]
+        if missing:
+            raise extract.InputError(f"{path}: instance {entry.get('name')}: keys {', '.join(missing)} are missing")
+    return sizes
+
+
+def _check_block(layout, sizes, results):
+    """Each instance alone against its own sizes, then the block whole: its labels and its ring
+    around every device of every instance."""
+    cell = sizes["cell"]
+
+    def result(check_name, item, passed, detail):
+        results.append(Result(cell, check_name, item or "-", passed, detail))
+
+    for entry in sizes["instances"]:
+        inner = entry["sizes"]
+        source = layout.cell(inner["cell"])
+        if source is None:
+            result("instance", entry.get("name"), False, f"no cell {inner['cell']} in the layout")
+            continue
+        alone = db.Layout()
+        alone.dbu = layout.dbu
+        alone.create_cell(inner["cell"]).copy_tree(source)
+        _check_layout(alone, inner, results)
 
     extraction = extract.Extraction(layout)
+    _label_checks(extraction, result)
+    units = []
+    for family in ("mos", "hbt", "res"):
+        found, problems = getattr(extraction, f"{family}_units")()
+        units += found
+    if not units:
+        result("device", "-", False, "no devices found in the layout")
+        return
+    ring.check(extraction, sizes, db.Region([unit.box for unit in units]), result)
+
+
+def _label_checks(extraction, result):
     for text, metal, point in extraction.stray_labels:
         result("label", text, False, f"label at {point} is on no {metal}")
     nets_of = {}
@@ -110,6 +170,22 @@ def _check(gds_path, sizes_path, results):
     for name, keys in sorted(nets_of.items()):
         if len(keys) > 1:
             result("label", name, False, f"label {name} sits on {len(keys)} separate nets")
+
+
+def _check_layout(layout, sizes, results):
+    cell = str(sizes["cell"])
+
+    def result(check_name, item, passed, detail):
+        results.append(Result(cell, check_name, item or "-", passed, detail))
+
+    family = KINDS.get(sizes["kind"])
+    if family is None:
+        result("kind", sizes["kind"], False,
+               f"the layout check cannot read kind {sizes['kind']!r} yet; it reads {', '.join(KINDS)}")
+        return
+
+    extraction = extract.Extraction(layout)
+    _label_checks(extraction, result)
 
     units, problems = getattr(extraction, f"{family}_units")()
     for problem in problems:
@@ -163,6 +239,10 @@ def placement_checks(extraction, sizes, family, units, result):
     # order
     drawn_rows = placement.rows(units)
     asked_rows = order if two_dimensional else [order]
+    if sizes["kind"] == "servo":
+        # a servo row names each device once and draws its fingers side by side
+        fingers = {entry["name"]: entry.get("fingers", 1) for entry in devices}
+        asked_rows = [[name for name in row for _ in range(fingers.get(name, 1))] for row in asked_rows]
     if len(drawn_rows) != len(asked_rows):
         result("order", "rows", False, f"{len(drawn_rows)} rows drawn, {len(asked_rows)} asked")
     for index, (drawn, asked) in enumerate(zip(drawn_rows, asked_rows)):

@@ -114,10 +114,18 @@ def build(layout, sizes):
             continue
         xs = [point.x for _, point in points]
         draw.box(top, tech.METAL5, min(xs) - half, trunk_y - half, max(xs) + half, trunk_y + half)
+        landed = []
         for metal, point in points:
             stack(top, point.x, point.y, metal)
             draw.box(top, tech.METAL4, point.x - half, min(point.y, trunk_y), point.x + half, max(point.y, trunk_y))
-            pad(top, point.x, trunk_y, tech.METAL4, tech.METAL5, tech.VIA4)
+            # drops of one net that meet the trunk side by side share one cut, bridged on Metal4
+            near = [other for other in landed if abs(point.x - other) < tech.VIA_SIZE + tech.VIA_SPACE]
+            if near:
+                draw.box(top, tech.METAL4, min(point.x, near[0]), trunk_y - PAD_SHORT, max(point.x, near[0]),
+                         trunk_y + PAD_SHORT)
+            else:
+                pad(top, point.x, trunk_y, tech.METAL4, tech.METAL5, tech.VIA4)
+                landed.append(point.x)
 
     # port labels in the top cell
     for net in sizes["ports"]:
