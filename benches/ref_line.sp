@@ -23,6 +23,7 @@ let ota_start_ua = -1e6 * i(vota_start)
 let servo_nbias_na = 1e9 * i(vservo_nbias)
 let servo_pbias_na = -1e9 * i(vservo_pbias)
 let idd_ua = -1e6 * i(vdd)
+let offset_mv = 1000 * (v(xdut.va) - v(xdut.vb))
 echo itest_ua = $&itest_ua
 echo vcm_v = $&vcm_v
 echo ota_tail_ua = $&ota_tail_ua
@@ -31,6 +32,7 @@ echo ota_start_ua = $&ota_start_ua
 echo servo_nbias_na = $&servo_nbias_na
 echo servo_pbias_na = $&servo_pbias_na
 echo idd_ua = $&idd_ua
+echo offset_mv = $&offset_mv
 
 dc vdd 1.1 1.4 0.01
 let it = i(vitest)

@@ -501,8 +501,10 @@ def test_built_cells_pass(built, name, folder):
 
     assert all(result.passed for result in found), [result.line() for result in found if not result.passed]
     assert {"map", "order", "ring.diffusion", "ring.contact", "ring.metal", "ring.tie"} <= checks
-    assert "centroid" in checks or not json.loads(sizes.read_text())["centroid"]
-    assert ("bulk" in checks) == (cell.KINDS[json.loads(sizes.read_text())["kind"]] == "mos")
+    described = json.loads(sizes.read_text())
+    parts = [entry["sizes"] for entry in described["instances"]] if described["kind"] == "block" else [described]
+    assert "centroid" in checks or not any(part["centroid"] for part in parts)
+    assert ("bulk" in checks) == any(cell.KINDS[part["kind"]] == "mos" for part in parts)
 
 
 def test_sizes_name_groups_and_ring():

@@ -32,8 +32,9 @@ Two commands do all the set-up on a machine that has the tools below:
 | `cvc_rb` | both pseudo-resistors, inp to outn and inn to outp, each two anti-parallel chains of diode-connected sg13_lv_pmos, every device in its own NWell tied to its source | ends 0.25 um / 0.5 um, 8 big devices of 0.5 um / 10 um in each chain |
 | `cvc_cfb` | CFBp (inp to outn) and CFBn (inn to outp), cmim units in the order ABBA between one dummy unit at each end, bottom plates on the outputs | 50 fF each, two units of 4.03 um square |
 | `in_servo` | input common-mode servo: NMOS sense pairs on inp, outn and inn, outp with tails from nbias, a PMOS mirror load onto ctl, a PMOS sink on each input in a well of its own on that input with a PMOS cascode below it, and fixed PMOS sources from vdd mirrored from a replica on pbias | sense 2 um / 2 um; tails, bias and loads 1 um / 4 um; sinks 0.15 um / 0.13 um; cascodes 1 um / 1 um; sources 0.15 um / 10 um; replica 10 um / 2 um |
+| `bias_gen` | the bias generator, a block of six instances in one substrate ring: `bias_gen_core` (the core PMOS sources, the amplifier loads, tail and compensation, the start-up, the cascode biases and the cascoded outputs), `bias_gen_pair` (the core amplifier pair MA1 and MA2, ABBA with one dummy at each end), `bias_gen_divider` (the long-L divider mirrors), `bias_gen_hbt` (the npn13G2 diodes at 1 : 8), `bias_gen_res` (R in rsil) and `bias_gen_vcm` (R_rppd); the instances are joined on Metal5 trunks and Metal4 drops | R 21.5 kOhm; R_rppd 240 kOhm, w = 0.5 um; amplifier pair 40 um / 10 um in four fingers each; core unit 4 um / 2 um at I / 2; divider 0.4 um / 10 um and 0.15 um / 10 um fingers |
 
-Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. `rfc_quad` and `rfc_mirror` are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above. `in_servo` is the remedy that the input leakage study chose, and it takes its two bias currents from the bias generator.
+Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. `rfc_quad` and `rfc_mirror` are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above. `in_servo` is the remedy that the input leakage study chose, and it takes its two bias currents from the bias generator. `bias_gen` is a block: its sizes file holds the sizes of each instance, renamed to the block's nets, and the rows of its floor plan.
 
 ### Ports
 
@@ -66,6 +67,21 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | | vdd | sources, load, replica and their wells |
 | | vss | guard ring and substrate |
 
+The outputs of `bias_gen` are currents, set by the mirror ratios in `sugrid/sizing.py` from the core current I = VT ln 8 / R = 2.50 uA at 27 C. The divider fingers of 0.4 um and 0.15 um width carry about 1.9 times their W/L share of the current in simulation, so their lengths were chosen for the targets below rather than from the ratio alone. The document "Bias generator" gives the simulated values at every corner.
+
+| Port | Direction | Function | Target |
+| --- | --- | --- | --- |
+| vdd, vss | supply | 1.1 V to 1.4 V, and ground, ring and substrate | |
+| vcm | output | VCM = I R_rppd, a voltage | 0.6 V |
+| itest | output, sourced | spare current, cascoded | 2.5 uA |
+| ota_tail | output, sourced | into the NMOS reference diode of `rfc_ota`, cascoded | 1.25 uA |
+| cmfb_tail | output, sourced | into the NMOS reference diode of `dda_cmfb`, cascoded | 1.25 uA |
+| ota_start | output, sunk | out of the PMOS reference diode of `rfc_ota`, cascoded | 1.25 uA |
+| servo_nbias | output, sourced | into the nbias diode of `in_servo`, one finger of the divider | 20 nA |
+| servo_pbias | output, sunk | out of the pbias replica of `in_servo`, two divider fingers in series | 1 nA |
+
+The ends of both divider rows are left free for one more output of each sense, which the next version of the input servo may need.
+
 ## Commands
 
 | Command | Result |
@@ -78,7 +94,8 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | `sugrid prim mim --c 50f --pair --dummies 1` | two matched cmim capacitors in the order ABBA; `--units` sets the units of each, and without `--pair` there is one capacitor |
 | `sugrid prim res --type rsil --value 21.5k` | an rsil or rppd resistor of straight segments in series; `--w` (default 1u) and `--segments` |
 | `sugrid check build/gds/CELL.gds [--sizes FILE]` | the layout checks of one cell, one line for each check and item, exit status 1 on any failure |
-| `sugrid check --all build` | the layout checks of every built cell (`make layout-check`) |
+| `sugrid check --all build` | the layout checks of every built cell (`make layout-check`); a block is checked instance by instance against each instance's sizes, and then whole for its labels and its ring |
+| `make cell-CELL` | one cell built by the package of this tree rather than the installed one, as the faults that change sizes need |
 | `sugrid sim BENCH --corners tt,ss_cold_low --mc 20 --seed 1` | a testbench of `benches/` at corners of the locked table, nominal and with mismatch samples, one ngspice process and one thread a run; the table of figures is printed and written to `build/sim/BENCH/results.csv` with the worst value of each figure against its row |
 
 Each `sugrid prim` command prints the layout checks of the cell it wrote and exits with status 1 when one fails. Widths and lengths are given in um, with an optional `u` or `n`. Capacitance and resistance are SPICE numbers (50f, 21.5k, 1.2meg), in which m is milli. A bad value is refused with a message before anything is written. Lengths must lie within the kit model's range of 0.13 um to 10 um.
@@ -108,6 +125,9 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 | Bench | Cells | Figures |
 | --- | --- | --- |
 | `benches/rb_dc.sp` | `cvc_rb` | `rb_gohm`, the smallest incremental resistance of either pseudo-resistor over bias points from -0.1 V to +0.1 V, from an AC run at 0.1 Hz |
+| `benches/ref_start.sp` | `bias_gen` | `started`, `held`, `t_start_us`, `hold_error_pct`: supply ramps of 10 us and 1 ms from every node at 0 V, with itest into 0.6 V against 1 uA within 200 us of the end of each ramp and against 10 % of its operating-point value from then to the end of a run 1.1 ms longer |
+| `benches/ref_temp.sp` | `bias_gen` | `drift_pct`, the largest change of itest into 0.6 V from -40 C to 125 C against 27 C, as a magnitude |
+| `benches/ref_line.sp` | `bias_gen` | every output at the corner's supply (`itest_ua`, `vcm_v`, `ota_tail_ua`, `cmfb_tail_ua`, `ota_start_ua`, `servo_nbias_na`, `servo_pbias_na`, `idd_ua`), and `itest_line_pct_per_v`, `vcm_line_mv_per_v` over a supply of 1.1 V to 1.4 V |
 | `benches/in_cm_study.sp` | `rfc_quad`, `cvc_rb` | `in_cm_shift_mv`, `in_dm_shift_mv`, `rb_gohm`, `gate_pa`: where the inputs settle under the gate leakage of the quad, with the folding, diode and output nodes held |
 | `benches/in_cm_settle.sp` | `rfc_quad`, `cvc_rb` | the same inputs from a floating transient, the second method |
 | `benches/in_cm_cascode.sp` | cascoded quad, `cvc_rb` | attempt 2 of the study |
@@ -115,7 +135,7 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 | `benches/in_cm_servo.sp` | `rfc_quad`, `cvc_rb`, servo | attempt 4 of the study, with the servo's current into each input |
 | `benches/quad_noise.sp` | one half input device | noise at 20 kHz and gm at ss_hot_low |
 
-`signoff run` measures row rb on the extracted `cvc_rb` at every corner. The row carries a reason in the specification because `cvc_rb` has no supply, so the deck takes no `{vdd}`. The study testbenches run under `sugrid sim`, and `benches/input_leakage/` holds the candidate cells and the further testbenches of attempts 3 and 4.
+`signoff run` measures rows rb, ref_start, ref_hold and ref_drift on the extracted cells at every corner, and `signoff sim signoff/cvc.toml ref_line --corner CORNER` prints the outputs of `bias_gen`. The file `benches/crossings.toml` adds the crossings of the specification's ranges that the corner table leaves out, for `sugrid sim --limits benches/crossings.toml`. The row carries a reason in the specification because `cvc_rb` has no supply, so the deck takes no `{vdd}`. The study testbenches run under `sugrid sim`, and `benches/input_leakage/` holds the candidate cells and the further testbenches of attempts 3 and 4.
 
 ## Documents
 
@@ -127,3 +147,4 @@ The folder `doc` holds these documents.
 | Testbench rb_dc | the rb_dc testbench, its figures at every corner, the checks of the measurement and the operating point at -40 C |
 | Input common mode under gate leakage | the study of where the inputs settle under the gate leakage of the quad, four attempts at every corner and under mismatch, and the choice |
 | Simulation runner | the command `sugrid sim` |
+| Bias generator | the design of `bias_gen`, its ports, and its figures at every corner and at the crossings of the specification's ranges |
