@@ -15,7 +15,13 @@ set num_threads=1
 
 * the outputs at the corner's supply
 op
+* set to zero first, because ngspice goes on after a missing vector
+let itest_ua = 0
 let itest_ua = 1e6 * i(vitest)
+if itest_ua <= 0
+  echo ref_line: no itest at the operating point
+  quit 1
+end
 let vcm_v = v(vcm)
 let ota_tail_ua = 1e6 * i(vota_tail)
 let cmfb_tail_ua = 1e6 * i(vcmfb_tail)
@@ -35,6 +41,7 @@ echo idd_ua = $&idd_ua
 echo offset_mv = $&offset_mv
 
 dc vdd 1.1 1.4 0.01
+let it = 0
 let it = i(vitest)
 let common = v(vcm)
 if length(it) ne 31

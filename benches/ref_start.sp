@@ -20,7 +20,9 @@ xdut vdd vss vcm itest ota_tail ota_start cmfb_tail servo_nbias servo_pbias bias
 set num_threads=1
 
 * operating point at the full supply; figures are kept in variables, since each analysis has a plot of its own
+* each figure is set to zero first, because ngspice goes on after a missing vector
 op
+let operating = 0
 let operating = i(vitest)
 if operating <= 0
   echo ref_start: no itest at the operating point
@@ -43,6 +45,7 @@ foreach width 10e-6 1e-3
   set window = "$&settle"
   set stop = "$&finish"
   tran 1u $stop uic
+  let it = 0
   let it = i(vitest)
   if length(it) < 2
     echo ref_start: no itest trace

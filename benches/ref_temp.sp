@@ -13,6 +13,8 @@ xdut vdd vss vcm itest ota_tail ota_start cmfb_tail servo_nbias servo_pbias bias
 .control
 set num_threads=1
 dc temp -40 125 1
+* set to zero first, because ngspice goes on after a missing vector
+let it = 0
 let it = i(vitest)
 if length(it) ne 166
   echo ref_temp: the sweep from -40 C to 125 C is incomplete

@@ -215,7 +215,7 @@ BIAS_DIVIDER = [
     ("MSN", "pmos", 0.4, 10.0, 1, "servo_nbias", "pdiv", "vdd", "vdd"),
     ("MDP", "pmos", 0.4, 10.0, 1, "ndiv", "pdiv", "vdd", "vdd"),
 ]
-BIAS_AMPLIFIER = (40.0, 10.0, 4)
+BIAS_AMPLIFIER = (80.0, 10.0, 4)
 BIAS_PORTS = ["vdd", "vss", "vcm", "itest", "ota_tail", "ota_start", "cmfb_tail", "servo_nbias", "servo_pbias"]
 
 

@@ -35,32 +35,39 @@ def read_sizes(path):
         sizes = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise extract.InputError(f"{path}: not a JSON sizes file ({error})") from None
+    return validate(sizes, path)
+
+
+def validate(sizes, where):
+    """The sizes description of one cell, or InputError naming what is missing or malformed in it."""
     if not isinstance(sizes, dict):
-        raise extract.InputError(f"{path}: a sizes file holds one JSON object")
+        raise extract.InputError(f"{where}: a sizes file holds one JSON object")
     missing = [key for key in REQUIRED if key not in sizes]
     if missing:
-        raise extract.InputError(f"{path}: keys {', '.join(missing)} are missing")
+        raise extract.InputError(f"{where}: keys {', '.join(missing)} are missing")
     devices = sizes["devices"]
     if not isinstance(devices, list) or not all(isinstance(entry, dict) and "name" in entry for entry in devices):
-        raise extract.InputError(f"{path}: \"devices\" must be a list of named devices")
+        raise extract.InputError(f"{where}: \"devices\" must be a list of named devices")
     order = sizes["order"]
     flat = [name for row in order for name in row] if order and all(_names(row) for row in order) else order
     if not _names(flat):
-        raise extract.InputError(f"{path}: \"order\" must be a list of device names, or a list of such rows")
+        raise extract.InputError(f"{where}: \"order\" must be a list of device names, or a list of such rows")
     groups = sizes["centroid"]
     if not isinstance(groups, list) or not all(_names(group) for group in groups):
-        raise extract.InputError(f"{path}: \"centroid\" must be a list of groups of device names")
+        raise extract.InputError(f"{where}: \"centroid\" must be a list of groups of device names")
     dummies = sizes.get("dummies", {})
     sides = [dummies.get(side, []) for side in ("left", "right")] if isinstance(dummies, dict) else None
     if sides is None or not all(isinstance(side, list) and all(isinstance(entry, dict) for entry in side)
                                 for side in sides):
-        raise extract.InputError(f"{path}: \"dummies\" must map left and right to lists of devices")
+        raise extract.InputError(f"{where}: \"dummies\" must map left and right to lists of devices")
     if sizes["ring"] is not None and not isinstance(sizes["ring"], str):
-        raise extract.InputError(f"{path}: \"ring\" must be a net name or null")
+        raise extract.InputError(f"{where}: \"ring\" must be a net name or null")
+    if not isinstance(sizes["cell"], str) or not sizes["cell"]:
+        raise extract.InputError(f"{where}: \"cell\" must be a cell name")
     known = {entry["name"] for entry in devices}
     unknown = sorted({name for name in flat + [name for group in groups for name in group] if name not in known})
     if unknown:
-        raise extract.InputError(f"{path}: devices {', '.join(unknown)} are named but not described")
+        raise extract.InputError(f"{where}: devices {', '.join(unknown)} are named but not described")
     return sizes
 
 
@@ -112,18 +119,21 @@ def _kind(path):
 
 def read_block(path):
     """A block's sizes file: the block's ports and ring, and each instance with the sizes of its cell."""
-    sizes = json.loads(pathlib.Path(path).read_text())
+    try:
+        sizes = json.loads(pathlib.Path(path).read_text())
+    except (OSError, json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise extract.InputError(f"{path}: not a JSON sizes file ({error})") from None
     missing = [key for key in ("cell", "ports", "ring", "instances") if key not in sizes]
     if missing:
         raise extract.InputError(f"{path}: keys {', '.join(missing)} are missing")
+    if not isinstance(sizes["ring"], str):
+        raise extract.InputError(f"{path}: \"ring\" must be a net name")
     instances = sizes["instances"]
     if not isinstance(instances, list) or not instances or not all(
             isinstance(entry, dict) and isinstance(entry.get("sizes"), dict) for entry in instances):
         raise extract.InputError(f"{path}: \"instances\" must be a list of instances, each with its sizes")
     for entry in instances:
-        missing = [key for key in REQUIRED if key not in entry["sizes"]]
-        if missing:
-            raise extract.InputError(f"{path}: instance {entry.get('name')}: keys {', '.join(missing)} are missing")
+        validate(entry["sizes"], f"{path}: instance {entry.get('name')}")
     return sizes
 
 
@@ -242,7 +252,8 @@ def placement_checks(extraction, sizes, family, units, result):
     if sizes["kind"] == "servo":
         # a servo row names each device once and draws its fingers side by side
         fingers = {entry["name"]: entry.get("fingers", 1) for entry in devices}
-        asked_rows = [[name for name in row for _ in range(fingers.get(name, 1))] for row in asked_rows]
+        asked_rows = [[name for name in row for _ in range(fingers.get(name, 1) if row.count(name) == 1 else 1)]
+                      for row in asked_rows]
     if len(drawn_rows) != len(asked_rows):
         result("order", "rows", False, f"{len(drawn_rows)} rows drawn, {len(asked_rows)} asked")
     for index, (drawn, asked) in enumerate(zip(drawn_rows, asked_rows)):
