@@ -174,7 +174,7 @@ def vcm_resistance(vcm=VCM, current=None):
 # bias_gen: (name, type, w, l, fingers, drain, gate, source, bulk); one unit is 4 um / 2 um at I / 2
 BIAS_UNIT = (4.0, 2.0)
 BIAS_CORE = [
-    ("MAT", "nmos", 2.0, 4.0, 1, "atail", "nref", "vss", "vss"),
+    ("MAT", "nmos", 4.0, 4.0, 1, "atail", "nref", "vss", "vss"),
     ("MNR", "nmos", 2.0, 2.0, 1, "nref", "nref", "vss", "vss"),
     ("MS2", "nmos", 1.0, 1.0, 1, "start", "nref", "vss", "vss"),
     ("MS1", "nmos", 0.3, 4.0, 1, "pgate", "start", "vss", "vss"),
@@ -184,10 +184,10 @@ BIAS_CORE = [
     ("MOSC", "nmos", 2.0, 0.5, 1, "ota_start", "ncas", "ota_start_source", "vss"),
     ("MSU1", "pmos", 0.15, 10.0, 1, "start_pull1", "vss", "vdd", "vdd"),
     ("MSU2", "pmos", 0.15, 10.0, 1, "start_pull2", "vss", "start_pull1", "vdd"),
-    ("MAL1", "pmos", 10.0, 10.0, 1, "amirror", "amirror", "vdd", "vdd"),
-    ("MAL2", "pmos", 10.0, 10.0, 1, "pgate", "amirror", "vdd", "vdd"),
+    ("MAL1", "pmos", 20.0, 10.0, 2, "amirror", "amirror", "vdd", "vdd"),
+    ("MAL2", "pmos", 20.0, 10.0, 2, "pgate", "amirror", "vdd", "vdd"),
     ("MSU3", "pmos", 0.15, 10.0, 1, "start_pull3", "vss", "start_pull2", "vdd"),
-    ("MC", "pmos", 10.0, 10.0, 1, "vdd", "pgate", "vdd", "vdd"),
+    ("MC", "pmos", 80.0, 10.0, 8, "vdd", "pgate", "vdd", "vdd"),
     ("MSU4", "pmos", 0.15, 10.0, 1, "start", "vss", "start_pull3", "vdd"),
     ("MP1", "pmos", 8.0, 2.0, 1, "va", "pgate", "vdd", "vdd"),
     ("MP2", "pmos", 8.0, 2.0, 1, "vb", "pgate", "vdd", "vdd"),
@@ -276,7 +276,7 @@ def bias_gen():
     return blocks.block(cell, BIAS_PORTS,
                         [("core", core), ("pair", pair), ("divider", divider), ("hbt", hbt), ("res", resistor),
                          ("vcm", vcm)],
-                        [["pair", "core"], ["hbt", "res", "vcm"], ["divider"]], design=design)
+                        [["core"], ["pair", "res", "hbt", "vcm"], ["divider"]], design=design)
 
 
 CELLS = {
