@@ -1,4 +1,4 @@
-ref_loop: loop gain of the bias_gen core, cut at the gates of the amplifier pair
+ref_loop: loop gain of the bias_gen core, cut at the gates of the amplifier pair, and the start-up current
 
 vdd vdd 0 dc {vdd}
 vss vss 0 0
@@ -29,6 +29,10 @@ if operating <= 1e-6
   echo ref_loop: the core is not running at the operating point
   quit 1
 end
+
+* the start-up's current once the core runs, through its pull-up chain
+let startup_na = 1e9 * @n.xcore.xmsu4.nsg13_lv_pmos[ids]
+echo startup_na = $&startup_na
 
 ac dec 50 1 10meg
 let loop = -(v(vb) - v(va)) / (v(vb_gate) - v(va_gate))
