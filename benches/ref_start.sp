@@ -13,8 +13,10 @@ vservo_pbias servo_pbias 0 dc 0.6
 xdut vdd vss vcm itest ota_tail ota_start cmfb_tail servo_nbias servo_pbias bias_gen
 
 * Gear integration and a tight reltol: with the default trapezoidal rule the
-* npn13G2 model stops on a timestep too small while the core turns on.
-.option method=gear reltol=1e-4
+* npn13G2 model stops on a timestep too small while the core turns on. The
+* 10 TOhm shunt on every node lets the operating point converge where the core
+* has no stable state, as with its HBTs at 1 : 1; it passes 0.1 pA at 1 V.
+.option method=gear reltol=1e-4 rshunt=1e13
 
 .control
 set num_threads=1

@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-All three cases concern parts that are not built yet, so none was simulated on the block. Each holds for the plan as written and is kept as stretch rows of ``signoff/cvc.toml`` and a row of ``signoff/pending``.
+Each case is now a locked row of the specification. Case 2 is met on the built bias generator. Cases 1 and 3 concern parts that are not built yet, so they were not simulated on the block, and their rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,17 +77,17 @@ All three cases concern parts that are not built yet, so none was simulated on t
    * - 1
      - At -40 °C a 10 % mismatch of the input gate currents leaves a difference that only the pseudo-resistors can carry, since the amplifier holds inp and inn equal. The mismatch rows run only at tt, 27 °C, where the chains conduct far more, so the outputs can separate past their range unseen.
      - Before the leakage remedy is chosen, ``cvc_supply`` and ``cvc_ac`` run under 20 mismatch samples at every -40 °C corner. Both outputs stay at least 0.25 V above vss and 0.3 V below vdd, and the gain stays at 30 dB or more.
-     - Rows cl_gain_cold_mc, out_floor_cold_mc and out_room_cold_mc; ``sugrid:miss:cold_input_mismatch``. The input leakage study's 20 mismatch samples at ss_cold_low leave the open-loop input difference at most 0.55 mV with the chains as drawn and 11.8 mV with the servo, but the kit's mismatch sections do not vary the gate tunnelling current, so the case itself was not simulated.
+     - Rows cl_gain_cold_mc, out_floor_cold_mc and out_room_cold_mc, pending until benches cvc_ac and cvc_supply and cell cvc are built. The input leakage study's 20 mismatch samples at ss_cold_low leave the open-loop input difference at most 0.55 mV with the chains as drawn and 11.8 mV with the servo, but the kit's mismatch sections do not vary the gate tunnelling current, so the case itself was not simulated.
    * - 2
      - ``ref_start`` counts a start when itest passes 1 uA once, so a reference that pulses and collapses passes; ``cvc_start`` compares the outputs with the instantaneous VCM, which collapses with it.
      - ``ref_start`` also prints held, which needs itest within 10 % of its operating-point value from 200 us after each ramp to the end of a longer run. ``cvc_start`` compares the output common mode with the operating-point VCM.
-     - Row ref_hold; ``sugrid:miss:reference_hold``.
+     - Row ref_hold, met at all ten corners on the extracted ``bias_gen`` by ``signoff run signoff/cvc.toml`` at commit da1c1ff, with itest within 0.0003 % of its operating-point value after both ramps. The ``cvc_start`` part stays with row cvc_start, pending until cell cvc is built.
    * - 3
      - ``cm_loop`` cuts the loop inside ``cvc_amp`` and so omits the strap that ``cvc`` adds on the sink gate line, while loop_match compares only the differential gain, which does not depend on the common-mode loop.
      - ``cm_loop`` injects equal AC currents into outp and outn of the assembled loop and of the extracted ``cvc``, and prints the largest difference of their output common-mode responses up to twice the common-mode crossover.
-     - Row cm_match; ``sugrid:miss:cm_loop_match``.
+     - Row cm_match, pending until bench cm_loop and cell cvc are built.
 
 Layout of the cells
 -------------------
 
-The guard rings, dummies and common-centroid orders of every built cell, ``rfc_quad`` and ``rfc_mirror`` included, are read from the GDS by ``sugrid check`` in ``make check``. ``tests/test_check.py`` holds its cases: a ring cut in diffusion, in contact or in metal, a ring not tied to its label, a centroid offset past the tolerance, and orders written in the wrong sequence. The fault ``cfb_shorted`` (a metal strap across one MIM of ``cvc_cfb`` in the layout only) is caught by lvs in ``signoff run``. The fault ``hbt_ratio_1to1`` needs ``ref_start`` and stays pending.
+The guard rings, dummies and common-centroid orders of every built cell, ``rfc_quad`` and ``rfc_mirror`` included, are read from the GDS by ``sugrid check`` in ``make check``. ``tests/test_check.py`` holds its cases: a ring cut in diffusion, in contact or in metal, a ring not tied to its label, a centroid offset past the tolerance, and orders written in the wrong sequence. The fault ``cfb_shorted`` (a metal strap across one MIM of ``cvc_cfb`` in the layout only) is caught by lvs in ``signoff run``. The fault ``hbt_ratio_1to1`` (``ptat_hbt`` and the HBT instance of ``bias_gen`` at 1 : 1) is caught by row ref_start in ``signoff run``, where ``ref_start`` prints started = 0.
