@@ -171,16 +171,16 @@ def vcm_resistance(vcm=VCM, current=None):
     return vcm / (ptat_current() if current is None else current)
 
 
-# bias_gen: (name, type, w, l, fingers, drain, gate, source, bulk); one unit is 4 um / 2 um at I / 2
-BIAS_UNIT = (4.0, 2.0)
+# bias_gen: (name, type, w, l, fingers, drain, gate, source, bulk); one unit is 8 um / 2 um at I / 2
+BIAS_UNIT = (8.0, 2.0)
 BIAS_CORE = [
     ("MAT", "nmos", 4.0, 4.0, 1, "atail", "nref", "vss", "vss"),
-    ("MNR", "nmos", 2.0, 2.0, 1, "nref", "nref", "vss", "vss"),
+    ("MNR", "nmos", 4.0, 4.0, 1, "nref", "nref", "vss", "vss"),
     ("MS2", "nmos", 1.0, 1.0, 1, "start", "nref", "vss", "vss"),
     ("MS1", "nmos", 0.3, 4.0, 1, "pgate", "start", "vss", "vss"),
     ("MNB", "nmos", 0.5, 2.0, 1, "pcas", "nref", "vss", "vss"),
     ("MNCB", "nmos", 0.5, 10.0, 1, "ncas", "ncas", "vss", "vss"),
-    ("MOS", "nmos", 2.0, 2.0, 1, "ota_start_source", "nref", "vss", "vss"),
+    ("MOS", "nmos", 4.0, 4.0, 1, "ota_start_source", "nref", "vss", "vss"),
     ("MOSC", "nmos", 2.0, 0.5, 1, "ota_start", "ncas", "ota_start_source", "vss"),
     # the start-up pull-up has its gates on vcm, which is at 0 V while the core is off, so that it
     # draws tens of nanoamperes rather than a tenth of a microampere once the core runs
@@ -191,25 +191,25 @@ BIAS_CORE = [
     ("MSU3", "pmos", 0.15, 10.0, 1, "start_pull3", "vcm", "start_pull2", "vdd"),
     ("MC", "pmos", 80.0, 10.0, 8, "vdd", "pgate", "vdd", "vdd"),
     ("MSU4", "pmos", 0.15, 10.0, 1, "start", "vcm", "start_pull3", "vdd"),
-    ("MP1", "pmos", 8.0, 2.0, 1, "va", "pgate", "vdd", "vdd"),
-    ("MP2", "pmos", 8.0, 2.0, 1, "vb", "pgate", "vdd", "vdd"),
-    ("MPN", "pmos", 4.0, 2.0, 1, "nref", "pgate", "vdd", "vdd"),
+    ("MP1", "pmos", 16.0, 2.0, 1, "va", "pgate", "vdd", "vdd"),
+    ("MP2", "pmos", 16.0, 2.0, 1, "vb", "pgate", "vdd", "vdd"),
+    ("MPN", "pmos", 8.0, 2.0, 1, "nref", "pgate", "vdd", "vdd"),
     ("MPB", "pmos", 0.5, 10.0, 1, "pcas", "pcas", "vdd", "vdd"),
-    ("MPCB", "pmos", 1.0, 2.0, 1, "ncas", "pgate", "vdd", "vdd"),
-    ("MO1", "pmos", 8.0, 2.0, 1, "itest_source", "pgate", "vdd", "vdd"),
+    ("MPCB", "pmos", 2.0, 2.0, 1, "ncas", "pgate", "vdd", "vdd"),
+    ("MO1", "pmos", 16.0, 2.0, 1, "itest_source", "pgate", "vdd", "vdd"),
     ("MO1C", "pmos", 4.0, 0.5, 1, "itest", "pcas", "itest_source", "vdd"),
-    ("MV", "pmos", 8.0, 2.0, 1, "vcm_source", "pgate", "vdd", "vdd"),
+    ("MV", "pmos", 16.0, 2.0, 1, "vcm_source", "pgate", "vdd", "vdd"),
     ("MVC", "pmos", 4.0, 0.5, 1, "vcm", "pcas", "vcm_source", "vdd"),
-    ("MOT", "pmos", 4.0, 2.0, 1, "ota_tail_source", "pgate", "vdd", "vdd"),
+    ("MOT", "pmos", 8.0, 2.0, 1, "ota_tail_source", "pgate", "vdd", "vdd"),
     ("MOTC", "pmos", 2.0, 0.5, 1, "ota_tail", "pcas", "ota_tail_source", "vdd"),
-    ("MCT", "pmos", 4.0, 2.0, 1, "cmfb_tail_source", "pgate", "vdd", "vdd"),
+    ("MCT", "pmos", 8.0, 2.0, 1, "cmfb_tail_source", "pgate", "vdd", "vdd"),
     ("MCTC", "pmos", 2.0, 0.5, 1, "cmfb_tail", "pcas", "cmfb_tail_source", "vdd"),
 ]
 BIAS_CORE_PAIRS = [("MAL1", "MAL2"), ("MP1", "MP2")]
 # the divider mirrors: nref sets pdiv, one finger of pdiv is servo_nbias, one sets ndiv, and two
 # fingers of ndiv in series are servo_pbias; the end of each row is left free for one more output
 BIAS_DIVIDER = [
-    ("MNDF", "nmos", 0.4, 8.0, 1, "pdiv", "nref", "vss", "vss"),
+    ("MNDF", "nmos", 0.4, 6.6, 1, "pdiv", "nref", "vss", "vss"),
     ("MDN", "nmos", 1.5, 10.0, 10, "ndiv", "ndiv", "vss", "vss"),
     ("MSP1", "nmos", 0.15, 10.0, 1, "servo_pbias", "ndiv", "servo_pbias_series", "vss"),
     ("MSP2", "nmos", 0.15, 10.0, 1, "servo_pbias_series", "ndiv", "vss", "vss"),

@@ -59,11 +59,11 @@ def test_double_resistance_halves_the_current():
 def test_output_currents_by_hand():
     core = 2e-6
     unit = core / 2
-    unit_aspect = 4.0 / 2.0
-    mo1 = mv = 8.0 / 2.0
-    mot = mct = mpn = 4.0 / 2.0
-    mos = mnr = 2.0 / 2.0
-    mndf = 0.4 / 8.0
+    unit_aspect = 8.0 / 2.0
+    mo1 = mv = 16.0 / 2.0
+    mot = mct = mpn = 8.0 / 2.0
+    mos = mnr = 4.0 / 4.0
+    mndf = 0.4 / 6.6
     mpd_fingers, mdn_fingers = 5, 10
 
     itest = unit * mo1 / unit_aspect
@@ -81,7 +81,8 @@ def test_output_currents_by_hand():
                 "ota_start": ota_start, "pdiv": pdiv, "servo_nbias": servo_nbias, "servo_pbias": servo_pbias}
     for name, value in expected.items():
         assert currents[name] == pytest.approx(value, rel=1e-9), name
-    assert (itest, ota_tail, pdiv, servo_nbias, servo_pbias) == pytest.approx((2e-6, 1e-6, 50e-9, 10e-9, 0.5e-9))
+    assert (itest, ota_tail, pdiv, servo_nbias, servo_pbias) == pytest.approx(
+        (2e-6, 1e-6, 1e-6 / 16.5, 1e-6 / 82.5, 1e-6 / 1650))
 
 
 def test_output_currents_follow_the_core():
