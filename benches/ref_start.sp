@@ -4,6 +4,8 @@ ref_start: bias_gen from every node at 0 V on supply ramps of 10 us and 1 ms
 .param base={vdd}
 vdd vdd 0 pwl(0 {base} 1u {base} {1u + ramp} {vdd})
 vss vss 0 0
+vlevel level 0 dc {vdd}
+rlevel level 0 1k
 vitest itest 0 dc 0.6
 vota_tail ota_tail 0 dc 0.45
 vcmfb_tail cmfb_tail 0 dc 0.45
@@ -21,11 +23,15 @@ xdut vdd vss vcm itest ota_tail ota_start cmfb_tail servo_nbias servo_pbias bias
 .control
 set num_threads=1
 
-* operating point at the full supply; figures are kept in variables, since each analysis has a plot of its own
-* each figure is set to zero first, because ngspice goes on after a missing vector
-op
+* The operating point is the end of a DC sweep of the supply from 0 V, which
+* converges where op alone can fail on a core without a stable state. Figures
+* are kept in variables, since each analysis has a plot of its own, and each is
+* set to zero first, because ngspice goes on after a missing vector.
+let supply = @vlevel[dc]
+dc vdd 0 $&supply 0.01
 let operating = 0
-let operating = i(vitest)
+let sweep = i(vitest)
+let operating = sweep[length(sweep) - 1]
 if operating <= 0
   echo ref_start: no itest at the operating point
   quit 1

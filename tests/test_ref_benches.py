@@ -33,9 +33,11 @@ def measure(folder, bench, cell, *names, header=""):
 # 1311 us and 2301 us. The op at the full supply sees the profile's value at 0 s.
 def supply_following(*points):
     """itest from vdd in proportion to the supply, scaled by a profile of (us, uA) points."""
-    profile = ", ".join(f"{time}u, {current}u" for time, current in points)
-    # the pwl of a B-source extrapolates past its last point, so the profile is held flat to 1 s
-    return stand_in(f"bitest vdd itest i = v(vdd) / 1.2 * pwl(time, {profile}, 1, {points[-1][1]}u)")
+    profile = " ".join(f"{time}u {current}" for time, current in points)
+    # an independent source holds the profile, so that a DC analysis sees its value at 0 s, and
+    # the B-source scales it by the supply; the profile in volts is the current in uA
+    return stand_in(f"iprofile 0 profile pwl({profile})", "rprofile profile 0 1",
+                    "bitest vdd itest i = v(vdd) / 1.2 * v(profile) * 1e-6")
 
 
 def start_figures(folder, *points):

@@ -32,7 +32,7 @@ Two commands do all the set-up on a machine that has the tools below:
 | `cvc_rb` | both pseudo-resistors, inp to outn and inn to outp, each two anti-parallel chains of diode-connected sg13_lv_pmos, every device in its own NWell tied to its source | ends 0.25 um / 0.5 um, 8 big devices of 0.5 um / 10 um in each chain |
 | `cvc_cfb` | CFBp (inp to outn) and CFBn (inn to outp), cmim units in the order ABBA between one dummy unit at each end, bottom plates on the outputs | 50 fF each, two units of 4.03 um square |
 | `in_servo` | input common-mode servo: NMOS sense pairs on inp, outn and inn, outp with tails from nbias, a PMOS mirror load onto ctl, a PMOS sink on each input in a well of its own on that input with a PMOS cascode below it, and fixed PMOS sources from vdd mirrored from a replica on pbias | sense 2 um / 2 um; tails, bias and loads 1 um / 4 um; sinks 0.15 um / 0.13 um; cascodes 1 um / 1 um; sources 0.15 um / 10 um; replica 10 um / 2 um |
-| `bias_gen` | the bias generator, a block of six instances in one substrate ring: `bias_gen_core` (the core PMOS sources, the amplifier loads, tail and compensation, the start-up, the cascode biases and the cascoded outputs), `bias_gen_pair` (the core amplifier pair MA1 and MA2, ABBA with one dummy at each end), `bias_gen_divider` (the long-L divider mirrors), `bias_gen_hbt` (the npn13G2 diodes at 1 : 8), `bias_gen_res` (R in rsil) and `bias_gen_vcm` (R_rppd); the instances are joined on Metal5 trunks and Metal4 drops | R 21.5 kOhm; R_rppd 240 kOhm, w = 0.5 um; amplifier pair 40 um / 10 um in four fingers each; core unit 4 um / 2 um at I / 2; divider 0.4 um / 10 um and 0.15 um / 10 um fingers |
+| `bias_gen` | the bias generator, a block of six instances in one substrate ring: `bias_gen_core` (the core PMOS sources, the amplifier loads, tail and compensation, the start-up, the cascode biases and the cascoded outputs), `bias_gen_pair` (the core amplifier pair MA1 and MA2, ABBA with one dummy at each end), `bias_gen_divider` (the long-L divider mirrors), `bias_gen_hbt` (the npn13G2 diodes at 1 : 8), `bias_gen_res` (R in rsil) and `bias_gen_vcm` (R_rppd); the instances are joined on Metal5 trunks and Metal4 drops | R 21.5 kOhm; R_rppd 240 kOhm, w = 0.5 um; amplifier pair 80 um / 10 um in four fingers each, loads 20 um / 10 um; core and output unit 8 um / 2 um at I / 2; compensation 80 um / 10 um of PMOS gate; divider fingers 0.4 um / 10 um and 0.15 um / 10 um |
 
 Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. `rfc_quad` and `rfc_mirror` are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above. `in_servo` is the remedy that the input leakage study chose, and it takes its two bias currents from the bias generator. `bias_gen` is a block: its sizes file holds the sizes of each instance, renamed to the block's nets, and the rows of its floor plan.
 
@@ -80,7 +80,7 @@ The outputs of `bias_gen` are currents, set by the mirror ratios in `sugrid/sizi
 | servo_nbias | output, sourced | into the nbias diode of `in_servo`, one finger of the divider | 20 nA |
 | servo_pbias | output, sunk | out of the pbias replica of `in_servo`, two divider fingers in series | 1 nA |
 
-The ends of both divider rows are left free for one more output of each sense, which the next version of the input servo may need.
+The divider row ends about 33 um short of the ring, room for one more finger on pdiv and one on ndiv, which the next version of the input servo may need; pdiv and ndiv can drive them without change.
 
 ## Commands
 
