@@ -1,11 +1,8 @@
 ref_start: bias_gen from every node at 0 V on supply ramps of 10 us and 1 ms
 
-.param ramp=10u
-.param base={vdd}
-vdd vdd 0 pwl(0 {base} 1u {base} {1u + ramp} {vdd})
+.param ramp=3m
+vdd vdd 0 pwl(0 0 1u 0 {1u + ramp} {vdd})
 vss vss 0 0
-vlevel level 0 dc {vdd}
-rlevel level 0 1k
 vitest itest 0 dc 0.6
 vota_tail ota_tail 0 dc 0.45
 vcmfb_tail cmfb_tail 0 dc 0.45
@@ -15,23 +12,27 @@ vservo_pbias servo_pbias 0 dc 0.6
 xdut vdd vss vcm itest ota_tail ota_start cmfb_tail servo_nbias servo_pbias bias_gen
 
 * Gear integration and a tight reltol: with the default trapezoidal rule the
-* npn13G2 model stops on a timestep too small while the core turns on. The
-* 10 TOhm shunt on every node lets the operating point converge where the core
-* has no stable state, as with its HBTs at 1 : 1; it passes 0.1 pA at 1 V.
-.option method=gear reltol=1e-4 rshunt=1e13
+* npn13G2 model stops on a timestep too small while the core turns on.
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* The operating point is the end of a DC sweep of the supply from 0 V, which
-* converges where op alone can fail on a core without a stable state. Figures
-* are kept in variables, since each analysis has a plot of its own, and each is
-* set to zero first, because ngspice goes on after a missing vector.
-let supply = @vlevel[dc]
-dc vdd 0 $&supply 0.01
-let operating = 0
-let sweep = i(vitest)
-let operating = sweep[length(sweep) - 1]
+* The operating point is where itest settles at the end of a run of its own, a
+* 3 ms ramp held for 2 ms more, with the integration settings above. ngspice's
+* own operating point, Newton with gmin and source stepping and then its
+* transient operating point, stops on the npn13G2 model of a core without a
+* stable state. Figures are kept in variables, since each analysis has a plot
+* of its own, and each is set to zero first, because ngspice goes on after a
+* missing vector.
+tran 1u 5m uic
+let settled = 0
+let settled = i(vitest)
+if length(settled) < 2
+  echo ref_start: no itest trace
+  quit 1
+end
+let operating = settled[length(settled) - 1]
 if operating <= 0
   echo ref_start: no itest at the operating point
   quit 1
@@ -40,9 +41,12 @@ set itest_op = "$&operating"
 
 set started = 1
 set held = 1
+* a settled itest below the start threshold holds nothing
+if operating < 1e-6
+  set held = 0
+end
 set t_start_us = 0
 set hold_error_pct = 0
-alterparam base = 0
 foreach width 10e-6 1e-3
   alterparam ramp = $width
   reset

@@ -30,9 +30,11 @@ def measure(folder, bench, cell, *names, header=""):
 # ref_start
 
 # The ramps end at 11 us and 1001 us, their start windows at 211 us and 1201 us, and the runs at
-# 1311 us and 2301 us. The op at the full supply sees the profile's value at 0 s.
+# 1311 us and 2301 us. The settling run that gives the operating point is 5 ms long, and the
+# profile returns to its value at 0 s from 2.4 ms on, so that the operating point is that value.
 def supply_following(*points):
     """itest from vdd in proportion to the supply, scaled by a profile of (us, uA) points."""
+    points = [*points, (2399, points[-1][1]), (2400, points[0][1])]
     profile = " ".join(f"{time}u {current}" for time, current in points)
     # an independent source holds the profile, so that a DC analysis sees its value at 0 s, and
     # the B-source scales it by the supply; the profile in volts is the current in uA

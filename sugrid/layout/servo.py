@@ -39,37 +39,38 @@ def groups(sizes):
     return runs
 
 
-def fingers(entry):
-    """Width and length in nm of each finger of a device, and the finger count."""
-    return nm(entry["w"] / entry["fingers"]), nm(entry["l"]), entry["fingers"]
+def placed_fingers(cell, mos, entries, x, terminals):
+    """Every finger of the entries from x, each with its terminals; yields (entry, finger)."""
+    for entry in entries:
+        width, length = nm(entry["w"] / entry["fingers"]), nm(entry["l"])
+        for _ in range(entry["fingers"]):
+            finger = device.finger(cell, mos, width, length, x)
+            left, right, gate, activ_top, edge = finger
+            terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0),
+                          (entry["g"], gate, "high", activ_top)]
+            yield entry, x, finger
+            x = edge + GAP
 
 
 def pmos_well(cell, entries, x, terminals):
-    """PMOS devices of one bulk net in one NWell, each finger with a tap below its source."""
+    """PMOS devices of one bulk net in one NWell, with a tap below each finger whose source is the bulk
+    net; the well of the run ties the others."""
     first_x = x
+    last_x = x
     top = 0
     tapped = False
-    for entry in entries:
-        width, length, count = fingers(entry)
-        for _ in range(count):
-            left, right, gate, activ_top, edge = device.finger(cell, "pmos", width, length, x)
-            terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0),
-                          (entry["g"], gate, "high", activ_top)]
-            top = max(top, activ_top)
-
-            # tap on a source that carries the bulk net; the well of the run ties the others
-            if entry["s"] != entry["b"]:
-                x = edge + GAP
-                continue
-            tapped = True
-            tap_right = max(x + TAP_WIDTH, left + TAP_WIDTH // 2)
-            tap = pya.Box(x, TAP_TOP - TAP_HEIGHT, tap_right, TAP_TOP)
-            draw.box(cell, tech.ACTIV, tap.left, tap.bottom, tap.right, tap.top)
-            inset = tech.ACTIV_CONT_ENCLOSURE
-            draw.contacts(cell, tap.left + inset, tap.right - inset, tap.center().y)
-            draw.box(cell, tech.METAL1, tap.left, tap.bottom, tap.right, tap.top)
-            x = edge + GAP
-    last_x = x - GAP
+    for entry, finger_x, (left, _, _, activ_top, edge) in placed_fingers(cell, "pmos", entries, x, terminals):
+        top = max(top, activ_top)
+        last_x = edge
+        if entry["s"] != entry["b"]:
+            continue
+        tapped = True
+        tap_right = max(finger_x + TAP_WIDTH, left + TAP_WIDTH // 2)
+        tap = pya.Box(finger_x, TAP_TOP - TAP_HEIGHT, tap_right, TAP_TOP)
+        draw.box(cell, tech.ACTIV, tap.left, tap.bottom, tap.right, tap.top)
+        inset = tech.ACTIV_CONT_ENCLOSURE
+        draw.contacts(cell, tap.left + inset, tap.right - inset, tap.center().y)
+        draw.box(cell, tech.METAL1, tap.left, tap.bottom, tap.right, tap.top)
     if not tapped:
         raise ValueError(f"the well of {', '.join(entry['name'] for entry in entries)} has no device whose source "
                          "is its bulk net, so it has no tap")
@@ -83,16 +84,12 @@ def pmos_well(cell, entries, x, terminals):
 
 
 def nmos_run(cell, entries, x, terminals):
+    last_x = x
     top = 0
-    for entry in entries:
-        width, length, count = fingers(entry)
-        for _ in range(count):
-            left, right, gate, activ_top, edge = device.finger(cell, "nmos", width, length, x)
-            terminals += [(entry["s"], left, "low", 0), (entry["d"], right, "low", 0),
-                          (entry["g"], gate, "high", activ_top)]
-            top = max(top, activ_top)
-            x = edge + GAP
-    return x - GAP, top
+    for _, _, (_, _, _, activ_top, edge) in placed_fingers(cell, "nmos", entries, x, terminals):
+        top = max(top, activ_top)
+        last_x = edge
+    return last_x, top
 
 
 def build(layout, sizes):

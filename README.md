@@ -125,7 +125,7 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 | Bench | Cells | Figures |
 | --- | --- | --- |
 | `benches/rb_dc.sp` | `cvc_rb` | `rb_gohm`, the smallest incremental resistance of either pseudo-resistor over bias points from -0.1 V to +0.1 V, from an AC run at 0.1 Hz |
-| `benches/ref_start.sp` | `bias_gen` | `started`, `held`, `t_start_us`, `hold_error_pct`: supply ramps of 10 us and 1 ms from every node at 0 V, with itest into 0.6 V against 1 uA within 200 us of the end of each ramp and against 10 % of its operating-point value from then to the end of a run 1.1 ms longer |
+| `benches/ref_start.sp` | `bias_gen` | `started`, `held`, `t_start_us`, `hold_error_pct`: supply ramps of 10 us and 1 ms from every node at 0 V, with itest into 0.6 V against 1 uA within 200 us of the end of each ramp and against 10 % of its operating-point value from then to the end of a run 1.1 ms longer; the operating point is where itest settles at the end of a 3 ms ramp held for 2 ms, because ngspice's own operating point stops on the npn13G2 model of a core without a stable state, and one below 1 uA holds nothing |
 | `benches/ref_temp.sp` | `bias_gen` | `drift_pct`, the largest change of itest into 0.6 V from -40 C to 125 C against 27 C, as a magnitude |
 | `benches/ref_line.sp` | `bias_gen` | every output at the corner's supply (`itest_ua`, `vcm_v`, `ota_tail_ua`, `cmfb_tail_ua`, `ota_start_ua`, `servo_nbias_na`, `servo_pbias_na`, `idd_ua`), and `itest_line_pct_per_v`, `vcm_line_mv_per_v` over a supply of 1.1 V to 1.4 V |
 | `benches/in_cm_study.sp` | `rfc_quad`, `cvc_rb` | `in_cm_shift_mv`, `in_dm_shift_mv`, `rb_gohm`, `gate_pa`: where the inputs settle under the gate leakage of the quad, with the folding, diode and output nodes held |
