@@ -39,7 +39,7 @@ First review
      - VCM at its lowest, res wcs and -40 °C, leaves the tail M0 about 0.18 V with a 3 mV core amplifier offset.
      - serious
      - VCM of 0.6 V nominal, headroom taken at VCM = 0.52 V, core amplifier offset under 1 mV at 3 sigma.
-     - Rows at ss_cold_low and ss_cold_low_bcs, one mismatch set at ss_cold_low outside CI (pending ``sugrid:block:bias_gen``, ``sugrid:sim:crossings``).
+     - Rows at ss_cold_low and ss_cold_low_bcs, one mismatch set at ss_cold_low outside CI. The bias generator is built: ``signoff sim signoff/cvc.toml ref_line`` gives VCM 0.533 V at ss_cold_low (commit 472070c), and its 20 mismatch samples there give the core amplifier an offset of 0.77 mV at 3 sigma (commit d258367, the same cell). The same samples take VCM down to 0.477 V, below the 0.52 V of the budget, a listed miss (``sugrid:miss:vcm_spread``). The tail of M0 waits for ``rfc_ota`` (pending ``sugrid:block:rfc_ota``).
    * - 6
      - The RFC has an all-low DC state, in which idd would pass on a dead circuit.
      - serious

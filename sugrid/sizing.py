@@ -206,8 +206,9 @@ BIAS_CORE = [
     ("MCTC", "pmos", 2.0, 0.5, 1, "cmfb_tail", "pcas", "cmfb_tail_source", "vdd"),
 ]
 BIAS_CORE_PAIRS = [("MAL1", "MAL2"), ("MP1", "MP2")]
-# the divider mirrors: nref sets pdiv, one finger of pdiv is servo_nbias, one sets ndiv, and two
-# fingers of ndiv in series are servo_pbias; the end of each row is left free for one more output
+# divider mirrors: nref sets pdiv, a copy of one pdiv finger is servo_nbias and another sets ndiv,
+# and two copies of one ndiv finger in series are servo_pbias. The row ends short of the ring,
+# room for one more copy of each.
 BIAS_DIVIDER = [
     ("MNDF", "nmos", 0.4, 6.6, 1, "pdiv", "nref", "vss", "vss"),
     ("MDN", "nmos", 1.5, 10.0, 10, "ndiv", "ndiv", "vss", "vss"),

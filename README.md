@@ -67,7 +67,7 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | | vdd | sources, load, replica and their wells |
 | | vss | guard ring and substrate |
 
-The outputs of `bias_gen` are currents, set by the mirror ratios in `sugrid/sizing.py` from the core current I = VT ln 8 / R = 2.50 uA at 27 C. The divider fingers of 0.4 um and 0.15 um width carry about 1.9 times their W/L share of the current in simulation, so their lengths were chosen for the targets below rather than from the ratio alone. The document "Bias generator" gives the simulated values at every corner.
+The outputs of `bias_gen` are currents, set by the mirror ratios in `sugrid/sizing.py` from the core current I = VT ln 8 / R = 2.50 uA at 27 C. The divider fingers of 0.4 um and 0.15 um width carry about 1.3 times their W/L share of the current in simulation, so their lengths were chosen for the targets below rather than from the ratio alone. The document "Bias generator" gives the simulated values at every corner.
 
 | Port | Direction | Function | Target |
 | --- | --- | --- | --- |
@@ -80,7 +80,7 @@ The outputs of `bias_gen` are currents, set by the mirror ratios in `sugrid/sizi
 | servo_nbias | output, sourced | into the nbias diode of `in_servo`, one finger of the divider | 20 nA |
 | servo_pbias | output, sunk | out of the pbias replica of `in_servo`, two divider fingers in series | 1 nA |
 
-The divider row ends about 33 um short of the ring, room for one more finger on pdiv and one on ndiv, which the next version of the input servo may need; pdiv and ndiv can drive them without change.
+The divider row ends about 39 um short of the ring, room for one more finger on pdiv and one on ndiv, which the next version of the input servo may need. pdiv and ndiv can drive them without change.
 
 ## Commands
 
@@ -128,6 +128,7 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 | `benches/ref_start.sp` | `bias_gen` | `started`, `held`, `t_start_us`, `hold_error_pct`: supply ramps of 10 us and 1 ms from every node at 0 V, with itest into 0.6 V against 1 uA within 200 us of the end of each ramp and against 10 % of its operating-point value from then to the end of a run 1.1 ms longer; the operating point is where itest settles at the end of a 3 ms ramp held for 2 ms, because ngspice's own operating point stops on the npn13G2 model of a core without a stable state, and one below 1 uA holds nothing |
 | `benches/ref_temp.sp` | `bias_gen` | `drift_pct`, the largest change of itest into 0.6 V from -40 C to 125 C against 27 C, as a magnitude |
 | `benches/ref_line.sp` | `bias_gen` | every output at the corner's supply (`itest_ua`, `vcm_v`, `ota_tail_ua`, `cmfb_tail_ua`, `ota_start_ua`, `servo_nbias_na`, `servo_pbias_na`, `idd_ua`), and `itest_line_pct_per_v`, `vcm_line_mv_per_v` over a supply of 1.1 V to 1.4 V |
+| `benches/ref_loop.sp` | instances of `bias_gen` | `dc_gain_db`, `crossover_khz`, `pm_deg`: the loop gain of the core cut at the gates of the amplifier pair, a voltage-injection estimate on the schematic under `sugrid sim --netlist build/spice/bias_gen.spice`, and `startup_na`, the start-up's current once the core runs |
 | `benches/in_cm_study.sp` | `rfc_quad`, `cvc_rb` | `in_cm_shift_mv`, `in_dm_shift_mv`, `rb_gohm`, `gate_pa`: where the inputs settle under the gate leakage of the quad, with the folding, diode and output nodes held |
 | `benches/in_cm_settle.sp` | `rfc_quad`, `cvc_rb` | the same inputs from a floating transient, the second method |
 | `benches/in_cm_cascode.sp` | cascoded quad, `cvc_rb` | attempt 2 of the study |
