@@ -1,11 +1,10 @@
 import pya
 
-from . import array, draw, hbt, pseudores, resistor, ring, servo, tech
+from . import array, draw, hbt, resistor, ring, servo, tech
 
 GENERATORS = {
     "mos_row": array.build,
     "hbt_array": hbt.build,
-    "pseudores": pseudores.build,
     "res_serpentine": resistor.build,
     "servo": servo.build,
 }
@@ -30,7 +29,8 @@ def pins(cell):
     for text_spec, (metal, _) in TEXT_LAYERS.items():
         for shape in cell.shapes(draw.layer(layout, text_spec)).each():
             if shape.is_text():
-                found.setdefault(shape.text_string, []).append((metal, pya.Point(shape.text_pos.x, shape.text_pos.y)))
+                point = pya.Point(shape.text_pos.x, shape.text_pos.y)
+                found.setdefault(shape.text_string, []).append((metal, point))
     return found
 
 
@@ -86,7 +86,7 @@ def build(layout, sizes):
                     bounds.top + RING_MARGIN)
     outer = ring.guard_ring(top, f"{sizes['cell']}_ring", inner, "ptap")
 
-    # every label of a joined net in each instance, with the metal shape under it
+    # every label of a joined net in each instance
     ends = {net: [] for net in joined}
     for name, cell in cells.items():
         for net, found in pins(cell).items():
