@@ -81,7 +81,7 @@ Each case is now a locked row of the specification. Case 2 is met on the built b
    * - 2
      - ``ref_start`` counts a start when itest passes 1 uA once, so a reference that pulses and collapses passes; ``cvc_start`` compares the outputs with the instantaneous VCM, which collapses with it.
      - ``ref_start`` also prints held, which needs itest within 10 % of its operating-point value from 200 us after each ramp to the end of a longer run. ``cvc_start`` compares the output common mode with the operating-point VCM.
-     - Row ref_hold, met at all ten corners on the extracted ``bias_gen`` by ``signoff run signoff/cvc.toml`` at commit da1c1ff, with itest within 0.0003 % of its operating-point value after both ramps. The ``cvc_start`` part stays with row cvc_start, pending until cell cvc is built.
+     - Row ref_hold, met at all ten corners on the extracted ``bias_gen`` by ``signoff run signoff/cvc.toml`` at commit 472070c, with itest within 0.0003 % of its operating-point value after both ramps. The ``cvc_start`` part stays with row cvc_start, pending until cell cvc is built.
    * - 3
      - ``cm_loop`` cuts the loop inside ``cvc_amp`` and so omits the strap that ``cvc`` adds on the sink gate line, while loop_match compares only the differential gain, which does not depend on the common-mode loop.
      - ``cm_loop`` injects equal AC currents into outp and outn of the assembled loop and of the extracted ``cvc``, and prints the largest difference of their output common-mode responses up to twice the common-mode crossover.
@@ -90,4 +90,4 @@ Each case is now a locked row of the specification. Case 2 is met on the built b
 Layout of the cells
 -------------------
 
-The guard rings, dummies and common-centroid orders of every built cell, ``rfc_quad`` and ``rfc_mirror`` included, are read from the GDS by ``sugrid check`` in ``make check``. ``tests/test_check.py`` holds its cases: a ring cut in diffusion, in contact or in metal, a ring not tied to its label, a centroid offset past the tolerance, and orders written in the wrong sequence. The fault ``cfb_shorted`` (a metal strap across one MIM of ``cvc_cfb`` in the layout only) is caught by lvs in ``signoff run``. The fault ``hbt_ratio_1to1`` (``ptat_hbt`` and the HBT instance of ``bias_gen`` at 1 : 1) is caught by row ref_start in ``signoff run``, where ``ref_start`` prints started = 0.
+The guard rings, dummies and common-centroid orders of every built cell, ``rfc_quad`` and ``rfc_mirror`` included, are read from the GDS by ``sugrid check`` in ``make check``. ``tests/test_check.py`` holds its cases: a ring cut in diffusion, in contact or in metal, a ring not tied to its label, a centroid offset past the tolerance, and orders written in the wrong sequence. The fault ``cfb_shorted`` (a metal strap across one MIM of ``cvc_cfb`` in the layout only) is caught by lvs in ``signoff run``. The fault ``hbt_ratio_1to1`` (``ptat_hbt`` and the HBT instance of ``bias_gen`` at 1 : 1) is caught by row ref_start in ``signoff run``, where ``ref_start`` prints started = 0 at ff_hot_high, ff_hot_low and ff_hot_high_wcs (commit 472070c); at the other corners the start-up alone holds itest above 1 uA.
