@@ -36,8 +36,8 @@ def supply_following(*points):
     """itest from vdd in proportion to the supply, scaled by a profile of (us, uA) points."""
     points = [*points, (2399, points[-1][1]), (2400, points[0][1])]
     profile = " ".join(f"{time}u {current}" for time, current in points)
-    # an independent source holds the profile, so that a DC analysis sees its value at 0 s, and
-    # the B-source scales it by the supply; the profile in volts is the current in uA
+    # an independent source holds the profile and the B-source scales it by the supply; the
+    # profile in volts is the current in uA
     return stand_in(f"iprofile 0 profile pwl({profile})", "rprofile profile 0 1",
                     "bitest vdd itest i = v(vdd) / 1.2 * v(profile) * 1e-6")
 
