@@ -17,11 +17,8 @@ def rename(sizes, cell, nets):
     def net(name):
         return nets.get(name, name)
 
-    entries = list(renamed["devices"])
     dummies = renamed.get("dummies") or {}
-    for side in ("left", "right"):
-        entries += dummies.get(side, [])
-    for entry in entries:
+    for entry in renamed["devices"] + dummies.get("left", []) + dummies.get("right", []):
         for terminal in TERMINALS:
             if isinstance(entry.get(terminal), str):
                 entry[terminal] = net(entry[terminal])
@@ -34,15 +31,6 @@ def rename(sizes, cell, nets):
             ports.append(net(port))
     renamed["ports"] = ports
     return renamed
-
-
-def instance_nets(sizes):
-    """Every net on a terminal of an instance's devices, dummies included."""
-    entries = list(sizes["devices"])
-    dummies = sizes.get("dummies") or {}
-    for side in ("left", "right"):
-        entries += dummies.get(side, [])
-    return {entry[terminal] for entry in entries for terminal in TERMINALS if isinstance(entry.get(terminal), str)}
 
 
 def block(cell, ports, instances, rows, ring="vss", design=None):

@@ -123,6 +123,8 @@ def read_block(path):
         sizes = json.loads(pathlib.Path(path).read_text())
     except (OSError, json.JSONDecodeError, UnicodeDecodeError) as error:
         raise extract.InputError(f"{path}: not a JSON sizes file ({error})") from None
+    if not isinstance(sizes, dict):
+        raise extract.InputError(f"{path}: a sizes file holds one JSON object")
     missing = [key for key in ("cell", "ports", "ring", "instances") if key not in sizes]
     if missing:
         raise extract.InputError(f"{path}: keys {', '.join(missing)} are missing")
@@ -159,8 +161,9 @@ def _check_block(layout, sizes, results):
     extraction = extract.Extraction(layout)
     _label_checks(extraction, result)
     units = []
+    # the instances' own checks report the devices that fail to extract
     for family in ("mos", "hbt", "res"):
-        found, problems = getattr(extraction, f"{family}_units")()
+        found, _ = getattr(extraction, f"{family}_units")()
         units += found
     if not units:
         result("device", "-", False, "no devices found in the layout")
