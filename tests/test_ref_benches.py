@@ -1,3 +1,4 @@
+import math
 import re
 
 import pytest
@@ -214,3 +215,72 @@ def test_schematic_at_tt_against_design(tmp_path, built):
     itest_ua, vcm_v = measure(tmp_path, "ref_line.sp", cell, "itest_ua", "vcm_v", header=TYPICAL)
     assert itest_ua == pytest.approx(1e6 * sizing.ptat_current(), rel=0.05)
     assert vcm_v == pytest.approx(sizing.ptat_current() * sizing.vcm_resistance(), rel=0.05)
+
+
+# ref_loop on a stand-in of the instances whose loop is two poles
+
+def two_pole_loop(gain, first_hz, second_hz):
+    """Stand-ins of the six instances of bias_gen: the pair drives pgate with the first pole, and the
+    core answers on vb with the second, so the loop gain is gain over two poles."""
+    first_ohm, second_ohm = 1e6, 1e4
+    amplifier = gain / 100 / first_ohm
+    return "\n".join([
+        ".subckt bias_gen_core vdd vss va vb amirror pgate atail nref vcm itest ota_tail ota_start cmfb_tail",
+        "iitest vdd itest 2.5u",
+        f"gcore vb 0 pgate 0 {100 / second_ohm}",
+        f"rcore vb 0 {second_ohm}",
+        f"ccore vb 0 {1 / (2 * 3.141592653589793 * second_hz * second_ohm)}",
+        "rva va 0 1k",
+        "xmsu4 vss vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1",
+        ".ends bias_gen_core",
+        ".subckt bias_gen_pair amirror pgate va vb atail vss",
+        f"gpair 0 pgate vb va {amplifier}",
+        f"rpair pgate 0 {first_ohm}",
+        f"cpair pgate 0 {1 / (2 * 3.141592653589793 * first_hz * first_ohm)}",
+        "ramirror amirror 0 1meg",
+        "ratail atail 0 1meg",
+        ".ends bias_gen_pair",
+        ".subckt bias_gen_divider vdd vss nref servo_nbias servo_pbias",
+        "rnref nref vss 1meg",
+        ".ends bias_gen_divider",
+        ".subckt bias_gen_hbt va vr vss",
+        "rvr vr vss 1meg",
+        ".ends bias_gen_hbt",
+        ".subckt bias_gen_res vb vr vss",
+        "rvr vr vss 1meg",
+        ".ends bias_gen_res",
+        ".subckt bias_gen_vcm vcm vss",
+        "rvcm vcm vss 1meg",
+        ".ends bias_gen_vcm",
+        "",
+    ])
+
+
+def two_pole_margin(gain, first_hz, second_hz):
+    """Crossover in Hz and phase margin in degrees of gain / ((1 + s / p1)(1 + s / p2)), by bisection."""
+    def magnitude(frequency):
+        return gain / math.hypot(1, frequency / first_hz) / math.hypot(1, frequency / second_hz)
+
+    low, high = first_hz, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    crossover = math.sqrt(low * high)
+    phase = math.degrees(math.atan(crossover / first_hz) + math.atan(crossover / second_hz))
+    return crossover, 180 - phase
+
+
+@pytest.mark.parametrize("gain, first_hz, second_hz", [(1000, 1e3, 1e6), (1000, 1e3, 3e5), (300, 100, 2e5)])
+def test_loop_margin_against_two_poles(tmp_path, gain, first_hz, second_hz):
+    crossover, margin = two_pole_margin(gain, first_hz, second_hz)
+    dc_gain_db, crossover_khz, pm_deg = measure(tmp_path, "ref_loop.sp", two_pole_loop(gain, first_hz, second_hz),
+                                                "dc_gain_db", "crossover_khz", "pm_deg", header=TYPICAL)
+    assert dc_gain_db == pytest.approx(20 * math.log10(gain), abs=0.05)
+    assert crossover_khz == pytest.approx(crossover / 1e3, rel=0.01)
+    assert pm_deg == pytest.approx(margin, abs=1)
+
+
+@pytest.mark.parametrize("gain, first_hz, second_hz", [(0.5, 1e3, 1e6), (1e6, 1e5, 1e8)])
+def test_loop_without_crossover_in_the_sweep_fails(tmp_path, gain, first_hz, second_hz):
+    with pytest.raises(SimulationError):
+        measure(tmp_path, "ref_loop.sp", two_pole_loop(gain, first_hz, second_hz), "pm_deg", header=TYPICAL)
