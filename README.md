@@ -77,8 +77,8 @@ The outputs of `bias_gen` are currents, set by the mirror ratios in `sugrid/sizi
 | ota_tail | output, sourced | into the NMOS reference diode of `rfc_ota`, cascoded | 1.25 uA |
 | cmfb_tail | output, sourced | into the NMOS reference diode of `dda_cmfb`, cascoded | 1.25 uA |
 | ota_start | output, sunk | out of the PMOS reference diode of `rfc_ota`, cascoded | 1.25 uA |
-| servo_nbias | output, sourced | into the nbias diode of `in_servo`, one finger of the divider | 20 nA |
-| servo_pbias | output, sunk | out of the pbias replica of `in_servo`, two divider fingers in series | 1 nA |
+| servo_nbias | output, sourced | into the nbias diode of `in_servo`, a copy of one pdiv finger | 20 nA |
+| servo_pbias | output, sunk | out of the pbias replica of `in_servo`, two copies of one ndiv finger in series | 1 nA |
 
 The divider row ends about 39 um short of the ring, room for one more finger on pdiv and one on ndiv, which the next version of the input servo may need. pdiv and ndiv can drive them without change.
 
