@@ -11,6 +11,7 @@ vrotor rotor 0 0
 
 * input drive, common mode on cm and half the difference on half
 vcm cm 0 0.6
+vvcmref vcmref 0 0.6
 vhalf half 0 0
 einp inp cm half 0 1
 einn inn cm half 0 -1
@@ -50,7 +51,7 @@ xcascode2 b casgate fold2 vss sg13_lv_nmos w=48u l=0.5u ng=8 m=1
 icascode vdd casgate 5u
 xcasreplica casgate casgate casbase vss sg13_lv_nmos w=48u l=0.5u ng=8 m=1
 vcasbase casbase 0 0.6
-xrb chainp outn chainn outp vss cvc_rb
+xrb chainp outn chainn outp vcmref vss cvc_rb
 
 .nodeset v(ref)=0.5 v(tail)=0.3 v(replica)=0.55 v(casgate)=1.0 v(fold1)=0.6 v(fold2)=0.6
 

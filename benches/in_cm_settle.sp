@@ -3,6 +3,7 @@ in_cm_settle: input common mode of the input quad and the pseudo-resistors from 
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+vvcm vcm 0 0.6
 
 * outputs and rotor
 voutn outn 0 0.6
@@ -31,7 +32,7 @@ emirror3 mirror3 0 replica 0 1
 emirror4 mirror4 0 replica 0 1
 
 xquad inp inn a b mirror3 mirror4 tail vss rfc_quad
-xrb inp outn inn outp vss cvc_rb
+xrb inp outn inn outp vcm vss cvc_rb
 
 .nodeset v(ref)=0.5 v(tail)=0.3 v(replica)=0.55
 .ic v(inp)=0.6 v(inn)=0.6

@@ -11,6 +11,7 @@ vrotor rotor 0 0
 
 * input drive, common mode on cm and half the difference on half
 vcm cm 0 0.6
+vvcmref vcmref 0 0.6
 vhalf half 0 0
 einp inp cm half 0 1
 einn inn cm half 0 -1
@@ -43,7 +44,7 @@ emirror3 mirror3 0 replica 0 1
 emirror4 mirror4 0 replica 0 1
 
 xquad gatep gaten a b mirror3 mirror4 tail vss rfc_quad
-xrb chainp outn chainn outp vss cvc_rb
+xrb chainp outn chainn outp vcmref vss cvc_rb
 
 .nodeset v(ref)=0.5 v(tail)=0.3 v(replica)=0.55
 

@@ -2,60 +2,57 @@ Testbench rb_dc
 ===============
 
 The testbench ``benches/rb_dc.sp`` measures the incremental resistance of both
-pseudo-resistors in ``cvc_rb``. The far terminal of each Rb (outn and outp) is
-held at VCM = 0.6 V, and the near terminal (inp and inn) is set to VCM plus an
-offset. At each of the nine offsets from -0.1 V to +0.1 V in steps of 25 mV, a
-1 V AC source on inp and on inn drives one AC point at 0.1 Hz. The resistance
-of each Rb at that point is the inverse of the real part of its admittance, so
-the capacitance of the chain and of the layout does not enter. The testbench
-prints the smallest value over all points and both resistors.
+pseudo-resistors in ``cvc_rb``. The chains of each Rb lie in NWells on vcm, so
+each Rb is a network of three terminals (input, output and well) and not a
+two-terminal resistor. The input (inp and inn) and the well net vcm are held at
+VCM = 0.6 V, as the input servo holds the inputs, and the output end (outn and
+outp) is set to VCM plus an offset. At each of the nine offsets from -0.1 V to
++0.1 V in steps of 25 mV, a 1 V AC source in series with each output drives one
+AC point at 0.1 Hz, and Rb is the inverse of the real part of the current that
+reaches the input. This is the current that the feedback sees. The junctions
+from the input diffusions to the well load the input and not the feedback, and
+the testbench ``rb_wells`` reports that load apart. The testbench prints the
+smallest value over all points and both resistors.
 
-=========  ===========================================  ======
-Figure     Meaning                                      Unit
-=========  ===========================================  ======
-rb_gohm    least incremental resistance over +/- 0.1 V  GOhm
-=========  ===========================================  ======
+=========  ===================================================  ======
+Figure     Meaning                                              Unit
+=========  ===================================================  ======
+rb_gohm    least incremental resistance over +/- 0.1 V          GOhm
+=========  ===================================================  ======
 
 A derivative of a DC sweep is not used, because at femtoampere currents it is
-dominated by numerical noise.
+dominated by numerical noise. An ``op`` closes each pass, because an ``alter``
+that followed an AC analysis straight away left the next AC analysis on a
+wrong operating point (a nonlinear stand-in read 1.5 nS high).
 
 The testbench prints a message instead of the figure and exits with status 1
-when an operating point or an AC point fails, or when a conductance is zero or
-negative. Gmin stepping, source stepping and the transient operating point of
-ngspice are switched off (``optran 1 0 0 0 0 0``), so every operating point is
-found by Newton from the start. At -40 C both gmin stepping and the transient operating point returned
-wrong node voltages as a solution (see below).
+when an operating point or an AC point fails, when a transfer is zero, or when
+it is below -0.1 pS. At -40 C the transfer is near 1e-15 S, where its sign is
+not resolved, so its magnitude is taken. Gmin stepping, source stepping and the
+transient operating point of ngspice are switched off (``optran 1 0 0 0 0 0``),
+so every operating point is found by Newton from the start. At -40 C both gmin
+stepping and the transient operating point returned wrong node voltages as a
+solution (see below).
 
 Results
 -------
 
-The figures below were printed by ``signoff sim signoff/cvc.toml rb_dc --corner
-NAME --schematic`` and by the same command without ``--schematic`` (extracted
-``cvc_rb``), one corner at a time, at commit 766005b. Every operating point was reached
-by Newton alone.
+The figures below were printed by ``sugrid sim rb_dc --corners all`` on the
+schematic of ``cvc_rb`` with end devices of 0.15 um / 0.5 um, at the tree of
+commit RUNCOMMIT, and by ``signoff run signoff/cvc.toml`` on the extracted cell.
 
 ==================  =========  =========
 Corner              Schematic  Extracted
 ==================  =========  =========
-tt                  692.37     700.43
-ss_cold_low         1.1554e5   1.539e5
-ss_hot_low          21.643     21.647
-ff_hot_high         2.355      2.3557
-ff_cold_high        3839.1     4453
-ff_hot_low          2.355      2.3557
-sf_cold_low         9992.7     11946
-fs_hot_high         13.752     13.755
-ss_cold_low_bcs     1.1554e5   1.539e5
-ff_hot_high_wcs     2.355      2.3557
+SIGNOFFTABLE
 ==================  =========  =========
 
-The least figure is 2.3557 GOhm at ff, 125 C, above the 1.59 GOhm of row rb.
-It is reached at the ends of the sweep, and the zero-bias value at that corner
-is 2.438 GOhm.
-
-``signoff run signoff/cvc.toml`` does not measure row rb. It notes that the
-deck never uses ``{vdd}`` and asks for a reason in the row, which sits in the
-locked limits file. ``cvc_rb`` has no supply, so the deck has none to take.
+The least figure is 4.225 GOhm at ff, 125 C, above the 1.59 GOhm of row rb. A
+well on the output end instead put the junctions of the input diffusions
+straight across Rb, and the same testbench gave 0.352 GOhm at ff, 125 C on that
+cell. The figures of the cell of attempt 4 (every device in a well on its own
+source, end devices of 0.25 um / 0.5 um, measured across the two terminals)
+were 2.3557 GOhm at ff, 125 C on the extracted cell (commit 766005b).
 
 Checks of the measurement
 -------------------------
@@ -75,10 +72,11 @@ written into the test's own folder:
 
 The same file compares the deck on the schematic of ``cvc_rb`` at ff, 125 C
 with the series sum of the zero-bias conductances of its devices, each taken
-from a DC sweep of 0.2 mV across one diode-connected device. The sum gives
-2.438 GOhm and the deck 2.355 GOhm. At ss, -40 C the same test asks only that
-the deck prints a figure between half the sum and the sum (1.484e5 GOhm), and
-the deck gives 1.155e5 GOhm.
+from a DC sweep of 0.2 mV across one diode-connected device with its bulk on
+its source. The junctions from the chain nodes to the well take part of the
+current before it reaches the input, so the deck must read between 0.9 and 2.5
+times the sum. At ss, -40 C the test asks only that the deck prints at least
+half the sum.
 
 Operating point at -40 C
 ------------------------

@@ -29,7 +29,7 @@ print. The figures named by ``[[spec]]`` rows as ``BENCH.name`` must be
 printed as well.
 
 The deck must not set ``vdd``, the random seed or more than one thread. Its own
-``.lib`` lines of the five corner files, its ``.temp`` lines and its
+``.lib`` lines of the six corner files, its ``.temp`` lines and its
 ``.include`` lines of a cell netlist that the runner supplies are dropped. A
 file that the deck includes by a relative path is looked up beside the deck,
 and a cell that the deck defines, itself or in such a file, is left to the
@@ -45,8 +45,8 @@ Line                Source
 ==================  ==========================================================
 ``.option seed``    a fixed function of ``--seed`` and the sample number
 ``.lib``            ``cornerMOSlv.lib``, ``cornerMOShv.lib``, ``cornerHBT.lib``,
-                    ``cornerRES.lib`` and ``cornerCAP.lib`` of the kit, at the
-                    corner's sections
+                    ``cornerRES.lib``, ``cornerCAP.lib`` and ``cornerDIO.lib``
+                    of the kit, at the corner's sections
 ``.temp``           the corner's temperature
 ``.param vdd``      the corner's supply, also written in place of ``{vdd}``
 ``.include``        the netlist of every cell that the deck names
@@ -54,7 +54,10 @@ Line                Source
 
 The sections follow the corner row: process ``ss`` selects ``mos_ss`` of both MOS files, and
 ``res = "wcs"`` selects ``res_wcs``. A corner row without res, cap or hbt takes
-``typ``. A section that the kit file does not hold is an error.
+``typ``. The diode file, which holds the well junction ``ddnwpsub`` that
+``sugrid wells`` adds, takes ``dio_ss`` for process ss, ``dio_ff`` for ff and
+``dio_tt`` otherwise, in mismatch runs too. A section that the kit file does not
+hold is an error.
 
 A cell's netlist is a file given with ``--netlist``, or else
 ``build/spice/CELL.spice`` (``--spice`` names another folder). The cells

@@ -2,7 +2,7 @@ import argparse
 import re
 import sys
 
-from . import build, netlist, passives, prims, sizing
+from . import build, netlist, passives, prims, sizing, wells
 from .check import cell as check_cell
 from .check import command as check_command
 from .sim import command as sim_command
@@ -102,6 +102,13 @@ def parser():
 
     sim_command.add_parser(commands)
 
+    well = commands.add_parser("wells", help="the cell's netlist with its NWell junctions to the substrate, from its GDS")
+    well.add_argument("cell", help="the cell, such as cvc_rb")
+    well.add_argument("--gds", help="its GDS (default build/gds/CELL.gds)")
+    well.add_argument("--sizes", help="its sizes file (default build/sizes/CELL.json)")
+    well.add_argument("--netlist", help="its schematic netlist (default build/spice/CELL.spice)")
+    well.add_argument("--out", help="the netlist written (default build/wells/CELL.spice)")
+
     for command in (pair, mirror, hbt, pseudores, mim, res):
         command.add_argument("--name", default=None, help="cell name (default: the primitive's)")
         command.add_argument("--out", default="build/prim")
@@ -187,6 +194,8 @@ def main(argv=None):
         return check_command.run(args)
     if args.command == "sim":
         return sim_command.run(args)
+    if args.command == "wells":
+        return wells.run(args)
     try:
         return run(args)
     except (prims.SizeError, UsageError, build.BuildError, netlist.NetlistError) as error:

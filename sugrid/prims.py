@@ -251,6 +251,68 @@ def segment_lengths(l):
     return [round((base + (1 if index < extra else 0)) * GRID, 4) for index in range(count)]
 
 
+CHAIN_MOS = "sg13_lv_pmos"
+# the layout check slows steeply with the chain: the 5u/20u prim took 73 s at 100 stages, and at 1000
+# its check had not ended after 20 minutes
+MAX_STAGES = 64
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _where(name, label, w, l):
+    return f"{name} ({label} device, W {w:g} um, L {l:g} um)"
+
+
+def _chain_rule(w, l, segment):
+    """The rule that a chain device of w / l in um breaks, or None.
+
+    A segment must also keep to the model's length limit.
+    """
+    low, high = LENGTH_RANGE
+    if not w > 0 or not l > 0:
+        return "width and length must be positive"
+    if w < MIN_FINGER_WIDTH:
+        return f"W = {w:g} um is narrower than {MIN_FINGER_WIDTH:g} um, the {CHAIN_MOS} minimum"
+    if l < low or (segment and l > high):
+        return f"L = {l:g} um is outside the kit model's range of {low:g} um to {high:g} um"
+    for symbol, value in (("W", w), ("L", l)):
+        if not _on_grid(value):
+            return f"{symbol} = {value:g} um is not a multiple of the {GRID:g} um sizing grid"
+    count = -(-round(l / GRID) // round(high / GRID))
+    if count > MAX_SEGMENTS:
+        return (f"L = {l:g} um would take {count} segments of at most {high:g} um; "
+                f"a device may have {MAX_SEGMENTS} at most")
+    return None
+
+
+def chain_device_check(name, label, size):
+    """Refuses a chain device of size (w, l) in um that the kit or the layout cannot place, naming it."""
+    if not isinstance(size, (tuple, list)) or len(size) != 2 or not all(_number(value) for value in size):
+        raise SizeError(f"{name} ({label} device): the size must be a pair of numbers W, L in um, got {size!r}")
+    rule = _chain_rule(*size, segment=False)
+    if rule:
+        raise SizeError(f"{_where(name, label, *size)}: {rule}")
+
+
+def check_chain_entries(sizes):
+    """Refuses a pseudo-resistor sizes description that holds a segment the kit or the layout cannot place.
+
+    The layout reads the sizes file, which may have been edited by hand, so each segment is checked
+    again, named after its device.
+    """
+    for entry in sizes.get("devices", []):
+        name = entry.get("device", entry.get("name"))
+        segment = "" if entry.get("name") == name else f", segment {entry.get('name')}"
+        w, l = entry.get("w"), entry.get("l")
+        if not _number(w) or not _number(l):
+            raise SizeError(f"{name}{segment}: W and L must be numbers in um, got {w!r} / {l!r}")
+        rule = _chain_rule(w, l, segment=True)
+        if rule:
+            raise SizeError(f"{name} (W {w:g} um, L {l:g} um{segment}): {rule}")
+
+
 def parse_size(text):
     """A W/L pair such as 5u/20u, in um."""
     parts = str(text).split("/")
@@ -267,8 +329,8 @@ def parse_size(text):
     return tuple(values)
 
 
-def chain(prefix, start, end, sizes):
-    """Diode-connected PMOS in series from start to end, each with its bulk on its own source.
+def chain(prefix, start, end, sizes, well):
+    """Diode-connected PMOS in series from start to end, all in one NWell on the net well.
 
     sizes gives (w, l) of each device from start to end. A device longer than the
     model's limit is split into series segments that share its gate and bulk.
@@ -286,7 +348,7 @@ def chain(prefix, start, end, sizes):
             name = device_name if len(lengths) == 1 else f"{device_name}s{number + 1}"
             segment_drain = drain if last else f"{device_name.lower()}s{number + 1}"
             entry = device(name, w, length, 1, segment_drain, drain, node)
-            entry["b"] = source
+            entry["b"] = well
             entry["device"] = device_name
             entries.append(entry)
             node = segment_drain
@@ -295,16 +357,25 @@ def chain(prefix, start, end, sizes):
     return entries, names
 
 
-def pseudores(cell, big, end, stages, resistors=(("R", "a", "b"),), ring="vss", ports=None):
+def pseudores(cell, big, end, stages, resistors=(("R", "a", "b"),), ring="vss", ports=None, well=None):
     """Pseudo-resistors, each two anti-parallel chains of an end device, stages big devices and an end device.
 
-    big and end are (w, l) in um; resistors gives (name, a, b) for each resistor.
+    big and end are (w, l) in um; resistors gives (name, a, b) for each resistor. The chains lie in
+    NWells on the net well, or on b where well is None, so that no well junction loads a or an inner
+    node of a chain; either must be a low-impedance net.
     """
     if not isinstance(stages, int) or isinstance(stages, bool) or stages < 1:
         raise SizeError(f"a chain needs at least one big device, got stages = {stages!r}")
-    for label, (w, l) in (("big", big), ("end", end)):
-        if not w > 0 or not l > 0:
-            raise SizeError(f"the {label} device's width and length must be positive, got {w:g} um / {l:g} um")
+    if not resistors:
+        raise SizeError("a pseudo-resistor cell needs at least one resistor (name, a, b)")
+    big_name, end_name = f"M{resistors[0][0]}A1", f"M{resistors[0][0]}A0"
+    for name, label, size in ((big_name, "big", big), (end_name, "end", end)):
+        chain_device_check(name, label, size)
+    if stages > MAX_STAGES:
+        raise SizeError(
+            f"{_where(big_name, 'big', *big)}: {stages} stages put {stages} big devices in each chain, "
+            f"and a chain holds at most {MAX_STAGES}"
+        )
     sizes = [end] + [big] * stages + [end]
 
     devices = []
@@ -312,10 +383,10 @@ def pseudores(cell, big, end, stages, resistors=(("R", "a", "b"),), ring="vss", 
     rows = []
     for name, a, b in resistors:
         for letter, start, finish, mirrored in (("A", a, b, False), ("B", b, a, True)):
-            entries, names = chain(f"M{name}{letter}", start, finish, sizes)
+            entries, names = chain(f"M{name}{letter}", start, finish, sizes, well or b)
             devices += entries
-            chains.append({"name": f"{name}{letter}", "start": start, "end": finish, "mirrored": mirrored,
-                           "devices": names})
+            chains.append({"name": f"{name}{letter}", "start": start, "end": finish, "well": well or b,
+                           "mirrored": mirrored, "devices": names})
             row = [entry["name"] for entry in entries]
             rows.append(row[::-1] if mirrored else row)
 

@@ -24,7 +24,7 @@ DUMMIES = 2
 
 PTAT_RATIO = "1:8"
 RB_BIG = (0.5, 10.0)
-RB_END = (0.25, 0.5)
+RB_END = (0.15, 0.5)
 RB_STAGES = 8
 
 FEEDBACK_CAPACITANCE = 50.0
@@ -104,14 +104,19 @@ def ptat_hbt():
 
 
 def cvc_rb():
-    """Rb across each feedback capacitor, from inp to outn and from inn to outp."""
+    """Rb across each feedback capacitor, from inp to outn and from inn to outp, every chain in an NWell on vcm.
+
+    A well on an output would put the junctions of the input diffusions straight across Rb (0.35 GOhm
+    at ff, 125 C), and a well on vdd would leak about 0.37 nA into each input there.
+    """
     return prims.pseudores(
         "cvc_rb",
         RB_BIG,
         RB_END,
         RB_STAGES,
         resistors=[("P", "inp", "outn"), ("N", "inn", "outp")],
-        ports=["inp", "outn", "inn", "outp", "vss"],
+        ports=["inp", "outn", "inn", "outp", "vcm", "vss"],
+        well="vcm",
     )
 
 
@@ -127,37 +132,65 @@ def ptat_res():
     return passives.serpentine("ptat_res", "rsil", PTAT_RESISTANCE, PTAT_WIDTH)
 
 
+# common-mode servo: two sense amplifiers on the input common mode against vcm, one trips
+# nVT ln 2 above VCM and turns on the PMOS sinks, the other trips nVT ln 2 below and turns on
+# the NMOS pull-ups, so that at balance only one side carries the input current; each drives
+# its devices through an inverter, so that the gates reach the far rail and hold the idle side
+# off, since the sense amplifiers' tails sit near VCM at ff, 125 C
 SERVO_DEVICES = [
     ("MBIAS", "nmos", 1.0, 4.0, 1, "nbias", "nbias", "vss", "vss"),
-    ("MTAILA", "nmos", 1.0, 4.0, 1, "taila", "nbias", "vss", "vss"),
-    ("MTAILB", "nmos", 1.0, 4.0, 1, "tailb", "nbias", "vss", "vss"),
-    ("MSENSEP", "nmos", 2.0, 2.0, 1, "ctl", "inp", "taila", "vss"),
-    ("MREFN", "nmos", 2.0, 2.0, 1, "mirror", "outn", "taila", "vss"),
-    ("MSENSEN", "nmos", 2.0, 2.0, 1, "ctl", "inn", "tailb", "vss"),
-    ("MREFP", "nmos", 2.0, 2.0, 1, "mirror", "outp", "tailb", "vss"),
-    ("MLOADREF", "pmos", 1.0, 4.0, 1, "mirror", "mirror", "vdd", "vdd"),
-    ("MLOADCTL", "pmos", 1.0, 4.0, 1, "ctl", "mirror", "vdd", "vdd"),
-    ("MSINKP", "pmos", 0.15, 0.13, 1, "sinkp", "ctl", "inp", "inp"),
-    ("MSINKN", "pmos", 0.15, 0.13, 1, "sinkn", "ctl", "inn", "inn"),
-    ("MCASCODEP", "pmos", 1.0, 1.0, 1, "vss", "vss", "sinkp", "sinkp"),
-    ("MCASCODEN", "pmos", 1.0, 1.0, 1, "vss", "vss", "sinkn", "sinkn"),
+    ("MTAILDOWN", "nmos", 1.0, 4.0, 1, "taildown", "nbias", "vss", "vss"),
+    ("MSENSEDOWNP", "nmos", 1.0, 2.0, 1, "sensedown", "inp", "taildown", "vss"),
+    ("MSENSEDOWNN", "nmos", 1.0, 2.0, 1, "sensedown", "inn", "taildown", "vss"),
+    ("MREFDOWN", "nmos", 2.0, 2.0, 2, "ctlrise", "vcm", "taildown", "vss"),
+    ("MLOADDOWN", "pmos", 2.0, 4.0, 2, "sensedown", "sensedown", "vdd", "vdd"),
+    ("MCOPYDOWN", "pmos", 1.0, 4.0, 1, "ctlrise", "sensedown", "vdd", "vdd"),
+    ("MINVERT", "pmos", 1.0, 4.0, 1, "ctldown", "ctlrise", "vdd", "vdd"),
+    ("MINVLOAD", "nmos", 1.0, 4.0, 1, "ctldown", "nbias", "vss", "vss"),
+    ("MTAILUP", "nmos", 1.0, 4.0, 1, "tailup", "nbias", "vss", "vss"),
+    ("MSENSEUPP", "nmos", 1.0, 2.0, 1, "senseup", "inp", "tailup", "vss"),
+    ("MSENSEUPN", "nmos", 1.0, 2.0, 1, "senseup", "inn", "tailup", "vss"),
+    ("MREFUP", "nmos", 2.0, 2.0, 2, "ctlfall", "vcm", "tailup", "vss"),
+    ("MLOADUP", "pmos", 1.0, 4.0, 1, "senseup", "senseup", "vdd", "vdd"),
+    ("MCOPYUP", "pmos", 2.0, 4.0, 2, "ctlfall", "senseup", "vdd", "vdd"),
+    ("MINVERTUP", "pmos", 1.0, 4.0, 1, "ctlup", "ctlfall", "vdd", "vdd"),
+    ("MINVLOADUP", "nmos", 1.0, 4.0, 1, "ctlup", "nbias", "vss", "vss"),
+    ("MSINKP", "pmos", 0.3, 10.0, 1, "sinkp", "ctldown", "inp", "vcm"),
+    ("MSINKN", "pmos", 0.3, 10.0, 1, "sinkn", "ctldown", "inn", "vcm"),
+    ("MTIEP", "pmos", 0.5, 0.5, 1, "vcm", "vcm", "vcm", "vcm"),
+    ("MTIEN", "pmos", 0.6, 0.5, 1, "vcm", "vcm", "vcm", "vcm"),
+    ("MLIMITP", "nmos", 1.0, 4.0, 1, "sinkp", "nbias", "vss", "vss"),
+    ("MLIMITN", "nmos", 1.0, 4.0, 1, "sinkn", "nbias", "vss", "vss"),
+    ("MUPREF", "nmos", 1.0, 4.0, 1, "upbias", "nbias", "vss", "vss"),
+    ("MUPBIAS", "pmos", 1.0, 4.0, 1, "upbias", "upbias", "vdd", "vdd"),
+    ("MUPLIMITP", "pmos", 1.0, 4.0, 1, "pullp", "upbias", "vdd", "vdd"),
+    ("MUPLIMITN", "pmos", 1.0, 4.0, 1, "pulln", "upbias", "vdd", "vdd"),
+    ("MPULLP", "nmos", 1.0, 1.0, 1, "pullp", "ctlup", "inp", "vss"),
+    ("MPULLN", "nmos", 1.0, 1.0, 1, "pulln", "ctlup", "inn", "vss"),
     ("MREPLICA", "pmos", 10.0, 2.0, 1, "pbias", "pbias", "vdd", "vdd"),
-    ("MSOURCEP", "pmos", 0.15, 10.0, 1, "inp", "pbias", "vdd", "vdd"),
-    ("MSOURCEN", "pmos", 0.15, 10.0, 1, "inn", "pbias", "vdd", "vdd"),
+    ("MDIFFTAIL", "pmos", 0.15, 10.0, 1, "difftail", "pbias", "vdd", "vdd"),
+    ("MDIFFP", "pmos", 0.15, 8.0, 1, "inp", "outp", "difftail", "vdd"),
+    ("MDIFFN", "pmos", 0.15, 8.0, 1, "inn", "outn", "difftail", "vdd"),
 ]
-# the devices of each input sit together, so that the input tracks stay short, and the tails stand
-# between the sense pairs and the wells, to keep the pairs clear of the well edges' implant scatter
+# the devices of each input sit together, so that the input tracks stay short, with the sense
+# amplifiers between them; each PMOS well holds a device whose source is its bulk net, to carry
+# its tap, and the sinks' wells on vcm get a tie device for that (the two ties differ in width,
+# so that the layout check can tell them apart)
 SERVO_ORDER = [
-    "MCASCODEP", "MSINKP", "MSOURCEP", "MTAILA", "MSENSEP", "MREFN", "MBIAS", "MREFP", "MSENSEN", "MTAILB",
-    "MSOURCEN", "MSINKN", "MCASCODEN", "MLOADREF", "MREPLICA", "MLOADCTL",
+    "MLIMITP", "MPULLP", "MTIEP", "MSINKP", "MUPLIMITP", "MDIFFP",
+    "MTAILDOWN", "MSENSEDOWNP", "MREFDOWN", "MSENSEDOWNN", "MBIAS", "MINVLOAD",
+    "MTAILUP", "MSENSEUPP", "MREFUP", "MSENSEUPN", "MUPREF", "MINVLOADUP",
+    "MDIFFN", "MUPLIMITN", "MSINKN", "MTIEN", "MPULLN", "MLIMITN",
+    "MLOADDOWN", "MCOPYDOWN", "MINVERT", "MLOADUP", "MCOPYUP", "MINVERTUP", "MUPBIAS", "MREPLICA", "MDIFFTAIL",
 ]
+SERVO_PORTS = ["inp", "inn", "outn", "outp", "vcm", "nbias", "pbias", "vdd", "vss"]
 
 
 def in_servo():
-    """Input common-mode servo: sense pairs on inp, outn and inn, outp, PMOS sinks and sources on the inputs."""
-    return servo.cell("in_servo", SERVO_DEVICES, SERVO_ORDER,
-                      ["inp", "inn", "outn", "outp", "nbias", "pbias", "vdd", "vss"],
-                      pairs=[("MSENSEP", "MREFN"), ("MREFP", "MSENSEN")], quiet=["inp", "inn"])
+    """Input servo: the common mode of inp and inn held at vcm by sinks and pull-ups, and a PMOS pair
+    on outp and outn that steers a current of about 9 pA between the inputs."""
+    return servo.cell("in_servo", SERVO_DEVICES, SERVO_ORDER, SERVO_PORTS,
+                      pairs=[("MSENSEDOWNP", "MREFDOWN"), ("MREFUP", "MSENSEUPN")], quiet=["inp", "inn"])
 
 
 def ptat_current(resistance=PTAT_RESISTANCE, temperature=ROOM):

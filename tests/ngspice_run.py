@@ -90,3 +90,16 @@ echo "capacitance = $&femto"
 .end
 """
     return figure(run(folder, deck), "capacitance")
+
+
+def passed(outcome):
+    """The figures of a run of sugrid's ngspice runner that must have passed."""
+    assert outcome.passed, outcome.failures
+    return outcome.figures
+
+
+def assert_failed(folder, outcome, reason):
+    """A run in folder/run that must have failed with no figure and reason in its log."""
+    assert not outcome.passed
+    assert not outcome.figures
+    assert reason in (folder / "run" / "run.log").read_text()

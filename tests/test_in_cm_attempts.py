@@ -2,6 +2,7 @@ import math
 
 import pytest
 from conftest import ROOT
+from ngspice_run import assert_failed, passed
 from test_in_cm_study import TT, pseudores, quad
 
 from sugrid.sim import deck, ngspice
@@ -19,7 +20,7 @@ def replica(first="1g", second="1g"):
 
 
 def servo(*lines):
-    return "\n".join([".subckt in_servo inp inn outn outp nbias pbias vdd vss", "rnbias nbias vss 1meg",
+    return "\n".join([".subckt in_servo inp inn outn outp vcm nbias pbias vdd vss", "rnbias nbias vss 1meg",
                       "rpbias pbias vss 1meg", *lines, ".ends in_servo", ""])
 
 
@@ -40,7 +41,8 @@ def simulate(folder, bench, cells, expected):
 
 
 REPLICA_FIGURES = ("in_cm_shift_mv", "in_dm_shift_mv", "rb_gohm", "gate_pa")
-SERVO_FIGURES = REPLICA_FIGURES + ("servo_p_pa", "servo_n_pa", "servo_fa", "gate_fa", "chain_fa")
+SERVO_FIGURES = REPLICA_FIGURES + ("servo_p_pa", "servo_n_pa", "servo_fa", "gate_fa", "chain_fa", "balance_pa",
+                                   "servo_up_na", "servo_down_na")
 
 
 def replica_run(folder, quad_text, rb_text=None):
@@ -51,17 +53,6 @@ def replica_run(folder, quad_text, rb_text=None):
 def servo_run(folder, quad_text, servo_text, rb_text=None):
     cells = {"rfc_quad": quad_text, "cvc_rb": rb_text or pseudores(), "in_servo": servo_text}
     return simulate(folder, BENCHES / "in_cm_servo.sp", cells, SERVO_FIGURES)
-
-
-def passed(outcome):
-    assert outcome.passed, outcome.failures
-    return outcome.figures
-
-
-def assert_failed(folder, outcome, reason):
-    assert not outcome.passed
-    assert not outcome.figures
-    assert reason in (folder / "run" / "run.log").read_text()
 
 
 # in_cm_replica
@@ -159,6 +150,94 @@ def test_servo_missing_cell(tmp_path):
     assert_failed(tmp_path, outcome, "unknown subckt")
 
 
+# With both inputs at c, the gates deliver gate + amplitude sin^2(pi (c - 0.05 V) / 1 uV)
+# into each. The term is zero on every point of the coarse passes, which put the
+# root at c, halfway between two whole microvolts. Chains that need 0.5 uV to
+# carry the amplitude then see all of it on every point of the first 50 uV pass
+# and of the first 1 uV pass, which move the root to c + 0.5 uV, and none of it
+# on the pass after each, which brings the root back to c. Each settled input
+# then carries the amplitude.
+def balance_run(folder, gate, chain, amplitude, *extra_gates, servo_lines=()):
+    term = f"{amplitude} * sin(3.141592653589793 * ((v(inp) + v(inn)) / 2 - 0.05) / 1u) ** 2"
+    gates = (f"bgatep 0 inp i = {gate} + {term}", f"bgaten 0 inn i = {gate} + {term}", *extra_gates)
+    return servo_run(folder, quad(*gates), servo(*servo_lines), pseudores(chain, chain))
+
+
+def settled_case(shift, amplitude):
+    """(gate current, chain resistance) that settle both inputs shift above VCM with the amplitude on 0.5 uV."""
+    chain = 0.5e-6 / amplitude
+    return shift / chain, chain
+
+
+# 55.5 uV and 44.5 uV above VCM the amplitude is 0.89 % and 1.11 % of the gate current
+@pytest.mark.parametrize("shift, passes", [(55.5e-6, True), (44.5e-6, False)])
+def test_servo_balance_either_side_of_one_percent(tmp_path, shift, passes):
+    amplitude = 0.3e-12
+    gate, chain = settled_case(shift, amplitude)
+    outcome = balance_run(tmp_path, gate, chain, amplitude)
+    if not passes:
+        assert_failed(tmp_path, outcome, "the currents do not balance")
+        return
+    figures = passed(outcome)
+    assert figures["inp_v"] == pytest.approx(0.6 + shift, abs=1e-6)
+    assert figures["in_cm_shift_mv"] == pytest.approx(shift * 1e3, abs=1e-5)
+    assert figures["balance_pa"] == pytest.approx(0.3, rel=0.01)
+
+
+# 9 fA and 11 fA on 20.5 uV, where 1 % of the gate current is below the 10 fA floor
+@pytest.mark.parametrize("amplitude, passes", [(9e-15, True), (11e-15, False)])
+def test_servo_balance_either_side_of_the_floor(tmp_path, amplitude, passes):
+    gate, chain = settled_case(20.5e-6, amplitude)
+    outcome = balance_run(tmp_path, gate, chain, amplitude)
+    if not passes:
+        assert_failed(tmp_path, outcome, "the currents do not balance")
+        return
+    figures = passed(outcome)
+    assert figures["inp_v"] == pytest.approx(0.6000205, abs=1e-6)
+    assert figures["in_cm_shift_mv"] == pytest.approx(0.0205, abs=1e-5)
+    assert figures["balance_pa"] == pytest.approx(amplitude * 1e12, rel=0.01)
+
+
+# 0.3 pA on each input, with 50 pA from the servo into an input and out of it
+# through its gates, passes on an input that carries the 50 pA (0.5 pA allowed)
+# and fails on one that carries only the 12.6 pA of its gates (0.126 pA allowed).
+@pytest.mark.parametrize("carriers, passes", [(("inp",), False), (("inn",), False), (("inp", "inn"), True)])
+def test_servo_balance_against_the_current_of_each_input(tmp_path, carriers, passes):
+    amplitude = 0.3e-12
+    gate, chain = settled_case(20.5e-6, amplitude)
+    drains = [f"idrain{net} {net} 0 50p" for net in carriers]
+    sources = [f"isource{net} 0 {net} 50p" for net in carriers]
+    outcome = balance_run(tmp_path, gate, chain, amplitude, *drains, servo_lines=sources)
+    if not passes:
+        assert_failed(tmp_path, outcome, "the currents do not balance")
+        return
+    assert passed(outcome)["balance_pa"] == pytest.approx(0.3, rel=0.01)
+
+
+# the servo's current into inp with both inputs 50 mV below and 50 mV above VCM
+@pytest.mark.parametrize("gate, servo_lines, up, down", [
+    (None, ("bservop 0 inp i = 100n * (v(vcm) - v(inp))", "bservon 0 inn i = 100n * (v(vcm) - v(inn))"), 5.0, -5.0),
+    ("2n", ("bservop inp 0 i = 2n + 20n * (v(inp) - v(vcm))", "bservon inn 0 i = 2n + 20n * (v(inn) - v(vcm))"),
+     -1.0, -3.0),
+    ("-2n", ("bservop 0 inp i = 2n - 20n * (v(inp) - v(vcm))", "bservon 0 inn i = 2n - 20n * (v(inn) - v(vcm))"),
+     3.0, 1.0),
+])
+def test_servo_pull_up_and_down(tmp_path, gate, servo_lines, up, down):
+    gates = () if gate is None else (f"igatep 0 inp {gate}", f"igaten 0 inn {gate}")
+    figures = passed(servo_run(tmp_path, quad(*gates), servo(*servo_lines)))
+    assert figures["servo_up_na"] == pytest.approx(up, rel=1e-4)
+    assert figures["servo_down_na"] == pytest.approx(down, rel=1e-4)
+    assert figures["in_cm_shift_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+# a servo that reads its reference from vcm, which the bench holds at 0.6 V
+def test_servo_reference_port(tmp_path):
+    lines = ("bservop 0 inp i = 1n * (v(vcm) - 0.605)", "bservon 0 inn i = 1n * (v(vcm) - 0.605)")
+    figures = passed(servo_run(tmp_path, quad(), servo(*lines)))
+    assert figures["servo_p_pa"] == pytest.approx(-5.0, abs=1e-3)
+    assert figures["inp_v"] == pytest.approx(0.595, abs=2e-5)
+
+
 # rb_dc_replica
 
 def rb_run(folder, rb_text):
@@ -185,8 +264,7 @@ def test_rb_no_conductance(tmp_path):
 # Each input floats on C0, Cpar and CFB (4.55 pF) with 1 GOhm of chain and
 # 1 GOhm of servo to AC ground, and the two inputs are independent.
 def test_noise_at_the_inputs(tmp_path):
-    cells = {"rfc_quad": quad(), "cvc_rb": pseudores(),
-             "in_servo": servo("rleakp inp outn 1g", "rleakn inn outp 1g")}
+    cells = {"rfc_quad": quad(), "cvc_rb": pseudores(), "in_servo": servo("rleakp inp outn 1g", "rleakn inn outp 1g")}
     figures = passed(simulate(tmp_path, STUDY / "servo_noise.sp", cells, ("vn_in_nv",)))
     conductance = 2e-9
     current = math.sqrt(4 * BOLTZMANN * (27 + KELVIN) * conductance)
@@ -203,15 +281,15 @@ def test_noise_without_operating_point(tmp_path):
 
 # servo_step
 
-def step_run(folder, rb_text, servo_text):
-    cells = {"rfc_quad": quad(), "cvc_rb": rb_text, "in_servo": servo_text}
+def step_run(folder, rb_text, servo_lines):
+    cells = {"rfc_quad": quad(), "cvc_rb": rb_text, "in_servo": servo(*servo_lines)}
     return simulate(folder, STUDY / "servo_step.sp", cells, ("step_mv", "overshoot_pct"))
 
 
 # 10 pA into 1 GOhm of chain and 1 GOhm of servo on 4.55 pF rises as one time constant
 # of 2.275 ms, 4.94 mV at 10 ms, without overshoot.
 def test_step_of_a_resistor(tmp_path):
-    figures = passed(step_run(tmp_path, pseudores(), servo("rleakp inp outn 1g", "rleakn inn outp 1g")))
+    figures = passed(step_run(tmp_path, pseudores(), ("rleakp inp outn 1g", "rleakn inn outp 1g")))
     time_constant = 0.5e9 * 4.55e-12
     assert figures["step_mv"] == pytest.approx(5.0 * (1 - math.exp(-(10e-3 - 1e-6) / time_constant)), rel=0.01)
     assert figures["overshoot_pct"] == pytest.approx(0.0, abs=0.01)
@@ -219,22 +297,24 @@ def test_step_of_a_resistor(tmp_path):
 
 # with 1e15 Ohm the 10 pA ramps the inputs at 2.2 V/s to the end of the run
 def test_step_still_moving(tmp_path):
-    outcome = step_run(tmp_path, pseudores("1e15", "1e15"), servo("rleakp inp outn 1e15", "rleakn inn outp 1e15"))
+    outcome = step_run(tmp_path, pseudores("1e15", "1e15"), ("rleakp inp outn 1e15", "rleakn inn outp 1e15"))
     assert_failed(tmp_path, outcome, "not settled at 10 ms")
 
 
 # a servo that answers the step by pulling the inputs down
 def test_step_the_wrong_way(tmp_path):
     pull = ("bpullp inp 0 i = 40p * (time > 1u)", "bpulln inn 0 i = 40p * (time > 1u)")
-    outcome = step_run(tmp_path, pseudores(), servo(*pull))
+    outcome = step_run(tmp_path, pseudores(), pull)
     assert_failed(tmp_path, outcome, "does not rise")
 
 
 # Each input's current follows the other input: x = 20 mV + 0.9 y and y = -0.9 x,
 # so inp settles 11.05 mV above VCM. Ten passes of each search with 5 mV counted
-# as settled stop about 1 mV short of it.
-@pytest.mark.xfail(strict=True, reason="sugrid:miss:in_cm_servo_settling in_cm_servo accepts a common mode "
-                                       "about 1 mV short of the solution when the inputs are coupled this strongly")
+# as settled, and two fine passes, stop short of it. The last fine difference
+# pass then moves the common-mode root by more than the 20 uV that the last
+# common-mode sweeps span, so they find no crossing and fail the run.
+@pytest.mark.xfail(strict=True, reason="sugrid:miss:in_cm_servo_settling in_cm_servo stops short of the solution "
+                                       "when the inputs are coupled this strongly, and its last sweeps find no crossing")
 def test_servo_coupled_inputs(tmp_path):
     coupled = quad("vref ref 0 0.6", "gfirst 0 inp inn ref 0.9n", "gsecond 0 inn inp ref -0.9n", "ifirst 0 inp 20p")
     figures = passed(servo_run(tmp_path, coupled, servo()))

@@ -17,7 +17,7 @@ def quad(*lines):
 
 
 def pseudores(first="1g", second="1g"):
-    return "\n".join([".subckt cvc_rb inp outn inn outp vss", f"rfirst inp outn {first}",
+    return "\n".join([".subckt cvc_rb inp outn inn outp vcm vss", f"rfirst inp outn {first}",
                       f"rsecond inn outp {second}", ".ends cvc_rb", ""])
 
 
@@ -89,6 +89,15 @@ def test_coupled_inputs(tmp_path):
     assert figures["in_dm_shift_mv"] == pytest.approx(8 / 3, abs=0.02)
 
 
+# A well junction of 1 GOhm from inp to vcm, which the bench holds at 0.6 V,
+# halves the shift of 1 pA.
+def test_reference_port(tmp_path):
+    rb = pseudores().replace(".ends cvc_rb", "rwellp inp vcm 1g\n.ends cvc_rb")
+    figures = measured(tmp_path, quad("ileak 0 inp 1p"), rb)
+    assert figures["inp_v"] == pytest.approx(0.6005, abs=2e-5)
+    assert figures["in_cm_shift_mv"] == pytest.approx(0.5, abs=0.02)
+
+
 # failed searches
 
 def test_no_crossing_in_range(tmp_path):
@@ -101,7 +110,7 @@ def test_two_settling_points(tmp_path):
 
 
 def test_no_dc_path(tmp_path):
-    rb = "\n".join([".subckt cvc_rb inp outn inn outp vss", "cfirst inp outn 1p", "csecond inn outp 1p",
+    rb = "\n".join([".subckt cvc_rb inp outn inn outp vcm vss", "cfirst inp outn 1p", "csecond inn outp 1p",
                     ".ends cvc_rb", ""])
     assert_failed(tmp_path, quad(), rb, "0 stable crossings")
 

@@ -1,4 +1,5 @@
 import json
+import shutil
 
 import klayout.db as db
 import pytest
@@ -9,6 +10,7 @@ from test_layout import METAL_TEXT, labels
 from test_netlist import check_netlist
 
 from sugrid import build, cli, netlist, prims, sizing
+from sugrid.check import cell
 
 LOW, HIGH = prims.LENGTH_RANGE
 NWELL = (31, 0)
@@ -33,7 +35,7 @@ def walk(sizes, chain):
             assert after["s"] == before["d"], name
         for segment in segments:
             assert segment["g"] == drain, f"{segment['name']} is not diode-connected"
-            assert segment["b"] == net, f"{segment['name']} has its bulk off its source"
+            assert segment["b"] == chain["well"], f"{segment['name']} has its bulk off its chain's well"
         net = drain
     assert net == chain["end"]
 
@@ -103,7 +105,7 @@ def test_big_device_becomes_two_segments_on_one_gate():
         first, second = groups[name]
         assert (first["w"], first["l"]) == (second["w"], second["l"]) == (5.0, 10.0)
         assert first["g"] == second["g"] == second["d"]
-        assert first["b"] == second["b"] == first["s"]
+        assert first["b"] == second["b"] == "b"
         assert second["s"] == first["d"]
     for name in set(groups) - set(big):
         (entry,) = groups[name]
@@ -139,26 +141,29 @@ def test_chains_are_anti_parallel():
     assert (sizes["centroid"], sizes["ring"]) == ([], "vss")
 
 
-def test_every_device_has_its_own_bulk():
+def test_every_chain_well_is_on_vcm():
     sizes = sizing.cvc_rb()
-    bulks = {}
-    for entry in sizes["devices"]:
-        bulks.setdefault(entry["b"], set()).add(entry["device"])
-    assert all(len(devices) == 1 for devices in bulks.values())
+    assert {entry["b"] for entry in sizes["devices"]} == {"vcm"}
+    assert {chain["well"] for chain in sizes["chains"]} == {"vcm"}
+
+
+def test_prim_wells_on_the_second_end():
+    sizes = prims.pseudores("pseudores", (5.0, 20.0), (0.25, 0.25), 4)
+    assert {chain["well"] for chain in sizes["chains"]} == {"b"}
 
 
 def test_cvc_rb_sizes():
     sizes = sizing.cvc_rb()
     groups = devices_of(sizes)
 
-    assert sizes["ports"] == ["inp", "outn", "inn", "outp", "vss"]
+    assert sizes["ports"] == ["inp", "outn", "inn", "outp", "vcm", "vss"]
     ends = {(chain["start"], chain["end"]) for chain in sizes["chains"]}
     assert ends == {("inp", "outn"), ("outn", "inp"), ("inn", "outp"), ("outp", "inn")}
     for chain in sizes["chains"]:
         names = chain["devices"]
         assert len(names) == 8 + 2
         for name in (names[0], names[-1]):
-            assert [(entry["w"], entry["l"]) for entry in groups[name]] == [(0.25, 0.5)]
+            assert [(entry["w"], entry["l"]) for entry in groups[name]] == [(0.15, 0.5)]
         for name in names[1:-1]:
             assert [(entry["w"], entry["l"]) for entry in groups[name]] == [(0.5, 10.0)]
         walk(sizes, chain)
@@ -202,12 +207,12 @@ def wells(path):
     ("sizes/cvc_rb.json", "gds/cvc_rb.gds"),
     ("prim/pseudores.json", "prim/pseudores.gds"),
 ])
-def test_one_well_for_each_device(sizes_file, gds_file, built):
+def test_one_well_for_each_chain(sizes_file, gds_file, built):
     sizes = json.loads((built / sizes_file).read_text())
     layout, top, region = wells(built / gds_file)
 
     assert top.name == sizes["cell"]
-    assert region.count() == len(devices_of(sizes))
+    assert region.count() == len(sizes["chains"])
     assert layout.cell(f"{sizes['cell']}_ring") is not None
 
 
@@ -246,7 +251,7 @@ def test_prim_long_end_devices(tmp_path):
     assert lengths == [6.0] * 8 + [10.0] * 2
     check_netlist(sizes, (out / "pseudores.spice").read_text())
     layout, top, region = wells(out / "pseudores.gds")
-    assert region.count() == 6
+    assert region.count() == 2
     assert_ports_on_metal(layout, top, sizes["ports"])
 
 
@@ -271,3 +276,52 @@ def test_gate_pads_clear_of_diffusion(gds_file, built):
     activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0))).merged()
 
     assert poly.separation_check(activ, 70).is_empty()
+
+
+# the shared well of each chain, read from the layout
+
+def chain_results(gds, sizes):
+    sizes_path = gds.parent / "sizes.json"
+    sizes_path.write_text(json.dumps(sizes))
+    return {result.item: result for result in cell.check(gds, sizes_path) if result.item.startswith("chain ")}
+
+
+def test_chain_wells_of_the_built_cell(built):
+    found = chain_results(built / "gds" / "cvc_rb.gds", json.loads((built / "sizes" / "cvc_rb.json").read_text()))
+    assert sorted(found) == ["chain NA", "chain NB", "chain PA", "chain PB"]
+    assert all(result.passed for result in found.values()), [result.line() for result in found.values()]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda chain: chain.update(well="outn"), "is on vcm, but the sizes file asks outn"),
+    (lambda chain: chain.pop("well"), "gives no well net for chain PA"),
+])
+def test_chain_well_against_a_changed_sizes_file(built, tmp_path, change, message):
+    shutil.copy(built / "gds" / "cvc_rb.gds", tmp_path / "cvc_rb.gds")
+    sizes = json.loads((built / "sizes" / "cvc_rb.json").read_text())
+    change(next(chain for chain in sizes["chains"] if chain["name"] == "PA"))
+    found = chain_results(tmp_path / "cvc_rb.gds", sizes)
+    assert not found["chain PA"].passed
+    assert message in found["chain PA"].detail
+    assert found["chain PB"].passed
+
+
+# A cut across the well of chain PA between two of its devices leaves two wells,
+# each still tapped on vcm, so only the chain check can see it.
+def test_chain_well_cut_in_two(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "cvc_rb.gds"))
+    chain_cell = layout.cell("cvc_rb_PA")
+    nwell = layout.layer(*NWELL)
+    region = db.Region(chain_cell.shapes(nwell))
+    box = region.bbox()
+    middle = box.center().x
+    cut = db.Box(middle - 300, box.bottom - 10, middle + 300, box.top + 10)
+    chain_cell.shapes(nwell).clear()
+    chain_cell.shapes(nwell).insert(region - db.Region(cut))
+    layout.write(str(tmp_path / "cvc_rb.gds"))
+
+    found = chain_results(tmp_path / "cvc_rb.gds", json.loads((built / "sizes" / "cvc_rb.json").read_text()))
+    assert not found["chain PA"].passed
+    assert "lie in 2 NWells" in found["chain PA"].detail
+    assert found["chain PB"].passed

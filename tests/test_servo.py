@@ -13,7 +13,7 @@ from sugrid.check import cell, extract, placement
 from sugrid.layout import servo as servo_layout
 from sugrid.sim import corners, deck, ngspice
 
-CANDIDATE = ROOT / "benches" / "input_leakage" / "in_servo.spice"
+CANDIDATE = ROOT / "benches" / "input_leakage" / "in_servo_attempt5.spice"
 
 
 def devices_of(text, cell="in_servo"):
@@ -82,20 +82,23 @@ def test_matched_pairs_side_by_side():
         assert by_name[first]["s"] == by_name[second]["s"]
 
 
-# the comparison itself: a device dropped, one added, one net moved and one size changed
+# the comparison itself: a device dropped or added, a net moved, a size changed, a type turned round
 def edited(text, old, new):
     assert old in text
     return text.replace(old, new, 1)
 
 
 COMPARISON_FAULTS = {
-    "device dropped": lambda text: edited(text, "xsinkn sinkn ctl inn inn sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1\n", ""),
-    "device added": lambda text: edited(text, ".ends", "xextra ctl ctl vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1\n.ends"),
-    "bulk moved": lambda text: edited(text, "xsinkp sinkp ctl inp inp", "xsinkp sinkp ctl inp vdd"),
-    "length changed": lambda text: edited(text, "xsourcep inp pbias vdd vdd sg13_lv_pmos w=0.15u l=10u",
-                                          "xsourcep inp pbias vdd vdd sg13_lv_pmos w=0.15u l=9.99u"),
-    "type changed": lambda text: edited(text, "xrefp mirror outp tailb vss sg13_lv_nmos",
-                                        "xrefp mirror outp tailb vss sg13_lv_pmos"),
+    "device dropped": lambda text: edited(text, "xsinkn sinkn ctldown inn vcm sg13_lv_pmos w=0.3u l=10u ng=1 m=1\n", ""),
+    "device added": lambda text: edited(text, ".ends", "xextra ctlup ctlup vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1\n.ends"),
+    "bulk moved": lambda text: edited(text, "xsinkp sinkp ctldown inp vcm", "xsinkp sinkp ctldown inp inp"),
+    "gate moved": lambda text: edited(text, "xdiffn inn outn difftail", "xdiffn inn outp difftail"),
+    "length changed": lambda text: edited(text, "xdifftail difftail pbias vdd vdd sg13_lv_pmos w=0.15u l=10u",
+                                          "xdifftail difftail pbias vdd vdd sg13_lv_pmos w=0.15u l=9.99u"),
+    "fingers changed": lambda text: edited(text, "xrefdown ctlrise vcm taildown vss sg13_lv_nmos w=2u l=2u ng=2",
+                                           "xrefdown ctlrise vcm taildown vss sg13_lv_nmos w=2u l=2u ng=1"),
+    "type changed": lambda text: edited(text, "xrefup ctlfall vcm tailup vss sg13_lv_nmos",
+                                        "xrefup ctlfall vcm tailup vss sg13_lv_pmos"),
 }
 
 
@@ -117,8 +120,12 @@ def garbled(change):
     return garble
 
 
-def drop(key):
-    return garbled(lambda sizes: sizes["devices"][3].pop(key))
+def named(sizes, name):
+    return next(entry for entry in sizes["devices"] if entry["name"] == name)
+
+
+def drop(key, name="MSENSEDOWNP"):
+    return garbled(lambda sizes: named(sizes, name).pop(key))
 
 
 def setting(key, value, device=None):
@@ -131,14 +138,14 @@ def setting(key, value, device=None):
 
 GARBLED = {
     "truncated": (lambda sizes: json.dumps(sizes)[:900], "not JSON|Expecting|Unterminated"),
-    "device without bulk": (drop("b"), "MSENSEP has no b"),
-    "device without type": (drop("mos"), "MSENSEP has no mos"),
+    "device without bulk": (drop("b"), "MSENSEDOWNP has no b"),
+    "device without type": (drop("mos"), "MSENSEDOWNP has no mos"),
     "unknown device type": (setting("mos", "bjt", 2), "unknown device type 'bjt'"),
     "width as text": (setting("w", "2u", 3), "gives w as no number"),
     "finger narrower than the kit's": (setting("w", 0.14, 9), "narrower than 0.15 um"),
     "length past the model": (setting("l", 10.01, 14), "outside the kit model's range"),
     "order short of a device": (garbled(lambda sizes: sizes["order"].pop()), "\"order\" must name every device"),
-    "pair apart": (setting("pairs", [["MSENSEP", "MSENSEN"]]), "is not side by side"),
+    "pair apart": (setting("pairs", [["MSENSEDOWNP", "MSENSEDOWNN"]]), "is not side by side"),
     "port on no device": (garbled(lambda sizes: sizes["ports"].append("vcas")), r"ports \['vcas'\] are on no device"),
     "empty bulk": (setting("b", "", 0), "needs a name for b"),
     "wrong kit": (setting("kit", "nokit"), "unknown kit 'nokit'"),
@@ -162,12 +169,12 @@ def test_garbled_sizes_file_writes_no_netlist(case, tmp_path):
 
 def test_garbled_sizes_file_writes_no_layout(tmp_path):
     sizes = sizing.in_servo()
-    sizes["devices"][3].pop("b")
+    named(sizes, "MSENSEDOWNP").pop("b")
     sizes_path = tmp_path / "in_servo.json"
     sizes_path.write_text(json.dumps(sizes))
     gds = tmp_path / "out" / "in_servo.gds"
 
-    with pytest.raises(build.BuildError, match="MSENSEP has no b"):
+    with pytest.raises(build.BuildError, match="MSENSEDOWNP has no b"):
         build.layout(sizes_path, gds)
     assert not gds.exists()
 
@@ -180,10 +187,10 @@ def test_layout_check_passes(built):
         entry["name"] for entry in sizing.in_servo()["devices"]}
 
 
-@pytest.mark.parametrize("device, asked", [("MSINKP", "nmos"), ("MSENSEP", "pmos")])
+@pytest.mark.parametrize("device, asked", [("MSINKP", "nmos"), ("MSENSEDOWNP", "pmos")])
 def test_layout_check_finds_a_device_of_the_other_type(built, tmp_path, device, asked):
     sizes = json.loads((built / "sizes" / "in_servo.json").read_text())
-    next(entry for entry in sizes["devices"] if entry["name"] == device)["mos"] = asked
+    named(sizes, device)["mos"] = asked
     sizes_path = tmp_path / "in_servo.json"
     sizes_path.write_text(json.dumps(sizes))
 
@@ -228,11 +235,16 @@ def test_sense_pairs_drawn_in_one_orientation(built):
     def name(net):
         return net.label or matcher.bindings[net.key]
 
-    ends = {unit.device: tuple(name(net) for net in unit.nets["ends"]) for unit in units}
+    # each finger of a two-finger device is a unit of its own, and every one must face the same way
+    ends = collections.defaultdict(list)
+    for unit in units:
+        ends[unit.device].append(tuple(name(net) for net in unit.nets["ends"]))
     by_name = {entry["name"]: entry for entry in sizes["devices"]}
-    assert sizes["pairs"] == [["MSENSEP", "MREFN"], ["MREFP", "MSENSEN"]]
+    assert sizes["pairs"] == [["MSENSEDOWNP", "MREFDOWN"], ["MREFUP", "MSENSEUPN"]]
     for pair in sizes["pairs"]:
-        assert [ends[device] for device in pair] == [(by_name[device]["s"], by_name[device]["d"]) for device in pair]
+        for device in pair:
+            entry = by_name[device]
+            assert ends[device] == [(entry["s"], entry["d"])] * entry["fingers"]
 
 
 # rows of the tracks: a quiet net keeps the next row clear over its span, and only there
@@ -278,7 +290,7 @@ def test_built_inputs_have_no_track_beside_them(built):
 
 def test_layout_check_finds_a_bulk_on_another_net(built, tmp_path):
     sizes = json.loads((built / "sizes" / "in_servo.json").read_text())
-    next(entry for entry in sizes["devices"] if entry["name"] == "MSINKP")["b"] = "vdd"
+    named(sizes, "MSINKP")["b"] = "vdd"
     sizes_path = tmp_path / "in_servo.json"
     sizes_path.write_text(json.dumps(sizes))
 

@@ -107,12 +107,14 @@ def chosen(name, mismatch=False):
 
 def test_sections_of_a_best_case_corner():
     assert chosen("ff_hot_high") == {"cornerMOSlv.lib": "mos_ff", "cornerMOShv.lib": "mos_ff", "cornerHBT.lib": "hbt_bcs",
-                                     "cornerRES.lib": "res_bcs", "cornerCAP.lib": "cap_bcs"}
+                                     "cornerRES.lib": "res_bcs", "cornerCAP.lib": "cap_bcs",
+                                     "cornerDIO.lib": "dio_ff"}
 
 
 def test_sections_of_a_worst_case_corner():
     assert chosen("ss_cold_low") == {"cornerMOSlv.lib": "mos_ss", "cornerMOShv.lib": "mos_ss", "cornerHBT.lib": "hbt_wcs",
-                                     "cornerRES.lib": "res_wcs", "cornerCAP.lib": "cap_wcs"}
+                                     "cornerRES.lib": "res_wcs", "cornerCAP.lib": "cap_wcs",
+                                     "cornerDIO.lib": "dio_ss"}
 
 
 def test_sections_of_the_passives_against_the_transistors():
@@ -123,12 +125,14 @@ def test_sections_of_the_passives_against_the_transistors():
 
 def test_typical_corner_and_mismatch_sections():
     assert chosen("tt") == {"cornerMOSlv.lib": "mos_tt", "cornerMOShv.lib": "mos_tt", "cornerHBT.lib": "hbt_typ",
-                            "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ"}
+                            "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ",
+                            "cornerDIO.lib": "dio_tt"}
     assert chosen("ss_cold_low", mismatch=True) == {"cornerMOSlv.lib": "mos_ss_mismatch",
                                                     "cornerMOShv.lib": "mos_ss_mismatch",
                                                     "cornerHBT.lib": "hbt_wcs_mismatch",
                                                     "cornerRES.lib": "res_wcs_mismatch",
-                                                    "cornerCAP.lib": "cap_wcs_mismatch"}
+                                                    "cornerCAP.lib": "cap_wcs_mismatch",
+                                                    "cornerDIO.lib": "dio_ss"}
 
 
 def test_thick_oxide_device_runs(tmp_path):
@@ -171,7 +175,7 @@ def test_deck_takes_the_corner(tmp_path):
 
 
 def test_cell_included_by_the_bench_is_left_to_it(tmp_path):
-    (tmp_path / "stand_in.spice").write_text(".subckt cvc_rb inp outn inn outp vss\n"
+    (tmp_path / "stand_in.spice").write_text(".subckt cvc_rb inp outn inn outp vcm vss\n"
                                              "rfirst inp outn 2g\nrsecond inn outp 2g\n.ends cvc_rb\n")
     body = RB_DC.read_text().split("\n", 1)[1].replace("xdut", ".include stand_in.spice\nxdut", 1)
     path = bench(tmp_path, "rb_stand_in", body)
@@ -436,7 +440,7 @@ def test_command_fails_when_a_run_fails(tmp_path, capsys):
 
 def test_given_netlist_takes_the_place_of_the_cell(tmp_path):
     stand_in = tmp_path / "cvc_rb.spice"
-    stand_in.write_text(".subckt cvc_rb inp outn inn outp vss\nrfirst inp outn 2g\nrsecond inn outp 3g\n.ends cvc_rb\n")
+    stand_in.write_text(".subckt cvc_rb inp outn inn outp vcm vss\nrfirst inp outn 2g\nrsecond inn outp 3g\n.ends cvc_rb\n")
     runs, limits = sweep(RB_DC, "ff_hot_high", netlists=[stand_in], spice=tmp_path / "none", limits_path=LOCKED,
                          out=tmp_path / "runs", jobs=1)
     run = only(runs)

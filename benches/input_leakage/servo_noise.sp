@@ -3,6 +3,7 @@ servo_noise: noise at the inputs of the quad, the pseudo-resistors and the commo
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+vvcm vcm 0 0.6
 
 * outputs at VCM, the AC ground of each CFB and Rb
 voutn outn 0 0.6
@@ -34,8 +35,8 @@ emirror3 mirror3 0 replica 0 1
 emirror4 mirror4 0 replica 0 1
 
 xquad inp inn a b mirror3 mirror4 tail vss rfc_quad
-xrb inp outn inn outp vss cvc_rb
-xservo inp inn outn outp nbias pbias vdd vss in_servo
+xrb inp outn inn outp vcm vss cvc_rb
+xservo inp inn outn outp vcm nbias pbias vdd vss in_servo
 
 * servo bias currents from the bias generator
 ibiasn vdd nbias 20n

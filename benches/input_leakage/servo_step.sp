@@ -7,6 +7,7 @@ vss vss 0 0
 * outputs at VCM, the AC ground of each CFB and Rb
 voutn outn 0 0.6
 voutp outp 0 0.6
+vvcm vcm 0 0.6
 
 * rotor, driven in antiphase for the input-referred gain
 vrotorp rotorp 0 dc 0 ac 0.5
@@ -34,8 +35,8 @@ emirror3 mirror3 0 replica 0 1
 emirror4 mirror4 0 replica 0 1
 
 xquad inp inn a b mirror3 mirror4 tail vss rfc_quad
-xrb inp outn inn outp vss cvc_rb
-xservo inp inn outn outp nbias pbias vdd vss in_servo
+xrb inp outn inn outp vcm vss cvc_rb
+xservo inp inn outn outp vcm nbias pbias vdd vss in_servo
 
 * 10 pA more into each input from 1 us on
 istepp 0 inp pwl(0 0 1u 0 1.001u 10p)
@@ -45,7 +46,7 @@ istepn 0 inn pwl(0 0 1u 0 1.001u 10p)
 ibiasn vdd nbias 20n
 ibiasp pbias 0 1n
 
-.nodeset v(ref)=0.5 v(tail)=0.3 v(replica)=0.55 v(inp)=0.6 v(inn)=0.6
+.nodeset v(ref)=0.5 v(tail)=0.3 v(replica)=0.55 v(inp)=0.6 v(inn)=0.6 v(pbias)=0.8
 
 .control
 set num_threads=1

@@ -108,3 +108,40 @@ def device(name, owned, asked, bodies, bindings, result):
     else:
         result("bulk", name, False,
                f"{count} in {places} on {_describe(net, bindings)}, but the sizes file asks {asked}")
+
+
+def chains(extraction, sizes, units, result):
+    """One result for each chain of a pseudo-resistor: all its devices in one NWell, on the chain's well net."""
+    bodies = Bodies(extraction)
+    owners = {}
+    for unit in units:
+        if unit.device is not None:
+            owners.setdefault(unit.device, []).append(unit)
+    segments = {}
+    for entry in sizes["devices"]:
+        segments.setdefault(entry.get("device", entry["name"]), []).append(entry["name"])
+
+    for chain in sizes["chains"]:
+        name = chain.get("name", "?")
+        asked = chain.get("well")
+        if not isinstance(asked, str) or not asked:
+            result("bulk", f"chain {name}", False, f"the sizes file gives no well net for chain {name}")
+            continue
+        owned = [unit for device in chain.get("devices", []) for segment in segments.get(device, [])
+                 for unit in owners.get(segment, [])]
+        if not owned:
+            result("bulk", f"chain {name}", False, f"no units of chain {name} are mapped, so its well is not read")
+            continue
+        found, problems = bodies.of(owned)
+        wells = [(where, net) for where, net in found if where.startswith("NWell")]
+        if problems:
+            result("bulk", f"chain {name}", False, "; ".join(problems))
+        elif len(wells) != 1:
+            result("bulk", f"chain {name}", False,
+                   f"the devices of chain {name} lie in {len(wells)} NWells, where they must share one")
+        elif wells[0][1].label != asked:
+            result("bulk", f"chain {name}", False,
+                   f"the NWell of chain {name} is on {wells[0][1].label or 'an unlabelled net'}, "
+                   f"but the sizes file asks {asked}")
+        else:
+            result("bulk", f"chain {name}", True, f"{len(owned)} units in one NWell on {asked}, as asked")

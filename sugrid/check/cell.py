@@ -210,6 +210,8 @@ def _check_layout(layout, sizes, results):
     bindings = placement_checks(extraction, sizes, family, units, result)
     if family == "mos":
         bulk.check(extraction, sizes, units, bindings, result)
+    if sizes.get("kind") == "pseudores":
+        bulk.chains(extraction, sizes, units, result)
 
     if sizes["ring"] is None:
         result("ring", "none", True, "the sizes file asks for no ring")
@@ -246,8 +248,12 @@ def placement_checks(extraction, sizes, family, units, result):
         result("map", unit.where(dbu), False, f"{placement.describe(unit, family)} {fits}")
     for name, keys in splits.items():
         result("map", name, False, f"net {name} is drawn as {len(keys)} separate nets")
-    if not problems and not splits:
-        result("map", "-", True, f"{len(active)} units mapped to {len({unit.device for unit in active})} devices by their nets")
+    counts = placement.unit_counts(devices, active, problems)
+    for name, drawn, asked in counts:
+        result("map", name, False, f"unit count of {name}: {drawn} drawn, {asked} asked by the sizes file")
+    if not problems and not splits and not counts:
+        result("map", "-", True, f"{len(active)} units mapped to {len({unit.device for unit in active})} devices "
+               "by their nets, each with the units the sizes file asks")
 
     # order
     drawn_rows = placement.rows(units)

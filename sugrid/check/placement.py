@@ -44,6 +44,7 @@ class Matcher:
         nets = {entry.get(role) for entry in devices for role in roles(family)}
         self.internal = {net for net in nets if net is not None} - set(ports)
         self.bindings = {}
+        self.by_name = {entry["name"]: entry for entry in devices}
 
     def fits(self, found, wanted):
         if found is None or wanted is None:
@@ -53,6 +54,15 @@ class Matcher:
         if found.key in self.bindings:
             return self.bindings[found.key] == wanted
         return wanted in self.internal
+
+    def sized(self, unit, entry):
+        """False only where both the unit and the entry give a size and the two differ, so that devices
+        on the same nets are told apart by their size."""
+        wanted = expected_size(entry, self.family)
+        size = getattr(unit, "size", None)
+        if wanted is None or not size or "w" not in size or "l" not in size:
+            return True
+        return size_error(unit, wanted) <= SIZE_TOLERANCE
 
     def orientations(self, unit, entry):
         """Each way the unit's nets fit the entry, as a list of (net, name) pairs."""
@@ -84,7 +94,7 @@ class Matcher:
         A device takes no more units than its finger or unit count (one where the sizes file gives
         neither), so a chain of like devices on unlabelled nets is resolved from its labelled end inwards.
         """
-        capacity = {entry["name"]: entry.get("fingers", entry.get("units", 1)) for entry in self.devices}
+        capacity = {entry["name"]: asked_units(entry) for entry in self.devices}
         taken = {name: 0 for name in capacity}
         for unit in units:
             unit.device = None
@@ -100,6 +110,12 @@ class Matcher:
                     ways = [] if full else self.orientations(unit, entry)
                     if ways:
                         candidates[entry["name"]] = ways
+                # where the nets leave a choice, the size decides; a unit of no fitting size keeps
+                # its candidates, so that the size step reports it
+                sized = {name: ways for name, ways in candidates.items()
+                         if self.sized(unit, self.by_name[name])}
+                if sized:
+                    candidates = sized
                 device = next(iter(candidates)) if len(candidates) == 1 else None
                 if device != unit.device:
                     unit.device = device
@@ -119,6 +135,32 @@ class Matcher:
             names.setdefault(name, []).append(key)
         splits = {name: keys for name, keys in names.items() if len(keys) > 1}
         return problems, splits
+
+
+def asked_units(entry):
+    """Units the sizes file asks of a device: its fingers or units, one where it gives neither."""
+    return entry.get("fingers", entry.get("units", 1))
+
+
+def unit_counts(devices, units, problems):
+    """(device, drawn, asked) for every device drawn with another number of units than the sizes file asks.
+
+    An unmapped unit that fits one device alone counts for it, so a unit over the device's count is
+    counted too. A device that an unmapped unit fits among others has no count to compare, and the
+    map fails on that unit already.
+    """
+    drawn = {entry["name"]: 0 for entry in devices}
+    undecided = set()
+    for unit in units:
+        if unit.device in drawn:
+            drawn[unit.device] += 1
+    for _, candidates in problems:
+        if len(candidates) == 1:
+            drawn[candidates[0]] += 1
+        else:
+            undecided.update(candidates)
+    return [(entry["name"], drawn[entry["name"]], asked_units(entry)) for entry in devices
+            if entry["name"] not in undecided and drawn[entry["name"]] != asked_units(entry)]
 
 
 def describe(unit, family):

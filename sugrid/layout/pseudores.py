@@ -1,5 +1,6 @@
 import pya
 
+from .. import prims
 from . import device, draw, ring, tech
 
 SEGMENT_GAP = 400
@@ -7,20 +8,24 @@ WELL_GAP = 2000
 ROW_GAP = 2400
 RING_MARGIN = 1200
 WIRE_WIDTH = 300
+LINK_HEIGHT = 300
+LINK_TOP = -700
 TAP_HEIGHT = 300
-TAP_TOP = -700
+TAP_TOP = -1400
 WELL_ENCLOSURE = 310
 IMPLANT_OVERLAP = 180
+WELL_BAR_OFFSET = 700
 
 
 def nm(micron):
     return int(round(micron * 1000))
 
 
-def well(cell, entries, x):
-    """One device at x: its segments in series, one NWell, and a tap on the source below.
+def device_segments(cell, entries, x):
+    """One device at x: its segments in series, an ntap below them and a source link above the tap.
 
-    Returns the device's right well edge, the source tap's Metal1 box and the gate band's Metal1 box.
+    Returns the box that its part of the NWell must cover, the source link's box, the tap's box and
+    the gate band's Metal1 box.
     """
     first_x = x
     strips = []
@@ -43,13 +48,16 @@ def well(cell, entries, x):
     draw.box(cell, tech.PSD, first_x - IMPLANT_OVERLAP, -IMPLANT_OVERLAP - 120, last_x + IMPLANT_OVERLAP,
              top + IMPLANT_OVERLAP + 120)
 
-    # source tap
+    # ntap on the well net, apart from the source
     tap = pya.Box(first_x, TAP_TOP - TAP_HEIGHT, last_x, TAP_TOP)
     draw.box(cell, tech.ACTIV, tap.left, tap.bottom, tap.right, tap.top)
     inset = tech.ACTIV_CONT_ENCLOSURE
     draw.contacts(cell, tap.left + inset, tap.right - inset, tap.center().y)
+
+    # source down to its link
+    link = pya.Box(first_x, LINK_TOP - LINK_HEIGHT, last_x, LINK_TOP)
     source = strips[0][0]
-    draw.box(cell, tech.METAL1, source - strip_half, tap.center().y, source + strip_half, 100)
+    draw.box(cell, tech.METAL1, source - strip_half, link.center().y, source + strip_half, 100)
 
     # gate on drain
     drain = strips[-1][1]
@@ -57,14 +65,18 @@ def well(cell, entries, x):
                    top + device.GATE_CONTACT_BOTTOM + tech.CONT_SIZE + 50)
     draw.box(cell, tech.METAL1, drain - strip_half, 100, drain + strip_half, band.top)
 
-    well_box = pya.Box(first_x - WELL_ENCLOSURE, tap.bottom - WELL_ENCLOSURE,
-                       last_x + WELL_ENCLOSURE, top + WELL_ENCLOSURE)
-    draw.box(cell, tech.NWELL, well_box.left, well_box.bottom, well_box.right, well_box.top)
-    return well_box.right, tap, band
+    cover = pya.Box(first_x - WELL_ENCLOSURE, tap.bottom - WELL_ENCLOSURE, last_x + WELL_ENCLOSURE, top + WELL_ENCLOSURE)
+    return cover, link, tap, band
 
 
 def chain(layout, name, sizes, links):
-    """One chain in a cell of its own, start at the left and end at the right, each end on a Metal1 bar."""
+    """One chain in a cell of its own, start at the left and end at the right, each end on a Metal1 bar.
+
+    Every device lies in one NWell whose taps are joined on a Metal1 bus to the bar of the well net:
+    an end bar, or a bar of its own beyond the start (beyond the end for a mirrored chain, so that
+    it lands beyond the start once placed). Returns the cell, the x of both end bars, the bottom of
+    each, their common top and the well bar as (x, bottom, top), or None where the well is an end.
+    """
     cell = layout.create_cell(name)
     groups = {}
     for entry in sizes["devices"]:
@@ -72,52 +84,91 @@ def chain(layout, name, sizes, links):
     half = WIRE_WIDTH // 2
 
     wires = [0]
-    bands = []
-    taps = []
+    covers, source_links, taps, bands = [], [], [], []
     x = WELL_GAP // 2 + WELL_ENCLOSURE
     for device_name in links["devices"]:
-        right, tap, band = well(cell, groups[device_name], x)
+        cover, link, tap, band = device_segments(cell, groups[device_name], x)
+        covers.append(cover)
+        source_links.append(link)
         taps.append(tap)
         bands.append(band)
-        wires.append(right + WELL_GAP // 2)
-        x = right + WELL_GAP + WELL_ENCLOSURE
+        wires.append(cover.right + WELL_GAP // 2)
+        x = cover.right + WELL_GAP + WELL_ENCLOSURE
 
-    # each drain to the next source, on a wire between the wells
-    bottom = min(tap.bottom for tap in taps)
+    # each drain to the next source, on a wire between the devices
     highest = max(band.top for band in bands)
-    for index, tap in enumerate(taps):
-        draw.box(cell, tech.METAL1, wires[index] - half, tap.bottom, tap.right, tap.top)
+    for index, link in enumerate(source_links):
+        draw.box(cell, tech.METAL1, wires[index] - half, link.bottom, link.right, link.top)
     for index, band in enumerate(bands):
         draw.box(cell, tech.METAL1, band.left, band.bottom, wires[index + 1] + half, band.top)
     for index in range(1, len(wires) - 1):
-        draw.box(cell, tech.METAL1, wires[index] - half, taps[index].bottom, wires[index] + half, bands[index - 1].top)
+        draw.box(cell, tech.METAL1, wires[index] - half, source_links[index].bottom,
+                 wires[index] + half, bands[index - 1].top)
 
-    # end bars
+    # one well, its taps on a bus to the bar of the well net
+    bus_bottom = min(tap.bottom for tap in taps)
+    bus_top = max(tap.top for tap in taps)
+    if links["well"] == links["start"]:
+        well_x = wires[0]
+    elif links["well"] == links["end"]:
+        well_x = wires[-1]
+    elif links["mirrored"]:
+        well_x = wires[-1] + WELL_BAR_OFFSET
+    else:
+        well_x = wires[0] - WELL_BAR_OFFSET
+    if well_x in (wires[0], wires[-1]):
+        draw.box(cell, tech.METAL1, min(well_x - half, taps[0].left), bus_bottom,
+                 max(well_x + half, taps[-1].right), bus_top)
+    else:
+        # on Metal2 past the end bar, whose column joins the rows on Metal1
+        draw.box(cell, tech.METAL1, taps[0].left, bus_bottom, taps[-1].right, bus_top)
+        near = taps[0].left + half if well_x < wires[0] else taps[-1].right - half
+        middle = (bus_bottom + bus_top) // 2
+        draw.via1(cell, near, middle)
+        draw.via1(cell, well_x, middle)
+        draw.box(cell, tech.METAL2, min(near, well_x) - half, bus_bottom, max(near, well_x) + half, bus_top)
+        draw.box(cell, tech.METAL1, well_x - half, bus_bottom, well_x + half, bus_top)
+    draw.box(cell, tech.NWELL, covers[0].left, min(cover.bottom for cover in covers),
+             covers[-1].right, max(cover.top for cover in covers))
+
+    # end bars, above the bus unless on the well net
+    link_bottom = min(link.bottom for link in source_links)
+    bottoms = []
     for wire in (wires[0], wires[-1]):
+        bottom = bus_bottom if wire == well_x else link_bottom
         draw.box(cell, tech.METAL1, wire - half, bottom, wire + half, highest)
-    return cell, wires[0], wires[-1], bottom, highest
+        bottoms.append(bottom)
+    well_bar = None if well_x in (wires[0], wires[-1]) else (well_x, bus_bottom, bus_top)
+    return cell, wires[0], wires[-1], bottoms, highest, well_bar
 
 
 def build(layout, sizes):
     """Every chain as a row, top row first; the chain drawn end to start is mirrored, so each
     resistor's two rows share a Metal1 bar on each side."""
+    prims.check_chain_entries(sizes)
     top = layout.create_cell(sizes["cell"])
     half = WIRE_WIDTH // 2
     bars = {}
     y = 0
     for links in sizes["chains"]:
-        cell, left, right, bottom, highest = chain(layout, f"{sizes['cell']}_{links['name']}", sizes, links)
-        offset = y - highest
+        cell, left, right, bottoms, highest, well_bar = chain(layout, f"{sizes['cell']}_{links['name']}", sizes, links)
+        extent = cell.bbox()
+        offset = y - extent.top
         if links["mirrored"]:
             placement = pya.Trans(2, True, left + right, offset)
-            nets = (links["end"], links["start"])
+            ends = zip((links["end"], links["start"]), (left, right), bottoms[::-1])
         else:
             placement = pya.Trans(0, False, 0, offset)
-            nets = (links["start"], links["end"])
+            ends = zip((links["start"], links["end"]), (left, right), bottoms)
         top.insert(pya.CellInstArray(cell.cell_index(), placement))
-        for net, bar_x in zip(nets, (left, right)):
+        for net, bar_x, bottom in ends:
             bars.setdefault(net, []).append((bar_x, bottom + offset, highest + offset))
-        y = bottom + offset - ROW_GAP
+        if well_bar is not None:
+            bar_x, low, high = well_bar
+            if links["mirrored"]:
+                bar_x = left + right - bar_x
+            bars.setdefault(links["well"], []).append((bar_x, low + offset, high + offset))
+        y = extent.bottom + offset - ROW_GAP
 
     # bars of one net joined down their column
     columns = {}

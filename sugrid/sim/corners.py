@@ -14,8 +14,11 @@ LIBRARIES = {
     "hbt": "cornerHBT.lib",
     "res": "cornerRES.lib",
     "cap": "cornerCAP.lib",
+    "dio": "cornerDIO.lib",
 }
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+# the diode file has tt, ss and ff only and no mismatch sections
+DIODES = {"ss": "dio_ss", "ff": "dio_ff"}
 SPREADS = ("typ", "bcs", "wcs")
 
 
@@ -75,6 +78,7 @@ def sections(corner, mismatch=False, kit=prims.KIT):
         ("hbt", f"hbt_{corner.hbt}{suffix}"),
         ("res", f"res_{corner.res}{suffix}"),
         ("cap", f"cap_{corner.cap}{suffix}"),
+        ("dio", DIODES.get(corner.process, "dio_tt")),
     ]
     found = []
     for group, section in chosen:

@@ -1,0 +1,340 @@
+import json
+import re
+
+import klayout.db as db
+import pytest
+from conftest import ROOT
+
+from sugrid import cli, wells
+from sugrid.check import extract, layers
+from sugrid.sim import corners, deck, ngspice, sections
+
+BENCHES = ROOT / "benches"
+LOCKED = ROOT / "signoff" / "cvc.limits.toml"
+TT = corners.Corner("tt", "tt", 1.2, 27)
+
+
+# kit diode sections
+
+@pytest.mark.parametrize("name, section", [("ss_hot_low", "dio_ss"), ("ff_cold_high", "dio_ff"), ("tt", "dio_tt"),
+                                           ("sf_cold_low", "dio_tt"), ("fs_hot_high", "dio_tt")])
+def test_diode_section_follows_the_process(name, section):
+    corner = corners.read_corners(LOCKED)[name]
+    for mismatch in (False, True):
+        chosen = {path.name: found for path, found in sections(corner, mismatch)}
+        assert chosen["cornerDIO.lib"] == section
+
+
+def test_missing_diode_section_fails(monkeypatch):
+    monkeypatch.setattr(corners, "DIODES", {"ss": "dio_nokit"})
+    with pytest.raises(corners.SimError, match=r"cornerDIO.lib has no section dio_nokit"):
+        sections(corners.read_corners(LOCKED)["ss_hot_low"])
+
+
+# one ddnwpsub through the deck assembly
+
+def diode_run(folder, temp, gmin="1e-20"):
+    bench = folder / "well.sp"
+    bench.write_text(f"""well: NWell junctions of the review at 0.6 V
+* figures: small_pa big_pa
+vsmall small 0 0.6
+vbig big 0 0.6
+xsmall small 0 ddnwpsub ab=2.25e-12 pb=6e-6
+xbig big 0 ddnwpsub ab=12.84e-12 pb=23.8e-6
+.option gmin={gmin}
+.control
+set num_threads=1
+op
+let small_pa = -1e12 * i(vsmall)
+let big_pa = -1e12 * i(vbig)
+echo small_pa = $&small_pa
+echo big_pa = $&big_pa
+.endc
+.end
+""")
+    corner = corners.Corner("hot", "ss", 1.1, temp)
+    outcome = ngspice.run(folder / "run", deck.assemble(deck.read_bench(bench), corner).text, ("small_pa", "big_pa"),
+                          time_out=120)
+    assert outcome.passed, outcome.failures
+    return outcome.figures
+
+
+# a 1.5 um x 1.5 um well and the 1.2 um x 10.7 um well of a big chain device
+def test_well_currents_of_the_review(tmp_path):
+    figures = diode_run(tmp_path, 125)
+    assert figures["small_pa"] == pytest.approx(24, rel=0.02)
+    assert figures["big_pa"] == pytest.approx(94, rel=0.02)
+
+
+def test_well_currents_at_room_temperature(tmp_path):
+    figures = diode_run(tmp_path, 27)
+    assert figures["small_pa"] == pytest.approx(1e-3, rel=0.05)
+
+
+def test_default_gmin_hides_the_well(tmp_path):
+    figures = diode_run(tmp_path, 27, gmin="1e-12")
+    assert figures["small_pa"] == pytest.approx(2.4, rel=0.01)
+    assert figures["big_pa"] == pytest.approx(2.4, rel=0.01)
+
+
+# sugrid wells on built cells
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells")
+    assert cli.main(["build", "cvc_rb", "in_servo", "--out", str(folder)]) == 0
+    return folder
+
+
+def paths(folder, cell):
+    return {"gds": folder / "gds" / f"{cell}.gds", "sizes": folder / "sizes" / f"{cell}.json",
+            "netlist": folder / "spice" / f"{cell}.spice"}
+
+
+def wells_command(folder, cell, out, **given):
+    chosen = {**paths(folder, cell), **given}
+    return cli.main(["wells", cell, "--gds", str(chosen["gds"]), "--sizes", str(chosen["sizes"]),
+                     "--netlist", str(chosen["netlist"]), "--out", str(out)])
+
+
+def pmos_bulks(sizes):
+    mos = sizes.get("mos")
+    return {entry["name"]: entry["b"] for entry in sizes["devices"] if entry.get("mos", mos) == "pmos"}
+
+
+@pytest.mark.parametrize("cell", ["cvc_rb", "in_servo"])
+def test_every_pmos_in_one_well_on_its_bulk(cells, cell):
+    sizes, found = wells.find(paths(cells, cell)["gds"], paths(cells, cell)["sizes"], cell)
+    bulks = pmos_bulks(sizes)
+    placed = [device for well in found for device in well.devices]
+    assert sorted(placed) == sorted(bulks)
+    for well in found:
+        assert {bulks[device] for device in well.devices} == {well.net}
+
+
+@pytest.mark.parametrize("cell", ["cvc_rb", "in_servo"])
+def test_well_area_is_the_drawn_nwell(cells, cell):
+    _, found = wells.find(paths(cells, cell)["gds"], paths(cells, cell)["sizes"], cell)
+    layout = extract.read(paths(cells, cell)["gds"])
+    layout.top_cell().flatten(True)
+    region = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layers.NWELL))).merged()
+    assert sum(well.area for well in found) == pytest.approx(region.area() * layout.dbu ** 2, rel=1e-9)
+    assert sum(well.perimeter for well in found) == pytest.approx(region.perimeter() * layout.dbu, rel=1e-9)
+
+
+@pytest.mark.parametrize("cell", ["cvc_rb", "in_servo"])
+def test_written_netlist(cells, cell, tmp_path, capsys):
+    out = tmp_path / f"{cell}.spice"
+    assert wells_command(cells, cell, out) == 0
+    printed = capsys.readouterr().out
+    sizes, found = wells.find(paths(cells, cell)["gds"], paths(cells, cell)["sizes"], cell)
+
+    lines = out.read_text().splitlines()
+    assert lines[0].startswith(f"* generated by sugrid wells {cell} from ")
+    added = [line for line in lines if line.startswith(wells.PREFIX)]
+    assert len(added) == len(found)
+
+    # the schematic netlist, with the wells just before the .ends of the cell
+    start = lines.index(added[0]) - 1
+    assert lines[start] == "* NWell junctions to the substrate at their drawn sizes"
+    assert lines[start + len(added) + 1].lower() == ".ends"
+    assert lines[1:start] + lines[start + len(added) + 1:] == paths(cells, cell)["netlist"].read_text().splitlines()
+    for line, well in zip(added, found):
+        name, net, substrate, model, area, perimeter = line.split()
+        assert (net, substrate, model) == (well.net, sizes["ring"], "ddnwpsub")
+        assert float(area.removeprefix("ab=")) == pytest.approx(well.area * 1e-12, rel=1e-5)
+        assert float(perimeter.removeprefix("pb=")) == pytest.approx(well.perimeter * 1e-6, rel=1e-5)
+        assert re.search(rf"^{re.escape(well.net)}\s+{well.area:.3f}\s+{well.perimeter:.3f}\s", printed, re.MULTILINE)
+    assert len(re.findall(r"^\.subckt", out.read_text(), re.MULTILINE | re.IGNORECASE)) == 1
+
+
+# The old cvc_rb has a well on each internal chain node, named as the sizes
+# file and the schematic netlist name it.
+def test_fixture_wells_on_the_chain_nodes():
+    text = (BENCHES / "input_leakage" / "attempt4_cvc_rb_wells.spice").read_text()
+    nets = re.findall(r"^xnwell\d+ (\S+) vss ddnwpsub ", text, re.MULTILINE)
+    assert sorted(nets) == sorted(["inp", "inn", "outn", "outp"] +
+                                  [f"m{side}{index}" for side in ("pa", "pb", "na", "nb") for index in range(1, 10)])
+    for net in nets:
+        assert re.search(rf"^\+ .*\b{net}\b", text, re.MULTILINE)
+
+
+def failed(capsys, code, reason):
+    assert code == 1
+    assert reason in capsys.readouterr().err
+
+
+def test_devices_of_one_well_ask_different_nets(cells, tmp_path, capsys):
+    sizes, found = wells.find(paths(cells, "in_servo")["gds"], paths(cells, "in_servo")["sizes"])
+    shared = next(well for well in found if len(well.devices) > 1)
+    data = json.loads(paths(cells, "in_servo")["sizes"].read_text())
+    next(entry for entry in data["devices"] if entry["name"] == shared.devices[-1])["b"] = "vss"
+    changed = tmp_path / "in_servo.json"
+    changed.write_text(json.dumps(data))
+    failed(capsys, wells_command(cells, "in_servo", tmp_path / "out.spice", sizes=changed),
+           "holds devices that ask different bulk nets")
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_well_without_device_or_tap(cells, tmp_path, capsys):
+    layout = extract.read(paths(cells, "cvc_rb")["gds"])
+    top = layout.top_cell()
+    box = top.bbox()
+    stray_well = db.Box(box.right + 5000, box.bottom, box.right + 7000, box.bottom + 2000)
+    top.shapes(layout.layer(*layers.NWELL)).insert(stray_well)
+    stray = tmp_path / "cvc_rb.gds"
+    layout.write(str(stray))
+    failed(capsys, wells_command(cells, "cvc_rb", tmp_path / "out.spice", gds=stray),
+           "holds no device and not one labelled ntap")
+
+
+# a net of the sizes file that the schematic netlist spells otherwise
+def test_well_net_missing_from_the_netlist(cells, tmp_path, capsys):
+    _, found = wells.find(paths(cells, "in_servo")["gds"], paths(cells, "in_servo")["sizes"])
+    internal = next(well.net for well in found if well.net not in ("inp", "inn", "vdd"))
+    netlist = tmp_path / "in_servo.spice"
+    original = paths(cells, "in_servo")["netlist"].read_text()
+    netlist.write_text(re.sub(rf"\b{internal}\b", f"{internal}_renamed", original))
+    failed(capsys, wells_command(cells, "in_servo", tmp_path / "out.spice", netlist=netlist),
+           f"nets {internal} of the wells are on no terminal or port")
+
+
+@pytest.mark.parametrize("role, text, reason", [
+    ("gds", None, "no such file"),
+    ("gds", "not a layout\n", "not a GDS file"),
+    ("sizes", None, "no such sizes file"),
+    ("sizes", "{\"cell\": ", "not a JSON sizes file"),
+    ("netlist", None, "no such netlist"),
+    ("netlist", ".subckt other a b\n.ends\n", "defines no subcircuit cvc_rb"),
+    ("netlist", ".subckt cvc_rb inp outn inn outp vcm vss\nxa inp outn mpa1 sg13_lv_pmos\n", "has no .ends line"),
+])
+def test_missing_or_garbled_input(cells, tmp_path, capsys, role, text, reason):
+    given = tmp_path / f"input.{role}"
+    if text is not None:
+        given.write_text(text)
+    failed(capsys, wells_command(cells, "cvc_rb", tmp_path / "out.spice", **{role: given}), reason)
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_ring_net_must_be_a_port(cells, tmp_path, capsys):
+    netlist = tmp_path / "cvc_rb.spice"
+    netlist.write_text(paths(cells, "cvc_rb")["netlist"].read_text().replace(" vss \n", " \n", 1))
+    failed(capsys, wells_command(cells, "cvc_rb", tmp_path / "out.spice", netlist=netlist),
+           "ring net vss is no port of subcircuit cvc_rb")
+
+
+def test_sizes_of_another_cell(cells, tmp_path, capsys):
+    failed(capsys, wells_command(cells, "cvc_rb", tmp_path / "out.spice", sizes=paths(cells, "in_servo")["sizes"]),
+           "describes cell in_servo, not cvc_rb")
+
+
+# rb_wells on stand-ins of cvc_rb
+
+def rb_stand_in(first="2g", second="2g", *lines, well=True):
+    lines = [".subckt cvc_rb inp outn inn outp vcm vss", f"rfirst inp outn {first}", f"rsecond inn outp {second}",
+             *lines]
+    if well:
+        lines.append("xwell vcm vss ddnwpsub ab=2.25e-12 pb=6e-6")
+    return "\n".join(lines + [".ends cvc_rb", ""])
+
+
+def rb_run(folder, text):
+    path = folder / "cells" / "cvc_rb.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    assembled = deck.assemble(deck.read_bench(BENCHES / "rb_wells.sp"), TT, netlists=[path]).text
+    return ngspice.run(folder / "run", assembled, ("rb_gohm", "rin_gohm", "well_pa"), time_out=120)
+
+
+def rb_figures(folder, text):
+    outcome = rb_run(folder, text)
+    assert outcome.passed, outcome.failures
+    return outcome.figures
+
+
+def rb_failed(folder, text, reason):
+    outcome = rb_run(folder, text)
+    assert not outcome.passed and not outcome.figures
+    assert reason in (folder / "run" / "run.log").read_text()
+
+
+# 1 fA of the 1.5 um x 1.5 um well on vcm at 27 C
+def test_rb_wells_reads_the_well(tmp_path):
+    figures = rb_figures(tmp_path, rb_stand_in())
+    assert figures["rb_gohm"] == pytest.approx(2.0, rel=0.002)
+    assert figures["rin_gohm"] == pytest.approx(2.0, rel=0.002)
+    assert figures["well_pa"] == pytest.approx(1e-3, rel=0.05)
+
+
+@pytest.mark.parametrize("first, second", [("2g", "3g"), ("3g", "2g")])
+def test_rb_wells_smaller_resistor_wins(tmp_path, first, second):
+    assert rb_figures(tmp_path, rb_stand_in(first, second))["rb_gohm"] == pytest.approx(2.0, rel=0.002)
+
+
+@pytest.mark.parametrize("value", [1.58, 1.60])
+def test_rb_wells_either_side_of_the_row_limit(tmp_path, value):
+    assert rb_figures(tmp_path, rb_stand_in(f"{value}g", "5g"))["rb_gohm"] == pytest.approx(value, rel=0.002)
+
+
+# Each chain is split at mid with 1 GOhm from mid to the well. A volt at the
+# output end puts 1/3 V on mid and 1/3 nS into the held input, so Rb reads
+# 3 GOhm where the output end alone would give 1.5 GOhm. The input sees
+# 1 GOhm and the two halves in parallel, 1.5 GOhm.
+def test_rb_wells_reads_the_current_that_reaches_the_input(tmp_path):
+    text = "\n".join([".subckt cvc_rb inp outn inn outp vcm vss", "rfirst inp midp 1g", "rfirstout midp outn 1g",
+                      "rfirstwell midp vcm 1g", "rsecond inn midn 1g", "rsecondout midn outp 1g",
+                      "rsecondwell midn vcm 1g", "xwell vcm vss ddnwpsub ab=2.25e-12 pb=6e-6", ".ends cvc_rb", ""])
+    figures = rb_figures(tmp_path, text)
+    assert figures["rb_gohm"] == pytest.approx(3.0, rel=0.002)
+    assert figures["rin_gohm"] == pytest.approx(1.5, rel=0.002)
+
+
+# A junction of 10 GOhm from one input to the well loads that input and not
+# the feedback: the input reads 2 GOhm parallel to 10 GOhm and Rb stays 2 GOhm.
+@pytest.mark.parametrize("loaded", ["inp", "inn"])
+def test_rb_wells_load_on_either_input(tmp_path, loaded):
+    figures = rb_figures(tmp_path, rb_stand_in("2g", "2g", f"rjunction {loaded} vcm 10g"))
+    assert figures["rb_gohm"] == pytest.approx(2.0, rel=0.002)
+    assert figures["rin_gohm"] == pytest.approx(1 / (1 / 2 + 1 / 10), rel=0.002)
+
+
+# A transfer of -0.09 pS is taken as its magnitude, and -0.11 pS fails.
+@pytest.mark.parametrize("negative, passes", [("-11.11t", True), ("-9.091t", False)])
+def test_rb_wells_either_side_of_the_negative_limit(tmp_path, negative, passes):
+    text = rb_stand_in("2g", negative)
+    if not passes:
+        rb_failed(tmp_path, text, "negative conductance at offset")
+        return
+    assert rb_figures(tmp_path, text)["rb_gohm"] == pytest.approx(2.0, rel=0.002)
+
+
+def test_rb_wells_refuses_a_netlist_without_wells(tmp_path):
+    rb_failed(tmp_path, rb_stand_in(well=False), "holds no wells")
+
+
+def test_rb_wells_no_conductance(tmp_path):
+    rb_failed(tmp_path, rb_stand_in().replace("rsecond inn outp 2g", "csecond inn outp 1p"),
+              "no conductance at offset")
+
+
+def test_rb_wells_no_conductance_at_the_inputs(tmp_path):
+    text = rb_stand_in().replace("rfirst inp outn 2g", "cfirst inp outn 1p")
+    rb_failed(tmp_path, text.replace("rsecond inn outp 2g", "csecond inn outp 1p"), "no conductance at the inputs")
+
+
+def test_rb_wells_missing_cell(tmp_path):
+    rb_failed(tmp_path, rb_stand_in().replace("cvc_rb", "nocell"), "unknown subckt")
+
+
+# the in_servo fixture holds the wrapper on the new ports and the cell of attempt 4
+def test_fixture_with_two_subcircuits_is_taken_whole(tmp_path):
+    quad = tmp_path / "rfc_quad.spice"
+    quad.write_text(".subckt rfc_quad inp inn a b mirror3 mirror4 tail vss\nrtail tail vss 10k\n.ends rfc_quad\n")
+    given = [BENCHES / "input_leakage" / "attempt4_in_servo_wells.spice",
+             BENCHES / "input_leakage" / "attempt4_cvc_rb_wells.spice", quad]
+    bench = deck.read_bench(BENCHES / "in_cm_servo.sp")
+    assert deck.find_netlists(bench, given, spice=tmp_path / "none") == given
+    text = given[0].read_text()
+    assert re.search(r"^\.subckt in_servo inp inn outn outp vcm nbias pbias vdd vss$", text, re.MULTILINE)
+    assert re.search(r"^xattempt4 inp inn outn outp nbias pbias vdd vss in_servo_attempt4$", text, re.MULTILINE)
+    assert len(re.findall(r"^xnwell\d+ ", text, re.MULTILINE)) == 7

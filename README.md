@@ -29,9 +29,9 @@ Two commands do all the set-up on a machine that has the tools below:
 | `rfc_mirror` | recycling mirrors M3a : M3b and M4a : M4b at 3 : 1, each diode closed through its cascode MX or MY, one interdigitated array | unit W = 16 um, L = 5 um; cascodes W = 8 um, L = 0.5 um |
 | `ptat_hbt` | npn13G2 diodes of the PTAT core at 1 : 8, a 3 x 3 array with the single unit QU in the centre, collector on base, emitters on vss | nine npn13G2, emitter 0.07 um x 0.9 um |
 | `ptat_res` | R of the PTAT core, rsil segments in series | 21.5 kOhm, w = 1 um, 40 segments of 77.01 um |
-| `cvc_rb` | both pseudo-resistors, inp to outn and inn to outp, each two anti-parallel chains of diode-connected sg13_lv_pmos, every device in its own NWell tied to its source | ends 0.25 um / 0.5 um, 8 big devices of 0.5 um / 10 um in each chain |
+| `cvc_rb` | both pseudo-resistors, inp to outn and inn to outp, each two anti-parallel chains of diode-connected sg13_lv_pmos, the devices of each chain in one NWell on vcm with a tap under every device | ends 0.25 um / 0.5 um, 8 big devices of 0.5 um / 10 um in each chain |
 | `cvc_cfb` | CFBp (inp to outn) and CFBn (inn to outp), cmim units in the order ABBA between one dummy unit at each end, bottom plates on the outputs | 50 fF each, two units of 4.03 um square |
-| `in_servo` | input common-mode servo: NMOS sense pairs on inp, outn and inn, outp with tails from nbias, a PMOS mirror load onto ctl, a PMOS sink on each input in a well of its own on that input with a PMOS cascode below it, and fixed PMOS sources from vdd mirrored from a replica on pbias | sense 2 um / 2 um; tails, bias and loads 1 um / 4 um; sinks 0.15 um / 0.13 um; cascodes 1 um / 1 um; sources 0.15 um / 10 um; replica 10 um / 2 um |
+| `in_servo` | input servo: two NMOS sense amplifiers on the input common mode against vcm, one tripping nVT ln 2 above VCM and driving a PMOS sink on each input through an inverter, the other tripping nVT ln 2 below and driving an NMOS pull-up on each input through an inverter, each pull limited to 20 nA; and the differential DC path, a PMOS pair on outp and outn whose drains feed inp and inn from a tail mirrored from the replica on pbias | sense 1 um / 2 um; tails, limits, loads and inverters 1 um / 4 um; sinks 0.3 um / 10 um in wells on vcm; pull-ups 1 um / 1 um; pair 0.15 um / 8 um; tail 0.15 um / 10 um; replica 10 um / 2 um |
 | `bias_gen` | the bias generator, a block of six instances in one substrate ring: `bias_gen_core` (the core PMOS sources, the amplifier loads, tail and compensation, the start-up, the cascode biases and the cascoded outputs), `bias_gen_pair` (the core amplifier pair MA1 and MA2, ABBA with one dummy at each end), `bias_gen_divider` (the long-L divider mirrors), `bias_gen_hbt` (the npn13G2 diodes at 1 : 8), `bias_gen_res` (R in rsil) and `bias_gen_vcm` (R_rppd); the instances are joined on Metal5 trunks and Metal4 drops | R 21.5 kOhm; R_rppd 240 kOhm, w = 0.5 um; amplifier pair 80 um / 10 um in four fingers each, loads 20 um / 10 um; core and output unit 8 um / 2 um at I / 2; compensation 80 um / 10 um of PMOS gate; divider fingers 0.4 um / 10 um and 0.15 um / 10 um |
 
 Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. `rfc_quad` and `rfc_mirror` are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above. `in_servo` is the remedy that the input leakage study chose, and it takes its two bias currents from the bias generator. `bias_gen` is a block: its sizes file holds the sizes of each instance, renamed to the block's nets, and the rows of its floor plan.
@@ -56,15 +56,17 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | | vss | resistor bulk, guard ring and substrate |
 | `cvc_rb` | inp, outn | ends of the first pseudo-resistor |
 | | inn, outp | ends of the second pseudo-resistor |
+| | vcm | the wells of every chain |
 | | vss | guard ring and substrate |
 | `cvc_cfb` | inp, inn | top plates, on TopMetal1 |
 | | outn, outp | bottom plates, on Metal5 |
 | | vss | dummies, guard ring and substrate |
 | `in_servo` | inp, inn | amplifier inputs, fed and drained by the servo |
-| | outn, outp | amplifier outputs, sensed |
+| | outn, outp | amplifier outputs, sensed by the differential DC path |
+| | vcm | reference of the common-mode servo and the wells of the sinks |
 | | nbias | 20 nA into the NMOS bias diode |
 | | pbias | 1 nA out of the PMOS replica diode |
-| | vdd | sources, load, replica and their wells |
+| | vdd | loads, pull-up limits, pair, replica and their wells |
 | | vss | guard ring and substrate |
 
 The outputs of `bias_gen` are currents, set by the mirror ratios in `sugrid/sizing.py` from the core current I = VT ln 8 / R = 2.50 uA at 27 C. The divider fingers of 0.4 um and 0.15 um width carry about 1.3 times their W/L share of the current in simulation, so their lengths were chosen for the targets below rather than from the ratio alone. The document "Bias generator" gives the simulated values at every corner.
@@ -90,10 +92,11 @@ The divider row ends about 39 um short of the ring, room for one more finger on 
 | `sugrid prim pair --w 24u --l 1u --fingers 8 --centroid ABBA --dummies 2` | a matched pair in `build/prim`; `--centroid ABCDDCBA` gives four devices |
 | `sugrid prim mirror --ratio 3:1 --cascode --interdigitate` | a cascoded mirror in `build/prim`; `--w` is the width of one unit of the ratio |
 | `sugrid prim hbt-array --ratio 1:8 --centroid` | diode-connected npn13G2 units on the most nearly square grid, unit and array on one centroid; a ratio with an even total and two odd counts is refused |
-| `sugrid prim pseudores --big 5u/20u --end 0.25u/0.25u --stages 4` | one pseudo-resistor between a and b; a device longer than 10 um becomes series segments in one well |
+| `sugrid prim pseudores --big 5u/20u --end 0.25u/0.25u --stages 4` | one pseudo-resistor between a and b, its chains in NWells on b; a device longer than 10 um becomes series segments, at most 10, and a chain holds at most 64 big devices; a size the kit or the layout cannot place is refused with the device's name and size |
 | `sugrid prim mim --c 50f --pair --dummies 1` | two matched cmim capacitors in the order ABBA; `--units` sets the units of each, and without `--pair` there is one capacitor |
 | `sugrid prim res --type rsil --value 21.5k` | an rsil or rppd resistor of straight segments in series; `--w` (default 1u) and `--segments` |
 | `sugrid check build/gds/CELL.gds [--sizes FILE]` | the layout checks of one cell, one line for each check and item, exit status 1 on any failure |
+| `sugrid wells CELL` | the cell's schematic netlist with one kit `ddnwpsub` for each drawn NWell, on the bulk net of the devices in it, at its drawn area and perimeter, in `build/wells/CELL.spice`, and a table of the wells |
 | `sugrid check --all build` | the layout checks of every built cell (`make layout-check`); a block is checked instance by instance against each instance's sizes, and then whole for its labels and its ring |
 | `make cell-CELL` | one cell built by the package of this tree rather than the installed one, as the faults that change sizes need |
 | `sugrid sim BENCH --corners tt,ss_cold_low --mc 20 --seed 1` | a testbench of `benches/` at corners of the locked table, nominal and with mismatch samples, one ngspice process and one thread a run; the table of figures is printed and written to `build/sim/BENCH/results.csv` with the worst value of each figure against its row |
@@ -111,12 +114,12 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 | ring.metal | a Metal1 ring on the taps encloses every device | none |
 | ring.tie | the ring's metal reaches the label of the sizes file's ring net and no other label | none |
 | label | every label lies on its metal, no net carries two labels | none |
-| map | every finger or unit belongs to exactly one device of the sizes file, by its nets | none |
+| map | every finger or unit belongs to exactly one device of the sizes file, by its nets and, where the nets leave a choice, by its size; each device has the number of units that the sizes file asks | none |
 | order | the rows, top first and left to right, equal the sizes file's order | none |
 | dummies | each row ends in the sizes file's dummies, every terminal on the dummy net | 1 nm in size |
 | size, type | width and length of each finger or unit, and the MOS type | 1 nm |
 | centroid | the centroids of each matched group coincide | 0.01 um |
-| bulk | each MOS device's body lies on its bulk net of the sizes file, for a PMOS the net of the taps of every NWell its fingers lie in and for an NMOS the net of the substrate taps, with the taps of each well and of the substrate on one net | none |
+| bulk | each MOS device's body lies on its bulk net of the sizes file, for a PMOS the net of the taps of every NWell its fingers lie in and for an NMOS the net of the substrate taps, with the taps of each well and of the substrate on one net; and the devices of each chain of a pseudo-resistor in one NWell on the chain's well net | none |
 
 `make check` runs these checks on every built cell between the unit tests and the sign-off.
 
@@ -124,7 +127,12 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 
 | Bench | Cells | Figures |
 | --- | --- | --- |
-| `benches/rb_dc.sp` | `cvc_rb` | `rb_gohm`, the smallest incremental resistance of either pseudo-resistor over bias points from -0.1 V to +0.1 V, from an AC run at 0.1 Hz |
+| `benches/rb_dc.sp` | `cvc_rb` | `rb_gohm`, the smallest incremental resistance of either pseudo-resistor over bias points from -0.1 V to +0.1 V at the output end, read as the current that reaches the input held at VCM, from an AC run at 0.1 Hz |
+| `benches/rb_wells.sp` | `cvc_rb` with its wells | `rb_gohm` as `rb_dc` with gmin 1e-20 S, `rin_gohm`, the load on each input, and `well_pa`, the well current into vss |
+| `benches/dm_path.sp` | `in_servo` | `g_dc_ps`, `g_2k_ns`, `g_20k_ns`: the conductance from outp - outn to the inputs at DC, its largest value from 2 kHz to 10 MHz and at 20 kHz; `cross_ff`, the capacitive coupling; `dm_100mv_pa`, the current difference at 100 mV; `pair_pa`, the current of one pair device |
+| `benches/in_dm_cold.sp` | `rfc_quad`, `cvc_rb`, `in_servo`, amplifier stand-in | `out_floor_v`, `out_room_v`, `out_dm_mv` and both outputs with 0.1 pA more into one input and then the other, the closed loop at its operating point |
+| `benches/in_dm_settle.sp` | `rfc_quad`, `cvc_rb`, `in_servo`, amplifier stand-in | the same figures from a transient of 1 s after a supply ramp from every node at 0 V, with `settled` |
+| `benches/in_start.sp` | `rfc_quad`, `cvc_rb`, `in_servo`, amplifier stand-in | `in_cm_200us_mv`, `t_settle_ms`, `settled`: the inputs after a supply ramp of 10 us from every node at 0 V, over 2 s |
 | `benches/ref_start.sp` | `bias_gen` | `started`, `held`, `t_start_us`, `hold_error_pct`: supply ramps of 10 us and 1 ms from every node at 0 V, with itest into 0.6 V against 1 uA within 200 us of the end of each ramp and against 10 % of its operating-point value from then to the end of a run 1.1 ms longer; the operating point is where itest settles at the end of a 3 ms ramp held for 2 ms, because ngspice's own operating point stops on the npn13G2 model of a core without a stable state, and one below 1 uA holds nothing |
 | `benches/ref_temp.sp` | `bias_gen` | `drift_pct`, the largest change of itest into 0.6 V from -40 C to 125 C against 27 C, as a magnitude |
 | `benches/ref_line.sp` | `bias_gen` | every output at the corner's supply (`itest_ua`, `vcm_v`, `ota_tail_ua`, `cmfb_tail_ua`, `ota_start_ua`, `servo_nbias_na`, `servo_pbias_na`, `idd_ua`), and `itest_line_pct_per_v`, `vcm_line_mv_per_v` over a supply of 1.1 V to 1.4 V |
@@ -133,10 +141,10 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 | `benches/in_cm_settle.sp` | `rfc_quad`, `cvc_rb` | the same inputs from a floating transient, the second method |
 | `benches/in_cm_cascode.sp` | cascoded quad, `cvc_rb` | attempt 2 of the study |
 | `benches/in_cm_replica.sp` | `rfc_quad`, replica-biased chains | attempt 3 of the study |
-| `benches/in_cm_servo.sp` | `rfc_quad`, `cvc_rb`, servo | attempt 4 of the study, with the servo's current into each input |
+| `benches/in_cm_servo.sp` | `rfc_quad`, `cvc_rb`, `in_servo` | attempts 4 and 5 of the study, with the servo's current into each input at balance and 50 mV either side of VCM, and `balance_pa`, the net current into a settled input |
 | `benches/quad_noise.sp` | one half input device | noise at 20 kHz and gm at ss_hot_low |
 
-`signoff run` measures rows rb, ref_start, ref_hold and ref_drift on the extracted cells at every corner, and `signoff sim signoff/cvc.toml ref_line --corner CORNER` prints the outputs of `bias_gen`. The file `benches/crossings.toml` adds the crossings of the specification's ranges that the corner table leaves out, for `sugrid sim --limits benches/crossings.toml`. The row carries a reason in the specification because `cvc_rb` has no supply, so the deck takes no `{vdd}`. The study testbenches run under `sugrid sim`, and `benches/input_leakage/` holds the candidate cells and the further testbenches of attempts 3 and 4.
+`signoff run` measures rows rb, ref_start, ref_hold and ref_drift on the extracted cells at every corner, and `signoff sim signoff/cvc.toml ref_line --corner CORNER` prints the outputs of `bias_gen`. The file `benches/crossings.toml` adds the crossings of the specification's ranges that the corner table leaves out, for `sugrid sim --limits benches/crossings.toml`. The row carries a reason in the specification because `cvc_rb` has no supply, so the deck takes no `{vdd}`. The study testbenches run under `sugrid sim`, and `benches/input_leakage/` holds the candidate cells and the further testbenches of attempts 3 and 4, and the cells of attempt 4 as built, behind the ports of the redesigned cells, with and without their wells. The file `benches/input_network.toml` holds the limits of the input network's own testbenches, for `sugrid sim --limits benches/input_network.toml`.
 
 ## Documents
 

@@ -313,6 +313,107 @@ sugrid sim in_cm_study --corners all --jobs 3 --out build/sim/a3newton --netlist
 * in `servo_step`, 10 pA into 1 GOhm of chain and 1 GOhm of servo on 4.55 pF gives the single time constant's 4.94 mV at 10 ms within 1 % and no overshoot, a ramp that has not settled fails, and a step that pulls the inputs down fails;
 * a difference beyond the 60 mV sweep of `in_cm_servo`, inputs coupled too strongly to settle in ten passes, capacitors with no DC path, a capacitor in place of an Rb in `rb_dc_replica`, a missing cell and an operating point that cannot be found each give no figure and a failed run.
 
+## Attempt 5: wells off the inputs, a servo that pulls both ways and a differential DC path
+
+The review of the revised architecture found three faults in the cells of attempt 4 that the study's testbenches could not see (the sugrid architecture, section "Gate leakage at the inputs"). Attempt 5 shows each fault on the cells as built and redesigns `cvc_rb` and `in_servo` together.
+
+### The three faults on the cells of attempt 4
+
+The cells of attempt 4 are kept behind the ports of the redesigned cells in `benches/input_leakage/attempt4_cvc_rb.spice` and `attempt4_in_servo.spice` (vcm unused), and with their wells in `attempt4_cvc_rb_wells.spice` and `attempt4_in_servo_wells.spice`, written by `sugrid wells` from the layout of commit 8dfe86b. `sugrid wells` merges the NWell shapes of a cell, takes each well's net from the bulk of the PMOS devices in it, and adds one kit `ddnwpsub` for each well at its drawn area and perimeter to the schematic netlist. One `ddnwpsub` of 1.5 um x 1.5 um gives 23.76 pA at 125 C and 0.6 V with gmin 1e-20 S and 2.40 pA with gmin 1e-12 S (`tests/test_wells.py`), and the wells' testbenches set gmin to 1e-20 S.
+
+| Case | Testbench | Corner | Attempt 4 | Limit |
+| --- | --- | --- | --- | --- |
+| 0.1 pA more into one input, closed loop | `in_dm_cold` (forced inputs) | ss_cold_low | outputs at 1.05 V and 0.05 V in both signs | 0.25 V above vss, 0.3 V below vdd |
+| the same from power-up | `in_dm_settle` (transient) | ss_cold_low | outputs at 1.05 V and 0.05 V | as above |
+| wells added | `rb_wells` | ff_hot_high, ff_hot_low | rb_gohm 1.510, rin_gohm 1.460 | 1.59 GOhm |
+| wells added | `in_cm_servo` | ff_hot_low | inputs 501.1 mV below VCM | 100 mV |
+| wells added | `in_cm_servo` | ss_hot_low, ff_hot_high, fs_hot_high, ff_hot_high_wcs | no settling point: the net current into the inputs is negative over the whole sweep, or Newton stops in the first sweep | 100 mV |
+| supply ramp from 0 V | `in_start` | ss_cold_low | inputs 582.4 mV from VCM 200 us after the ramp, within 100 mV only after 972 ms | 100 mV at 200 us |
+
+At tt `in_dm_cold` leaves the outputs 61.0 mV apart, and at ff_hot_high 0.24 mV, where the chains conduct.
+
+### Redesign
+
+`cvc_rb` keeps its chains (end devices now 0.15 um / 0.5 um, eight big devices of 0.5 um / 10 um) and puts all devices of each chain in one NWell on a new port vcm, with an ntap under every device and the taps joined on a Metal1 bus. A well on the output end of each chain, as first drawn, put the junctions of the input diffusions straight across Rb, and `rb_dc` read 0.352 GOhm at ff_hot_high. A well on vdd kept Rb at 2.6 GOhm but leaked 0.37 nA into each input there. With the well on vcm the input diffusions sit at zero bias, the junctions of the inner nodes take current to the well before it reaches the input, and Rb, read as the current that reaches the input held at VCM for a volt at the output end, is 4.2 GOhm at ff_hot_high. The price is a junction conductance from each input to vcm, 0.9 GOhm at ff_hot_high, which loads the input at DC and not the feedback, and whose noise counts below.
+
+`in_servo` holds the input common mode at vcm with two NMOS sense amplifiers, each a pair of 1 um / 2 um devices on inp and inn against two on vcm, on 20 nA from nbias. A mirror ratio of 1 : 2 in their loads makes one trip nVT ln 2 above VCM and the other nVT ln 2 below. The first turns on a PMOS sink of 0.3 um / 10 um on each input through a PMOS inverter, the second an NMOS pull-up of 1 um / 1 um through another, so that at balance only one side carries the current of the inputs and the gates of the idle side sit at the far rail. The inverters are needed because the sense amplifiers' tails sit near VCM at ff, 125 C, where a gate there leaves an NMOS pull-up or a sink on inp conducting nanoamperes. Each pull is limited to 20 nA by a mirror from nbias. The sinks lie in wells on vcm with a tie device each, and every other well of the cell is on vdd, so no well is on an input. The differential DC path is a PMOS pair of 0.15 um / 8 um with gates on outp and outn and drains on inp and inn, fed by a tail of 0.15 um / 10 um mirrored from the replica on pbias. An excess current into inp drives outp up and outn down, and the pair then moves its tail current from inp to inn. The common part of the pair's current is taken by the common-mode servo.
+
+### Figures at every corner
+
+The figures come from `sugrid sim` at commit RUNCOMMIT with the commands listed under "Runs of attempt 5". The extracted `cvc_rb` was measured by `signoff run signoff/cvc.toml`.
+
+| Corner | rb_gohm, schematic | rb_gohm, extracted | in_cm_shift_mv | in_cm_200us_mv | g_dc_ps | g_2k_ns | out_dm_mv |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 393 | 395.3 | 20.3 | 14.1 | 56.2 | 0.0562 | 1.74 |
+| ss_cold_low | 5.705e+05 | 3.284e+05 | 17.9 | 3.85 | 33.4 | 0.0334 | 6.82 |
+| ss_hot_low | 8804 | 8814 | 25.8 | 18.1 | 179 | 0.179 | 0.566 |
+| ff_hot_high | 4.225 | 4.227 | 26.6 | 6.11 | 718 | 0.718 | 0.117 |
+| ff_cold_high | 2143 | 2323 | - | 1.85 | 362 | 0.362 | 0.278 |
+| ff_hot_low | 4.225 | 4.227 | - | 15.6 | 577 | 0.577 | 0.14 |
+| sf_cold_low | 6269 | 7220 | - | 14.9 | 171 | 0.171 | 0.58 |
+| fs_hot_high | 701.5 | 702.1 | 26.6 | 3.84 | 322 | 0.322 | - |
+| ss_cold_low_bcs | 5.705e+05 | 3.284e+05 | 17.9 | 3.85 | 33.4 | 0.0334 | 6.82 |
+| ff_hot_high_wcs | 4.225 | 4.227 | 26.6 | 6.11 | 718 | 0.718 | 0.117 |
+
+rb_gohm is row rb (`rb_dc`), in_cm_shift_mv the larger distance of an input from VCM at the operating point with the outputs held (`in_cm_servo`), in_cm_200us_mv the same 200 us after a supply ramp from 0 V (`in_start`), g_dc_ps and g_2k_ns the differential DC path at DC and its largest value from 2 kHz to 20 MHz (`dm_path`), and out_dm_mv the larger output difference with 0.1 pA more into one input, either sign, in the closed loop from power-up (`in_dm_settle`). A dash is a run that ended without a figure.
+
+Row rb is met at every corner on the schematic and on the extracted cell, least 4.227 GOhm at ff_hot_high. With the wells added (`rb_wells`) the least is 4.225 GOhm at ff_hot_high, with 0.898 GOhm of load on each input and 4.07 nA from vcm into the substrate. `in_cm_servo` with the wells added holds the inputs within 26.6 mV of VCM at all five 125 C corners. The servo drives between 26.0 nA and 45.3 nA into an input 50 mV below VCM and takes between 25.3 nA and 37.2 nA from one 50 mV above, and at balance it carries from -68.2 pA to +26.6 pA into each input. The inputs settle within 0.09 ms of the end of the ramp at every corner. The output difference stays within 6.8 mV (ss_cold_low), where the cells of attempt 4 put the outputs on the rails.
+
+The differential DC path misses its upper limit at ff_hot_high and ff_hot_high_wcs (0.718 nS against 0.63 nS). There the junctions of the pair and of its tail, in wells on vdd, leak about 28 pA into the tail, as much as the tail itself carries, and that part of the current does not follow pbias. The pair's conductance is flat from DC to 20 MHz, because it has no pole, and its drains couple each output to an input by 0.07 fF to 0.09 fF. At tt the pair carries 1.671 pA, and pair_pa / (1.25 VT) = 51.7 pS against the 56.2 pS read (`tests/test_dm_path.py`).
+
+### Mismatch
+
+| Corner | Testbench | Samples with a figure | Figure, least to largest |
+| --- | --- | --- | --- |
+| ss_cold_low | `dm_path` | 21 of 21 | g_dc_ps 28.4 to 39.5 |
+| ss_cold_low | `dm_path` | 21 of 21 | g_2k_ns 0.0284 to 0.0402 |
+| tt | `dm_path` | 21 of 21 | g_dc_ps 49.7 to 63.2 |
+| tt | `dm_path` | 21 of 21 | g_2k_ns 0.0497 to 0.0638 |
+| ss_cold_low | `in_dm_settle` | 9 of 21 | out_dm_mv 6.82 to 1000 |
+| tt | `in_dm_settle` | 15 of 21 | out_dm_mv 1.74 to 12.2 |
+| ss_cold_low | `in_start` | 15 of 21 | in_cm_200us_mv 3.85 to 29.2 |
+| tt | `in_start` | 15 of 21 | in_cm_200us_mv 1.54 to 22.4 |
+
+The runs of `in_start` and `in_dm_settle` that end without a figure stop with too small a time step where the servo turns on. `in_cm_servo` under mismatch ended without a figure in 35 of 42 runs, most of them with no crossing or two in a sweep; the 7 that ended gave at most 21.2 mV.
+
+### Noise
+
+`benches/input_leakage/servo_noise.sp` holds the quad, `cvc_rb` and `in_servo` with the inputs floating on their sensor capacitors and CFB and prints the differential noise at the inputs at 20 kHz from all of them. The budget behind row cvc_noise leaves 15 % of the power of 25 nV/sqrt(Hz), 9.7 nV/sqrt(Hz), to everything but the quad and the mirrors.
+
+| Corner | vn_in_nv, attempt 5 | vn_in_nv, attempt 4 | servo_fa | gate_fa | chain_fa |
+| --- | --- | --- | --- | --- | --- |
+| ss_hot_low | 10.86 | 7.8 | 4.20 | 1.23 | 5.88 |
+| ff_hot_high | 32.76 | 28.9 | 13.32 | 8.72 | 13.24 |
+
+Voltages are in nV/sqrt(Hz) and currents in fA/sqrt(Hz), differential, at 20 kHz; the currents are those into the held inputs from `in_cm_servo`. At ss_hot_low, the corner where the noise row is budgeted, the network is 1.2 nV/sqrt(Hz) over its share, mostly the junctions from the inputs to the wells of the chains on vcm; end devices of 0.25 um width gave 13.8 nV/sqrt(Hz). At ff_hot_high most of it is the shot noise of the 116 pA of gate current that the sinks carry, which the NMOS cascodes of attempt 2 would cut to about 10 pA.
+
+### Limits of attempt 5
+
+The review asked for the study's figures at vntol near 1 uV and abstol near 1e-16 A, so that the currents at the settled inputs balance. With Newton alone no corner converged at abstol 1e-16 or 1e-15, and at -40 C the chain nodes do not settle below vntol 10 mV to 70 mV, so `in_cm_servo` runs at vntol 70 mV and abstol 1e-14 A and fails a run whose currents do not balance within 1 % of the largest current into that input or 10 fA. It ends a run without a figure at ff_cold_high, ff_hot_low and sf_cold_low, where the servo moves nanoamperes for a millivolt and no forced input balances, and `in_dm_cold`, which forces the inputs too, ends without a figure at nine of ten corners. The transient testbenches `in_start` and `in_dm_settle` run at vntol 1 mV and settle the inputs at every corner but fs_hot_high for `in_dm_settle`, where the step falls too small; they are the figures of record for the redesign. Under mismatch at ss_cold_low five of the nine samples of `in_dm_settle` that ended leave the outputs at or near the rails, and the current that holds them there was not found. `benches/input_leakage/servo_step.sp` starts from an operating point with the inputs near 0.07 V at the -40 C corners, so it reads the start-up there and not a step, and the step of the servo in the closed CVC is left to row servo_step.
+
+### Runs of attempt 5
+
+```
+sugrid build cvc_rb in_servo
+sugrid wells cvc_rb; sugrid wells in_servo
+sugrid sim rb_dc --corners all --out build/sim/a5/rb_dc2
+sugrid sim rb_wells --corners ss_hot_low,ff_hot_high,ff_hot_low,fs_hot_high,ff_hot_high_wcs --netlist build/wells/cvc_rb.spice --limits benches/input_network.toml
+sugrid sim in_cm_servo --corners all --limits benches/input_network.toml
+sugrid sim in_cm_servo --corners ss_hot_low,ff_hot_high,ff_hot_low,fs_hot_high,ff_hot_high_wcs --netlist build/wells/cvc_rb.spice --netlist build/wells/in_servo.spice --limits benches/input_network.toml
+sugrid sim in_cm_servo --corners tt,ss_cold_low --mc 20 --seed 1 --limits benches/input_network.toml
+sugrid sim dm_path --corners all --limits benches/input_network.toml
+sugrid sim dm_path --corners tt,ss_cold_low --mc 20 --seed 1 --limits benches/input_network.toml
+sugrid sim in_start --corners all --limits benches/input_network.toml
+sugrid sim in_start --corners tt,ss_cold_low --mc 20 --seed 1 --limits benches/input_network.toml
+sugrid sim in_dm_settle --corners all --limits benches/input_network.toml
+sugrid sim in_dm_settle --corners tt,ss_cold_low --mc 20 --seed 1 --limits benches/input_network.toml
+sugrid sim in_dm_cold --corners all --limits benches/input_network.toml
+sugrid sim benches/input_leakage/servo_noise.sp --corners ss_hot_low,ff_hot_high
+signoff run signoff/cvc.toml
+```
+
+The cases on the cells of attempt 4 add `--netlist benches/input_leakage/attempt4_in_servo.spice --netlist benches/input_leakage/attempt4_cvc_rb.spice`, or the two `_wells` files, to the same commands.
+
 ## Checks of the measurement
 
 `tests/test_in_cm_study.py` runs the testbenches through the `sugrid sim` deck assembly and reader on ideal stand-ins of `rfc_quad` and `cvc_rb`:
