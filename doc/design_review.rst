@@ -49,7 +49,7 @@ First review
      - The reference paper's pseudo-resistor gives 0.35 GOhm at ff, 125 °C against 1.59 GOhm, and its 20 um devices lie outside the model's range.
      - serious
      - No device longer than 10 um; a longer request becomes series segments. First choice 0.5 um / 10 um, 8 big devices. ``rb_dc`` measures by AC.
-     - ``tests/test_length_range.py`` holds every generated device within 0.13 um to 10 um, and ``tests/test_pseudores.py`` splits a 5 um / 20 um request into two 10 um segments on one gate. ``cvc_rb`` passes drc, lvs and pex. ``make rb_dc`` prints rb_gohm at every corner on the extracted ``cvc_rb``, least 2.3557 GOhm at ff_hot_high, ff_hot_low and ff_hot_high_wcs (``make check`` at commit 0e3b085); ``tests/test_rb_dc.py`` compares the deck with ideal resistors and with the sum of the device conductances. Since the chains share wells on vcm (attempt 5 of the input leakage study), ``signoff run`` measures row rb on the extracted ``cvc_rb`` as the current that reaches the input for a volt at the output end, least 4.227 GOhm at ff_hot_high (commit RUNCOMMIT).
+     - ``tests/test_length_range.py`` holds every generated device within 0.13 um to 10 um, and ``tests/test_pseudores.py`` splits a 5 um / 20 um request into two 10 um segments on one gate. ``cvc_rb`` passes drc, lvs and pex. ``make rb_dc`` prints rb_gohm at every corner on the extracted ``cvc_rb``, least 2.3557 GOhm at ff_hot_high, ff_hot_low and ff_hot_high_wcs (``make check`` at commit 0e3b085); ``tests/test_rb_dc.py`` compares the deck with ideal resistors and with the sum of the device conductances. Since the chains share wells on vcm (attempt 5 of the input leakage study), ``signoff run`` measures row rb on the extracted ``cvc_rb`` as the current that reaches the input for a volt at the output end, least 4.227 GOhm at ff_hot_high (commit de5bee4).
    * - 8
      - Gate leakage of the input quad moves the inputs 0.46 V below VCM at ss and tt, -40 °C in a one-stage run, which turns the quad off.
      - serious
@@ -90,7 +90,7 @@ Each case is now a locked row of the specification. Case 2 is met on the built b
 Review of the revised architecture
 ----------------------------------
 
-The three findings concern the input network and were shown on the cells of attempt 4 of the study "Input common mode under gate leakage" before the redesign of attempt 5 (that report, section "Attempt 5"). The runs are those of that section, on the schematic netlists with ``sugrid sim`` and on the extracted ``cvc_rb`` with ``signoff run``, at commit RUNCOMMIT.
+The three findings concern the input network and were shown on the cells of attempt 4 of the study "Input common mode under gate leakage" before the redesign of attempt 5 (that report, section "Attempt 5"). The runs are those of that section, on the schematic netlists with ``sugrid sim`` and on the extracted ``cvc_rb`` with ``signoff run``, at commit de5bee4.
 
 .. list-table::
    :header-rows: 1

@@ -39,15 +39,25 @@ Results
 
 The figures below were printed by ``sugrid sim rb_dc --corners all`` on the
 schematic of ``cvc_rb`` with end devices of 0.15 um / 0.5 um, at the tree of
-commit RUNCOMMIT, and by ``signoff run signoff/cvc.toml`` on the extracted cell.
+commit de5bee4, and by ``signoff run signoff/cvc.toml`` on the extracted cell.
 
-==================  =========  =========
-Corner              Schematic  Extracted
-==================  =========  =========
-SIGNOFFTABLE
-==================  =========  =========
+==================  ===========  ===========
+Corner              Schematic    Extracted
+==================  ===========  ===========
+tt                  392.97       395.32
+ss_cold_low         5.7047e+05   3.284e+05
+ss_hot_low          8803.6       8813.8
+ff_hot_high         4.2251       4.2268
+ff_cold_high        2143.4       2322.8
+ff_hot_low          4.2251       4.2268
+sf_cold_low         6269.1       7220.3
+fs_hot_high         701.5        702.15
+ss_cold_low_bcs     5.7047e+05   3.284e+05
+ff_hot_high_wcs     4.2251       4.2268
+==================  ===========  ===========
 
-The least figure is 4.225 GOhm at ff, 125 C, above the 1.59 GOhm of row rb. A
+The least figure is 4.225 GOhm on the schematic and 4.227 GOhm extracted, at
+ff, 125 C, above the 1.59 GOhm of row rb. A
 well on the output end instead put the junctions of the input diffusions
 straight across Rb, and the same testbench gave 0.352 GOhm at ff, 125 C on that
 cell. The figures of the cell of attempt 4 (every device in a well on its own

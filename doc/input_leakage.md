@@ -340,7 +340,7 @@ At tt `in_dm_cold` leaves the outputs 61.0 mV apart, and at ff_hot_high 0.24 mV,
 
 ### Figures at every corner
 
-The figures come from `sugrid sim` at commit RUNCOMMIT with the commands listed under "Runs of attempt 5". The extracted `cvc_rb` was measured by `signoff run signoff/cvc.toml`.
+The figures come from `sugrid sim` at commit de5bee4 with the commands listed under "Runs of attempt 5". The extracted `cvc_rb` was measured by `signoff run signoff/cvc.toml`.
 
 | Corner | rb_gohm, schematic | rb_gohm, extracted | in_cm_shift_mv | in_cm_200us_mv | g_dc_ps | g_2k_ns | out_dm_mv |
 | --- | --- | --- | --- | --- | --- | --- | --- |
