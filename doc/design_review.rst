@@ -122,7 +122,7 @@ Minor findings of the same review:
    * - Finding
      - Covered by
    * - The study's servo currents do not balance at the settled inputs at vntol 100 mV.
-     - ``in_cm_servo`` fails a run whose currents do not balance within 1 % of the largest current into an input or 10 fA, and sweeps the common mode to 1 uV at the end. abstol 1e-16 and 1e-15 converged at no corner and vntol below 10 mV to 70 mV not at -40 °C, so it runs at vntol 70 mV and abstol 1e-14 A. On attempt 4 the balanced figures moved from the study's: -99.1 pA of servo current at ff_hot_high against -65.1 pA. On attempt 5 three corners do not balance (``sugrid:miss:in_cm_servo_cold``).
+     - ``in_cm_servo`` fails a run whose currents do not balance within 1 % of the largest current into an input or 10 fA, and sweeps the common mode to 1 uV at the end. abstol 1e-16 and 1e-15 converged at no corner and vntol below 10 mV to 70 mV not at -40 °C, so it runs at vntol 70 mV and abstol 1e-14 A. On attempt 4 the balanced search moved the servo current at ff_hot_high from the study's -65.1 pA to -99.1 pA, in a run of this round before the last 1 uV passes were added, which was not kept. On attempt 5 three corners do not balance (``sugrid:miss:in_cm_servo_cold``).
    * - ``servo_step`` at ss_hot_low implies a time constant its own 1 % test should have failed, and it was never run at -40 °C.
      - ``benches/input_leakage/servo_step.sp`` was run at every corner on attempt 5; at -40 °C its operating point puts the inputs near 0.07 V, so it reads the start-up there. Row servo_step, in the closed CVC, stays pending until ``cvc`` is built.
    * - Two sets of gate-current figures were quoted.

@@ -57,10 +57,10 @@ ff_hot_high_wcs     4.2251       4.2268
 ==================  ===========  ===========
 
 The least figure is 4.225 GOhm on the schematic and 4.227 GOhm extracted, at
-ff, 125 C, above the 1.59 GOhm of row rb. A
-well on the output end instead put the junctions of the input diffusions
-straight across Rb, and the same testbench gave 0.352 GOhm at ff, 125 C on that
-cell. The figures of the cell of attempt 4 (every device in a well on its own
+ff, 125 C, above the 1.59 GOhm of row rb. In a probe on a candidate cell that
+was not kept, a well on the output end put the junctions of the input
+diffusions straight across Rb, and the same testbench gave 0.352 GOhm at ff,
+125 C. The figures of the cell of attempt 4 (every device in a well on its own
 source, end devices of 0.25 um / 0.5 um, measured across the two terminals)
 were 2.3557 GOhm at ff, 125 C on the extracted cell (commit 766005b).
 

@@ -334,7 +334,7 @@ At tt `in_dm_cold` leaves the outputs 61.0 mV apart, and at ff_hot_high 0.24 mV,
 
 ### Redesign
 
-`cvc_rb` keeps its chains (end devices now 0.15 um / 0.5 um, eight big devices of 0.5 um / 10 um) and puts all devices of each chain in one NWell on a new port vcm, with an ntap under every device and the taps joined on a Metal1 bus. A well on the output end of each chain, as first drawn, put the junctions of the input diffusions straight across Rb, and `rb_dc` read 0.352 GOhm at ff_hot_high. A well on vdd kept Rb at 2.6 GOhm but leaked 0.37 nA into each input there. With the well on vcm the input diffusions sit at zero bias, the junctions of the inner nodes take current to the well before it reaches the input, and Rb, read as the current that reaches the input held at VCM for a volt at the output end, is 4.2 GOhm at ff_hot_high. The price is a junction conductance from each input to vcm, 0.9 GOhm at ff_hot_high, which loads the input at DC and not the feedback, and whose noise counts below.
+`cvc_rb` keeps its chains (end devices now 0.15 um / 0.5 um, eight big devices of 0.5 um / 10 um) and puts all devices of each chain in one NWell on a new port vcm, with an ntap under every device and the taps joined on a Metal1 bus. In probes on candidate cells that were not kept, a well on the output end of each chain put the junctions of the input diffusions straight across Rb, and `rb_dc` read 0.352 GOhm at ff_hot_high, while a well on vdd kept Rb at 2.6 GOhm but leaked 0.37 nA into each input there. With the well on vcm the input diffusions sit at zero bias, the junctions of the inner nodes take current to the well before it reaches the input, and Rb, read as the current that reaches the input held at VCM for a volt at the output end, is 4.2 GOhm at ff_hot_high. The price is a junction conductance from each input to vcm, 0.9 GOhm at ff_hot_high, which loads the input at DC and not the feedback, and whose noise counts below.
 
 `in_servo` holds the input common mode at vcm with two NMOS sense amplifiers, each a pair of 1 um / 2 um devices on inp and inn against two on vcm, on 20 nA from nbias. A mirror ratio of 1 : 2 in their loads makes one trip nVT ln 2 above VCM and the other nVT ln 2 below. The first turns on a PMOS sink of 0.3 um / 10 um on each input through a PMOS inverter, the second an NMOS pull-up of 1 um / 1 um through another, so that at balance only one side carries the current of the inputs and the gates of the idle side sit at the far rail. The inverters are needed because the sense amplifiers' tails sit near VCM at ff, 125 C, where a gate there leaves an NMOS pull-up or a sink on inp conducting nanoamperes. Each pull is limited to 20 nA by a mirror from nbias. The sinks lie in wells on vcm with a tie device each, and every other well of the cell is on vdd, so no well is on an input. The differential DC path is a PMOS pair of 0.15 um / 8 um with gates on outp and outn and drains on inp and inn, fed by a tail of 0.15 um / 10 um mirrored from the replica on pbias. An excess current into inp drives outp up and outn down, and the pair then moves its tail current from inp to inn. The common part of the pair's current is taken by the common-mode servo.
 
@@ -385,7 +385,7 @@ The runs of `in_start` and `in_dm_settle` that end without a figure stop with to
 | ss_hot_low | 10.86 | 7.8 | 4.20 | 1.23 | 5.88 |
 | ff_hot_high | 32.76 | 28.9 | 13.32 | 8.72 | 13.24 |
 
-Voltages are in nV/sqrt(Hz) and currents in fA/sqrt(Hz), differential, at 20 kHz; the currents are those into the held inputs from `in_cm_servo`. At ss_hot_low, the corner where the noise row is budgeted, the network is 1.2 nV/sqrt(Hz) over its share, mostly the junctions from the inputs to the wells of the chains on vcm; end devices of 0.25 um width gave 13.8 nV/sqrt(Hz). At ff_hot_high most of it is the shot noise of the 116 pA of gate current that the sinks carry, which the NMOS cascodes of attempt 2 would cut to about 10 pA.
+Voltages are in nV/sqrt(Hz) and currents in fA/sqrt(Hz), differential, at 20 kHz; the currents are those into the held inputs from `in_cm_servo`. At ss_hot_low, the corner where the noise row is budgeted, the network is 1.2 nV/sqrt(Hz) over its share, mostly the junctions from the inputs to the wells of the chains on vcm; a run with end devices of 0.25 um width, before they were narrowed and not kept, gave 13.8 nV/sqrt(Hz). At ff_hot_high most of it is the shot noise of the 116 pA of gate current that the sinks carry, which the NMOS cascodes of attempt 2 would cut to about 10 pA.
 
 ### Limits of attempt 5
 
