@@ -25,24 +25,29 @@ def _on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
+def finger_rule(finger, l):
+    """The kit's sizing rule that one finger of width finger and length l in um breaks, or None."""
+    if not finger > 0:
+        return f"the width must be positive, got {finger} um"
+    if not l > 0:
+        return f"the length must be positive, got {l} um"
+    low, high = LENGTH_RANGE
+    if not low <= l <= high:
+        return f"L = {l:g} um is outside the kit model's range of {low:g} um to {high:g} um"
+    if finger < MIN_FINGER_WIDTH:
+        return f"a finger of {finger:g} um is narrower than {MIN_FINGER_WIDTH:g} um"
+    if not _on_grid(finger) or not _on_grid(l):
+        return f"finger width {finger:g} um and length {l:g} um must be multiples of {GRID:g} um"
+    return None
+
+
 def device(name, w, l, fingers, drain, gate, source):
     """One MOS of total width w and length l in um, drawn as fingers of w / fingers."""
     if not isinstance(fingers, int) or fingers <= 0:
         raise SizeError(f"{name}: the finger count must be a positive integer, got {fingers!r}")
-    if not w > 0:
-        raise SizeError(f"{name}: the width must be positive, got {w} um")
-    if not l > 0:
-        raise SizeError(f"{name}: the length must be positive, got {l} um")
-    low, high = LENGTH_RANGE
-    if not low <= l <= high:
-        raise SizeError(
-            f"{name}: L = {l:g} um is outside the kit model's range of {low:g} um to {high:g} um"
-        )
-    finger = w / fingers
-    if finger < MIN_FINGER_WIDTH:
-        raise SizeError(f"{name}: a finger of {finger:g} um is narrower than {MIN_FINGER_WIDTH:g} um")
-    if not _on_grid(finger) or not _on_grid(l):
-        raise SizeError(f"{name}: finger width {finger:g} um and length {l:g} um must be multiples of {GRID:g} um")
+    rule = finger_rule(w / fingers, l)
+    if rule:
+        raise SizeError(f"{name}: {rule}")
     return {"name": name, "w": round(w, 4), "l": round(l, 4), "fingers": fingers, "d": drain, "g": gate, "s": source}
 
 
@@ -251,7 +256,6 @@ def segment_lengths(l):
     return [round((base + (1 if index < extra else 0)) * GRID, 4) for index in range(count)]
 
 
-CHAIN_MOS = "sg13_lv_pmos"
 # the layout check slows steeply with the chain: the 5u/20u prim took 73 s at 100 stages, and at 1000
 # its check had not ended after 20 minutes
 MAX_STAGES = 64
@@ -265,35 +269,22 @@ def _where(name, label, w, l):
     return f"{name} ({label} device, W {w:g} um, L {l:g} um)"
 
 
-def _chain_rule(w, l, segment):
-    """The rule that a chain device of w / l in um breaks, or None.
-
-    A segment must also keep to the model's length limit.
-    """
-    low, high = LENGTH_RANGE
-    if not w > 0 or not l > 0:
-        return "width and length must be positive"
-    if w < MIN_FINGER_WIDTH:
-        return f"W = {w:g} um is narrower than {MIN_FINGER_WIDTH:g} um, the {CHAIN_MOS} minimum"
-    if l < low or (segment and l > high):
-        return f"L = {l:g} um is outside the kit model's range of {low:g} um to {high:g} um"
-    for symbol, value in (("W", w), ("L", l)):
-        if not _on_grid(value):
-            return f"{symbol} = {value:g} um is not a multiple of the {GRID:g} um sizing grid"
-    count = -(-round(l / GRID) // round(high / GRID))
-    if count > MAX_SEGMENTS:
-        return (f"L = {l:g} um would take {count} segments of at most {high:g} um; "
-                f"a device may have {MAX_SEGMENTS} at most")
-    return None
-
-
 def chain_device_check(name, label, size):
-    """Refuses a chain device of size (w, l) in um that the kit or the layout cannot place, naming it."""
+    """Refuses a chain device of size (w, l) in um that the kit or the layout cannot place, naming it.
+
+    The device is checked as the series segments that the chain will draw of it.
+    """
     if not isinstance(size, (tuple, list)) or len(size) != 2 or not all(_number(value) for value in size):
         raise SizeError(f"{name} ({label} device): the size must be a pair of numbers W, L in um, got {size!r}")
-    rule = _chain_rule(*size, segment=False)
-    if rule:
-        raise SizeError(f"{_where(name, label, *size)}: {rule}")
+    w, l = size
+    try:
+        lengths = segment_lengths(l)
+    except SizeError as error:
+        raise SizeError(f"{_where(name, label, w, l)}: {error}") from None
+    for length in dict.fromkeys(lengths):
+        rule = finger_rule(w, length)
+        if rule:
+            raise SizeError(f"{_where(name, label, w, l)}: {rule}")
 
 
 def check_chain_entries(sizes):
@@ -308,7 +299,7 @@ def check_chain_entries(sizes):
         w, l = entry.get("w"), entry.get("l")
         if not _number(w) or not _number(l):
             raise SizeError(f"{name}{segment}: W and L must be numbers in um, got {w!r} / {l!r}")
-        rule = _chain_rule(w, l, segment=True)
+        rule = finger_rule(w, l)
         if rule:
             raise SizeError(f"{name} (W {w:g} um, L {l:g} um{segment}): {rule}")
 

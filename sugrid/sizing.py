@@ -188,7 +188,7 @@ SERVO_PORTS = ["inp", "inn", "outn", "outp", "vcm", "nbias", "pbias", "vdd", "vs
 
 def in_servo():
     """Input servo: the common mode of inp and inn held at vcm by sinks and pull-ups, and a PMOS pair
-    on outp and outn that steers a current of about 9 pA between the inputs."""
+    on outp and outn that steers its tail current, 3.3 pA at tt, between the inputs."""
     return servo.cell("in_servo", SERVO_DEVICES, SERVO_ORDER, SERVO_PORTS,
                       pairs=[("MSENSEDOWNP", "MREFDOWN"), ("MREFUP", "MSENSEUPN")], quiet=["inp", "inn"])
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .check import cell, extract
+from .check import bulk, cell, extract
 
 MODEL = "ddnwpsub"
 PREFIX = "xnwell"
@@ -27,11 +27,6 @@ class Well:
         """The instance of the kit's well diode, area in m^2 and perimeter in m."""
         return (f"{name} {spelling.get(self.net.lower(), self.net)} {spelling.get(substrate.lower(), substrate)} "
                 f"{MODEL} ab={self.area * 1e-12:.6g} pb={self.perimeter * 1e-6:.6g}")
-
-
-def _box(polygon, dbu):
-    box = polygon.bbox()
-    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-({box.right * dbu:.3f}, {box.top * dbu:.3f}) um"
 
 
 def _tap_disagrees(net, asked, bindings):
@@ -84,7 +79,7 @@ def find(gds_path, sizes_path, name=None):
     wells = []
     dbu = extraction.dbu
     for polygon, region, taps in extraction.wells():
-        where = f"NWell {_box(polygon, dbu)}"
+        where = f"NWell {bulk.box_text(polygon, dbu)}"
         inside = [unit for unit in units
                   if unit.kind == "pmos" and not region.interacting(db.Region(unit.box)).is_empty()]
         devices = sorted({unit.device for unit in inside})

@@ -1,11 +1,12 @@
 import copy
+import json
 import re
 
 import pytest
 from cli_run import assert_refused, replace
 from conftest import PSEUDORES_ARGS
 
-from sugrid import prims
+from sugrid import netlist, prims
 
 BIG = (5.0, 20.0)
 END = (0.25, 0.25)
@@ -24,12 +25,12 @@ def names(message, device, w, l):
 # command line
 
 CLI_CASES = {
-    "end narrower than the kit": ("--end", "0.14u/0.25u", "MRA0", 0.14, 0.25, r"W = 0\.14 um .* than 0\.15 um"),
+    "end narrower than the kit": ("--end", "0.14u/0.25u", "MRA0", 0.14, 0.25, r"a finger of 0\.14 um is narrower than 0\.15 um"),
     "big narrower than the kit": ("--big", "0.14u/20u", "MRA1", 0.14, 20, r"narrower than 0\.15 um"),
     "end shorter than the kit": ("--end", "0.25u/0.12u", "MRA0", 0.25, 0.12, r"L = 0\.12 um is outside .* 0\.13 um"),
     "big past ten segments": ("--big", "5u/100.01u", "MRA1", 5, 100.01, r"11 segments of at most 10 um.*10 at most"),
-    "end width off the grid": ("--end", "0.255u/0.25u", "MRA0", 0.255, 0.25, r"W = 0\.255 um .* 0\.01 um sizing grid"),
-    "big length off the grid": ("--big", "5u/20.005u", "MRA1", 5, 20.005, r"L = 20\.005 um .* 0\.01 um sizing grid"),
+    "end width off the grid": ("--end", "0.255u/0.25u", "MRA0", 0.255, 0.25, r"finger width 0\.255 um and length 0\.25 um must be multiples of 0\.01 um"),
+    "big length off the grid": ("--big", "5u/20.005u", "MRA1", 5, 20.005, r"length 20\.005 um must be a multiple of 0\.01 um"),
     "stages past the limit": ("--stages", str(prims.MAX_STAGES + 1), "MRA1", 5, 20,
                               rf"{prims.MAX_STAGES + 1} stages .* at most {prims.MAX_STAGES}"),
 }
@@ -124,8 +125,8 @@ def test_built_sizes_pass_the_entry_check():
     (0, {"w": 0.14}, "MRA0 (W 0.14 um, L 0.5 um)", "narrower than 0.15 um"),
     (0, {"l": 0.12}, "MRA0 (W 0.25 um, L 0.12 um)", "outside the kit model's range"),
     (1, {"l": 10.01}, "MRA1 (W 5 um, L 10.01 um, segment MRA1s1)", "outside the kit model's range of 0.13 um to 10 um"),
-    (2, {"w": 5.005}, "MRA1 (W 5.005 um, L 10 um, segment MRA1s2)", "0.01 um sizing grid"),
-    (0, {"w": 0.2534}, "MRA0 (W 0.2534 um, L 0.5 um)", "0.01 um sizing grid"),
+    (2, {"w": 5.005}, "MRA1 (W 5.005 um, L 10 um, segment MRA1s2)", "finger width 5.005 um and length 10 um must be multiples of 0.01 um"),
+    (0, {"w": 0.2534}, "MRA0 (W 0.2534 um, L 0.5 um)", "finger width 0.2534 um and length 0.5 um must be multiples of 0.01 um"),
 ])
 def test_edited_entry_is_named(index, values, head, rule):
     message = edited(lambda devices: devices[index].update(values))
@@ -138,3 +139,15 @@ def test_garbled_entry_is_named(change):
     message = edited(lambda devices: change(devices[0]))
 
     assert message.startswith("MRA0: W and L must be numbers in um"), message
+
+
+# the netlist generator refuses what the layout refuses
+
+def test_netlist_refuses_an_edited_segment(tmp_path):
+    sizes = copy.deepcopy(prims.pseudores("pseudores", BIG, (0.25, 0.5), 1))
+    sizes["devices"][1]["l"] = 12.0
+    sizes_path = tmp_path / "pseudores.json"
+    sizes_path.write_text(json.dumps(sizes))
+    with pytest.raises(prims.SizeError, match=r"^MRA1 \(W 5 um, L 12 um, segment MRA1s1\): L = 12 um is outside"):
+        netlist.write(sizes_path, tmp_path / "pseudores.spice")
+    assert not (tmp_path / "pseudores.spice").exists()

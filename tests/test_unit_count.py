@@ -62,32 +62,24 @@ HBT_EIGHT = [["Q2", "Q2", "Q2"], ["Q2", "Q1", "Q2"], ["Q2", "Q2", "Q2"]]
 HBT_SEVEN = [["Q2", "Q2", "Q2"], ["Q2", "Q1", "Q2"], ["Q2", "Q2"]]
 
 
-@pytest.mark.parametrize("drawn, asked, drawn_count, asked_count", [
-    (HBT_SEVEN, HBT_EIGHT, 7, 8), (HBT_EIGHT, HBT_SEVEN, 8, 7),
-])
-def test_hbt_array_count(tmp_path, drawn, asked, drawn_count, asked_count):
-    drawing, _ = layouts.hbt_array("hbt", drawn)
-    _, sizes = layouts.hbt_array("hbt", asked)
-    found = results(tmp_path, drawing, dict(sizes, order=asked))
-
-    assert_count_fails(found, "Q2", drawn_count, asked_count)
-    assert verdicts(found, "map", "Q1") == []
-
-
 MIM_FOUR = [["C1", "C2"], ["C2", "C1"]]
 MIM_THREE = [["C1", "C2"], ["C2"]]
 
 
-@pytest.mark.parametrize("drawn, asked, drawn_count, asked_count", [
-    (MIM_THREE, MIM_FOUR, 1, 2), (MIM_FOUR, MIM_THREE, 2, 1),
-])
-def test_mim_row_count(tmp_path, drawn, asked, drawn_count, asked_count):
-    drawing, _ = layouts.mim_pair("mim", drawn)
-    _, sizes = layouts.mim_pair("mim", asked)
+# a grid whose counted device is drawn with one unit fewer or one more, and the other device as asked
+@pytest.mark.parametrize("draw, drawn, asked, device, other, drawn_count, asked_count", [
+    (layouts.hbt_array, HBT_SEVEN, HBT_EIGHT, "Q2", "Q1", 7, 8),
+    (layouts.hbt_array, HBT_EIGHT, HBT_SEVEN, "Q2", "Q1", 8, 7),
+    (layouts.mim_pair, MIM_THREE, MIM_FOUR, "C1", "C2", 1, 2),
+    (layouts.mim_pair, MIM_FOUR, MIM_THREE, "C1", "C2", 2, 1),
+], ids=["hbt 7 of 8", "hbt 8 of 7", "mim 1 of 2", "mim 2 of 1"])
+def test_grid_count(tmp_path, draw, drawn, asked, device, other, drawn_count, asked_count):
+    drawing, _ = draw("cell", drawn)
+    _, sizes = draw("cell", asked)
     found = results(tmp_path, drawing, dict(sizes, order=asked))
 
-    assert_count_fails(found, "C1", drawn_count, asked_count)
-    assert verdicts(found, "map", "C2") == []
+    assert_count_fails(found, device, drawn_count, asked_count)
+    assert verdicts(found, "map", other) == []
 
 
 @pytest.mark.parametrize("drawn, asked, drawn_count, asked_count", [("PPN", "PN", 2, 1), ("PN", "PPN", 1, 2)])

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 
-def _box(polygon, dbu):
+def box_text(polygon, dbu):
     box = polygon.bbox()
     return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-({box.right * dbu:.3f}, {box.top * dbu:.3f}) um"
 
@@ -48,7 +48,7 @@ class Bodies:
         for polygon, well, nets in self.wells:
             if well.interacting(boxes).is_empty():
                 continue
-            where = f"NWell {_box(polygon, self.dbu)}"
+            where = f"NWell {box_text(polygon, self.dbu)}"
             if not nets:
                 problems.append(f"{where} carries no ntap, so its net is unknown")
             elif len(nets) > 1 or None in nets:
@@ -59,12 +59,15 @@ class Bodies:
 
 
 def check(extraction, sizes, units, bindings, result):
-    """One result for each device and one for the dummies: the net of the body under its units against its bulk."""
+    """One result for each device and one for the dummies: the net of the body under its units against its bulk;
+    and for a pseudo-resistor one for each chain."""
     bodies = Bodies(extraction)
     owners = {}
     for unit in units:
         if unit.device is not None:
             owners.setdefault(unit.device, []).append(unit)
+    if sizes.get("kind") == "pseudores":
+        chains(bodies, sizes, owners, result)
 
     for entry in sizes["devices"]:
         device(entry["name"], owners.get(entry["name"], []), _asked(entry, sizes), bodies, bindings, result)
@@ -110,13 +113,8 @@ def device(name, owned, asked, bodies, bindings, result):
                f"{count} in {places} on {_describe(net, bindings)}, but the sizes file asks {asked}")
 
 
-def chains(extraction, sizes, units, result):
+def chains(bodies, sizes, owners, result):
     """One result for each chain of a pseudo-resistor: all its devices in one NWell, on the chain's well net."""
-    bodies = Bodies(extraction)
-    owners = {}
-    for unit in units:
-        if unit.device is not None:
-            owners.setdefault(unit.device, []).append(unit)
     segments = {}
     for entry in sizes["devices"]:
         segments.setdefault(entry.get("device", entry["name"]), []).append(entry["name"])

@@ -210,8 +210,6 @@ def _check_layout(layout, sizes, results):
     bindings = placement_checks(extraction, sizes, family, units, result)
     if family == "mos":
         bulk.check(extraction, sizes, units, bindings, result)
-    if sizes.get("kind") == "pseudores":
-        bulk.chains(extraction, sizes, units, result)
 
     if sizes["ring"] is None:
         result("ring", "none", True, "the sizes file asks for no ring")
