@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 SUGRID := $(BIN)/sugrid
 
-.PHONY: all build check test layout-check signoff clean
+.PHONY: all build check test layout-check size signoff clean
 
 all: build signoff
 
@@ -23,8 +23,9 @@ build: $(SUGRID)
 
 # layout alone from the sizes file already built, as the layout faults need
 gds-%: build/sizes/%.json
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r sugrid/layout/build.py \
-		-rd root=. -rd sizes=$< -rd gds=build/gds/$*.gds
+	private=$$(mktemp -d) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$private \
+		klayout -zz -r sugrid/layout/build.py -rd root=. -rd sizes=$< -rd gds=build/gds/$*.gds; \
+		status=$$?; rm -rf $$private; exit $$status
 
 # one cell built by this tree's own package, as the faults that change sizes need
 cell-%: $(SUGRID)
@@ -35,6 +36,10 @@ test: $(SUGRID)
 
 layout-check: $(SUGRID)
 	$(SUGRID) check --all build
+
+# the amplifier's noise at 20 kHz by hand from one-device runs, against its budget
+size: $(SUGRID)
+	$(SUGRID) size
 
 signoff:
 	signoff run signoff/cvc.toml

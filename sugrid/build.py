@@ -36,7 +36,11 @@ def layout(sizes_path, gds_path):
         klayout, "-zz", "-r", str(LAYOUT_SCRIPT),
         "-rd", f"root={ROOT}", "-rd", f"sizes={sizes_path}", "-rd", f"gds={gds_path}",
     ]
-    result = subprocess.run(command, env=klayout_env(), capture_output=True, text=True, timeout=600)
+    # the kit's PCell library writes and removes a file of a fixed name in the temporary folder
+    # as it loads, so klayout runs at the same time must each have a folder of their own
+    with tempfile.TemporaryDirectory(prefix="sugrid-klayout-") as private:
+        env = dict(klayout_env(), TMPDIR=private)
+        result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
     if result.returncode != 0 or not pathlib.Path(gds_path).is_file():
         raise BuildError(f"layout of {sizes_path} failed:\n{result.stdout}{result.stderr}")
 

@@ -2,10 +2,11 @@ import argparse
 import re
 import sys
 
-from . import build, netlist, passives, prims, sizing, wells
+from . import build, netlist, passives, prims, size_report, sizing, wells
 from .check import cell as check_cell
 from .check import command as check_command
 from .sim import command as sim_command
+from .sim.corners import LIMITS
 
 UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3}
 
@@ -109,6 +110,13 @@ def parser():
     well.add_argument("--netlist", help="its schematic netlist (default build/spice/CELL.spice)")
     well.add_argument("--out", help="the netlist written (default build/wells/CELL.spice)")
 
+    size = commands.add_parser("size", help="the amplifier's input-referred noise at 20 kHz, by hand from "
+                                            "one-device runs, against its budget")
+    size.add_argument("--corner", default=size_report.CORNER, help="a corner of the locked table (default ss_hot_low)")
+    size.add_argument("--limits", default=str(LIMITS), help="the locked table of corners and [[spec]] rows")
+    size.add_argument("--out", default="build/size", help="run root, one folder for each device run")
+    size.add_argument("--kit", default=prims.KIT)
+
     for command in (pair, mirror, hbt, pseudores, mim, res):
         command.add_argument("--name", default=None, help="cell name (default: the primitive's)")
         command.add_argument("--out", default="build/prim")
@@ -196,6 +204,8 @@ def main(argv=None):
         return sim_command.run(args)
     if args.command == "wells":
         return wells.run(args)
+    if args.command == "size":
+        return size_report.run(args)
     try:
         return run(args)
     except (prims.SizeError, UsageError, build.BuildError, netlist.NetlistError) as error:

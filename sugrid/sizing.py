@@ -11,15 +11,15 @@ TAIL_CURRENT = 20e-6
 MIRROR_RATIO = 3
 VCM = 0.6
 
-HALF_INPUT_W = 96.0
+HALF_INPUT_W = 128.0
 HALF_INPUT_L = 1.0
 HALF_INPUT_FINGERS = 16
 QUAD_PATTERN = "ABCDDCBA"
 
-MIRROR_UNIT_W = 16.0
+MIRROR_UNIT_W = 12.0
 MIRROR_L = 5.0
 CASCODE_W = 8.0
-CASCODE_L = 0.5
+CASCODE_L = 1.0
 DUMMIES = 2
 
 PTAT_RATIO = "1:8"
@@ -315,6 +315,218 @@ def bias_gen():
                         [["core"], ["pair", "res", "hbt", "vcm"], ["divider"]], design=design)
 
 
+# rfc_ota: (name, type, w, l, fingers, drain, gate, source, bulk) in three rows; the NMOS unit is
+# 2 um / 4 um at ota_tail / 2 and the PMOS unit 2 um / 4 um at ota_start / 5. M0 and its reference
+# MTAILREF share a finger of 4 um, because the narrow-width shift of a 2 um finger put M0 24 %
+# over its ratio at ff, -40 C.
+OTA_TOP = [
+    ("MSTARTREF", "pmos", 10.0, 4.0, 5, "ota_start", "ota_start", "vdd", "vdd"),
+    ("MNCASFEED", "pmos", 4.0, 4.0, 2, "ncascode", "ota_start", "vdd", "vdd"),
+    ("MSTARTA", "pmos", 8.0, 4.0, 4, "a", "ota_start", "vdd", "vdd"),
+    ("MSTARTB", "pmos", 8.0, 4.0, 4, "b", "ota_start", "vdd", "vdd"),
+    ("M5", "pmos", 16.0, 1.0, 4, "outn", "pcascode", "a", "vdd"),
+    ("M6", "pmos", 16.0, 1.0, 4, "outp", "pcascode", "b", "vdd"),
+    ("MPCAS", "pmos", 0.5, 6.0, 1, "pcascode", "pcascode", "vdd", "vdd"),
+    ("MSHIFTFEED", "pmos", 4.0, 4.0, 2, "vcasin", "ota_start", "vdd", "vdd"),
+    ("MCASA", "nmos", 32.0, 0.5, 8, "a", "vcasin", "drain1a", "vss"),
+    ("MCASB", "nmos", 32.0, 0.5, 8, "b", "vcasin", "drain2a", "vss"),
+]
+OTA_TOP_PAIRS = [("MSTARTA", "MSTARTB"), ("M5", "M6"), ("MCASA", "MCASB")]
+OTA_TOP_PORTS = ["vdd", "vss", "a", "b", "outn", "outp", "ota_start", "pcascode", "ncascode", "vcasin", "drain1a", "drain2a"]
+# the controlled sinks M9 and M10 are long for their flicker noise; the feedforward capacitors
+# of dda_cmfb carry the common-mode loop past the slow pole at their gates
+OTA_SINKS = [
+    ("MTAILREF", "nmos", 4.0, 4.0, 1, "ota_tail", "ota_tail", "vss", "vss"),
+    ("MPCASFEED", "nmos", 2.0, 4.0, 1, "pcascode", "ota_tail", "vss", "vss"),
+    ("MFIXEDN", "nmos", 2.0, 4.0, 1, "sinkn", "ota_tail", "vss", "vss"),
+    ("MFIXEDP", "nmos", 2.0, 4.0, 1, "sinkp", "ota_tail", "vss", "vss"),
+    ("M9", "nmos", 16.0, 6.0, 8, "sinkn", "cmfb_in", "vss", "vss"),
+    ("M10", "nmos", 16.0, 6.0, 8, "sinkp", "cmfb_in", "vss", "vss"),
+    ("MCMFB", "nmos", 2.0, 6.0, 1, "cmfb_in", "cmfb_in", "vss", "vss"),
+    ("M7", "nmos", 8.0, 1.0, 2, "outn", "ncascode", "sinkn", "vss"),
+    ("M8", "nmos", 8.0, 1.0, 2, "outp", "ncascode", "sinkp", "vss"),
+    ("MNCAS", "nmos", 0.2, 10.0, 1, "ncascode", "ncascode", "vss", "vss"),
+]
+OTA_SINKS_PAIRS = [("MFIXEDN", "MFIXEDP"), ("M9", "M10"), ("M7", "M8")]
+OTA_SINKS_PORTS = ["vss", "outn", "outp", "cmfb_in", "ota_tail", "ncascode", "pcascode"]
+# MSHIFT holds the cascode gates of M1a and M2a a fixed overdrive above the tail, so that the
+# halves keep their drain voltage as the input common mode and the temperature move
+OTA_TAIL = [
+    ("MSHIFT", "nmos", 0.5, 6.0, 1, "vcasin", "vcasin", "tail", "vss"),
+    ("M0", "nmos", 64.0, 4.0, 16, "tail", "ota_tail", "vss", "vss"),
+]
+OTA_TAIL_PORTS = ["vss", "tail", "ota_tail", "vcasin"]
+OTA_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "cmfb_in", "ota_tail", "ota_start"]
+
+# dda_cmfb: outp and outn against vcm on two NMOS pairs into one PMOS load, whose copy of the
+# outputs' side is cmfb_out
+DDA_DEVICES = [
+    ("MDDAREF", "nmos", 4.0, 2.0, 2, "cmfb_tail", "cmfb_tail", "vss", "vss"),
+    ("MTAILP", "nmos", 4.0, 2.0, 2, "tailp", "cmfb_tail", "vss", "vss"),
+    ("MTAILN", "nmos", 4.0, 2.0, 2, "tailn", "cmfb_tail", "vss", "vss"),
+    ("MSENSEP", "nmos", 4.0, 2.0, 1, "sense", "outp", "tailp", "vss"),
+    ("MREFP", "nmos", 4.0, 2.0, 1, "reference", "vcm", "tailp", "vss"),
+    ("MREFN", "nmos", 4.0, 2.0, 1, "reference", "vcm", "tailn", "vss"),
+    ("MSENSEN", "nmos", 4.0, 2.0, 1, "sense", "outn", "tailn", "vss"),
+    ("MLOADSENSE", "pmos", 10.0, 4.0, 5, "sense", "sense", "vdd", "vdd"),
+    ("MLOADREF", "pmos", 10.0, 4.0, 5, "reference", "reference", "vdd", "vdd"),
+    ("MOUT", "pmos", 10.0, 4.0, 5, "cmfb_out", "sense", "vdd", "vdd"),
+]
+DDA_PAIRS = [("MSENSEP", "MREFP"), ("MREFN", "MSENSEN"), ("MLOADSENSE", "MLOADREF")]
+DDA_PORTS = ["vdd", "vss", "outp", "outn", "vcm", "cmfb_tail", "cmfb_out"]
+# each output couples to cmfb_out through a cmim, which carries the common-mode loop past the
+# slow pole at the gates of the controlled sinks; the bottom plates face the outputs
+FEEDFORWARD_CAPACITANCE = 500.0
+
+
+def rfc_ota():
+    """The recycling folded cascode: the quad, the recycling mirrors, and rows of cascodes, sinks,
+    start currents, the tail and their bias."""
+    cell = "rfc_ota"
+    quad = blocks.rename(rfc_quad(), f"{cell}_quad", {"a": "drain1a", "b": "drain2a"})
+    mirror = blocks.rename(rfc_mirror(), f"{cell}_mirror", {"vcas": "pcascode"})
+    top = servo.cell(f"{cell}_top", OTA_TOP, [row[0] for row in OTA_TOP], OTA_TOP_PORTS, pairs=OTA_TOP_PAIRS)
+    sinks = servo.cell(f"{cell}_sinks", OTA_SINKS, [row[0] for row in OTA_SINKS], OTA_SINKS_PORTS,
+                       pairs=OTA_SINKS_PAIRS)
+    tail = servo.cell(f"{cell}_tail", OTA_TAIL, [row[0] for row in OTA_TAIL], OTA_TAIL_PORTS)
+    design = {name + "_a": value for name, value in currents().items()}
+    return blocks.block(cell, OTA_PORTS, [("top", top), ("mirror", mirror), ("quad", quad), ("sinks", sinks),
+                                          ("tail", tail)],
+                        [["top"], ["mirror", "quad"], ["sinks", "tail"]], design=design)
+
+
+def dda_cmfb():
+    """The common-mode feedback amplifier and its feedforward capacitors."""
+    cell = "dda_cmfb"
+    pairs = servo.cell(f"{cell}_pairs", DDA_DEVICES, [row[0] for row in DDA_DEVICES], DDA_PORTS, pairs=DDA_PAIRS)
+    capacitors = [(f"feedforward_{side}", passives.mim_row(f"{cell}_feedforward_{side}", FEEDFORWARD_CAPACITANCE, 1,
+                                                           FEEDBACK_DUMMIES, [(f"CFF{side.upper()}", "cmfb_out", f"out{side}")],
+                                                           ["cmfb_out", f"out{side}", "vss"]))
+                  for side in ("p", "n")]
+    return blocks.block(cell, DDA_PORTS, [("pairs", pairs), *capacitors],
+                        [["pairs"], [name for name, _ in capacitors]])
+
+
+AMPLIFIER_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "cmfb_out", "cmfb_in", "nbias", "pbias", "vcm",
+                   "itest"]
+
+
+def cvc_amp():
+    """bias_gen, rfc_ota and dda_cmfb; vcm is a port for the pseudo-resistor wells and the servo,
+    and itest is the reference's spare output."""
+    bias = blocks.rename(bias_gen(), "cvc_amp_bias", {"servo_nbias": "nbias", "servo_pbias": "pbias"})
+    return blocks.block("cvc_amp", AMPLIFIER_PORTS, [("bias", bias), ("ota", rfc_ota()), ("dda", dda_cmfb())],
+                        [["bias"], ["ota"], ["dda"]])
+
+
+SENSOR_CAPACITANCE = 2.5e-12
+PARASITIC_CAPACITANCE = 2e-12
+SIGNAL_FREQUENCY = 20e3
+# a mirror pole ten times above the loop crossover costs the loop under 6 degrees of phase there
+CROSSOVER_MULTIPLE = 10
+
+
+def _real(name, value, minimum=None, floor=None):
+    """value as a float, which must be finite, at least minimum and greater than floor."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise prims.SizeError(f"{name} must be a finite number, got {value!r}")
+    if minimum is not None and value < minimum:
+        raise prims.SizeError(f"{name} must not be below {minimum:g}, got {value!r}")
+    if floor is not None and value <= floor:
+        raise prims.SizeError(f"{name} must exceed {floor:g}, got {value!r}")
+    return float(value)
+
+
+def _complex(name, value):
+    """value as a complex number, which must be finite and non-zero."""
+    if isinstance(value, bool) or not isinstance(value, (int, float, complex)):
+        raise prims.SizeError(f"{name} must be a number, got {value!r}")
+    value = complex(value)
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)) or value == 0:
+        raise prims.SizeError(f"{name} must be finite and non-zero, got {value!r}")
+    return value
+
+
+def open_loop_gain(magnitude, phase):
+    """The complex open-loop gain A from its magnitude and its phase in degrees."""
+    magnitude = _real("the magnitude of A", magnitude, floor=0)
+    angle = math.radians(_real("the phase of A", phase))
+    return complex(magnitude * math.cos(angle), magnitude * math.sin(angle))
+
+
+def total_capacitance(input_capacitance, rb_capacitance, sensor=SENSOR_CAPACITANCE, parasitic=PARASITIC_CAPACITANCE,
+                      feedback=FEEDBACK_CAPACITANCE * 1e-15):
+    """CT = C0 + Cpar + CFB + Cin + Crb of eq. (8), in F; Cpar, Cin and Crb may be zero."""
+    return (_real("C0", sensor, floor=0) + _real("Cpar", parasitic, minimum=0) + _real("CFB", feedback, floor=0)
+            + _real("Cin", input_capacitance, minimum=0) + _real("Crb", rb_capacitance, minimum=0))
+
+
+def closed_loop_gain(gain, input_capacitance, rb_capacitance, sensor=SENSOR_CAPACITANCE,
+                     parasitic=PARASITIC_CAPACITANCE, feedback=FEEDBACK_CAPACITANCE * 1e-15):
+    """Eq. (8) written exactly, G = (C0 / CFB) / (1 + CT / (A CFB)), complex, for the complex open-loop gain A."""
+    total = total_capacitance(input_capacitance, rb_capacitance, sensor, parasitic, feedback)
+    return (sensor / feedback) / (1 + total / (_complex("the open-loop gain A", gain) * feedback))
+
+
+def paper_gain(gain, input_capacitance, rb_capacitance, sensor=SENSOR_CAPACITANCE,
+               parasitic=PARASITIC_CAPACITANCE, feedback=FEEDBACK_CAPACITANCE * 1e-15):
+    """Eq. (8) as the reference paper writes it, (C0 / CFB) (1 - CT / (|A| CFB)), blind to the phase of A."""
+    total = total_capacitance(input_capacitance, rb_capacitance, sensor, parasitic, feedback)
+    return (sensor / feedback) * (1 - total / (abs(_complex("the open-loop gain A", gain)) * feedback))
+
+
+def gain_error(closed, sensor=SENSOR_CAPACITANCE, feedback=FEEDBACK_CAPACITANCE * 1e-15):
+    """Loss of a closed-loop gain against the ideal C0 / CFB, as a fraction (0.1 for 10 % low)."""
+    ideal = _real("C0", sensor, floor=0) / _real("CFB", feedback, floor=0)
+    return 1 - abs(_complex("the closed-loop gain", closed)) / ideal
+
+
+def least_rb(frequency=SIGNAL_FREQUENCY, feedback=FEEDBACK_CAPACITANCE * 1e-15):
+    """Least Rb of eq. (10), 10 / (2 pi f0 CFB), in Ohm."""
+    return 10 / (2 * math.pi * _real("f0", frequency, floor=0) * _real("CFB", feedback, floor=0))
+
+
+def recycling_gain(ratio=MIRROR_RATIO):
+    """Gm of the recycling folded cascode over that of a folded cascode of equal current, (1 + K) / 2."""
+    return (1 + _real("the mirror ratio K", ratio, floor=1)) / 2
+
+
+def mirror_pole(gm_ref, c_ref, ratio=MIRROR_RATIO):
+    """Recycling mirror pole in Hz, gm_ref / (2 pi (1 + K) c_ref), for a reference device of gm_ref and gate
+    capacitance c_ref mirrored K times."""
+    gm_ref = _real("gm_ref", gm_ref, floor=0)
+    c_ref = _real("c_ref", c_ref, floor=0)
+    return gm_ref / (2 * math.pi * (1 + _real("the mirror ratio K", ratio, floor=1)) * c_ref)
+
+
+def _largest_ratio(gm_ref, c_ref, pole):
+    return _real("gm_ref", gm_ref, floor=0) / (2 * math.pi * _real("c_ref", c_ref, floor=0) * pole) - 1
+
+
+def largest_ratio_paper(gm_ref, c_ref, gbw):
+    """Largest K that keeps the mirror pole above 3 GBW (GBW in Hz), the bound of the reference paper.
+
+    A result of 1 or less means that no recycling mirror meets the bound.
+    """
+    return _largest_ratio(gm_ref, c_ref, 3 * _real("GBW", gbw, floor=0))
+
+
+def loop_crossover(gbw, total, feedback=FEEDBACK_CAPACITANCE * 1e-15):
+    """Crossover of the differential loop in Hz, (CFB / CT) GBW."""
+    feedback = _real("CFB", feedback, floor=0)
+    return feedback / _real("CT", total, floor=feedback) * _real("GBW", gbw, floor=0)
+
+
+def largest_ratio_crossover(gm_ref, c_ref, gbw, total, feedback=FEEDBACK_CAPACITANCE * 1e-15,
+                            multiple=CROSSOVER_MULTIPLE):
+    """Largest K that keeps the mirror pole above multiple times the loop crossover (CFB / CT) GBW.
+
+    A result of 1 or less means that no recycling mirror meets the bound.
+    """
+    crossover = loop_crossover(gbw, total, feedback)
+    return _largest_ratio(gm_ref, c_ref, _real("the multiple of the crossover", multiple, floor=0) * crossover)
+
+
 CELLS = {
     "rfc_quad": rfc_quad,
     "rfc_mirror": rfc_mirror,
@@ -324,6 +536,9 @@ CELLS = {
     "ptat_res": ptat_res,
     "in_servo": in_servo,
     "bias_gen": bias_gen,
+    "rfc_ota": rfc_ota,
+    "dda_cmfb": dda_cmfb,
+    "cvc_amp": cvc_amp,
 }
 
 

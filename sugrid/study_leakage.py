@@ -4,7 +4,7 @@ import argparse
 import json
 import pathlib
 
-from . import netlist, prims, sizing
+from . import blocks, netlist, prims, servo, sizing
 
 CASCODED_HALF_W = 100.8
 CASCODED_HALF_L = 1.05
@@ -18,7 +18,27 @@ def cascoded_quad():
                       sizing.QUAD_PATTERN, sizing.DUMMIES, count=4, nets=nets, ports=built["ports"])
 
 
-CANDIDATES = {"cascoded": cascoded_quad}
+def uncascoded_amplifier():
+    """cvc_amp without the NMOS cascodes on M1a and M2a: the halves drain into the folding nodes."""
+    top_devices = [row for row in sizing.OTA_TOP if row[0] not in ("MCASA", "MCASB", "MSHIFTFEED")]
+    top_ports = [net for net in sizing.OTA_TOP_PORTS if net not in ("vss", "vcasin", "drain1a", "drain2a")]
+    # the candidate is a netlist only; its top row keeps no NMOS, so its ring net is vdd
+    top = servo.cell("rfc_ota_top", top_devices, [row[0] for row in top_devices], top_ports, ring="vdd",
+                     pairs=sizing.OTA_TOP_PAIRS[:-1])
+    tail_devices = [row for row in sizing.OTA_TAIL if row[0] != "MSHIFT"]
+    tail = servo.cell("rfc_ota_tail", tail_devices, [row[0] for row in tail_devices], ["vss", "tail", "ota_tail"])
+    ota = sizing.rfc_ota()
+    parts = {entry["name"]: entry["sizes"] for entry in ota["instances"]}
+    quad = blocks.rename(sizing.rfc_quad(), "rfc_ota_quad", {})
+    ota = blocks.block("rfc_ota", sizing.OTA_PORTS, [("top", top), ("mirror", parts["mirror"]), ("quad", quad),
+                                                     ("sinks", parts["sinks"]), ("tail", tail)], ota["rows"])
+    built = sizing.cvc_amp()
+    parts = {entry["name"]: entry["sizes"] for entry in built["instances"]}
+    return blocks.block("cvc_amp", sizing.AMPLIFIER_PORTS, [("bias", parts["bias"]), ("ota", ota),
+                                                             ("dda", parts["dda"])], built["rows"])
+
+
+CANDIDATES = {"cascoded": cascoded_quad, "uncascoded": uncascoded_amplifier}
 
 
 def write(candidate, folder):

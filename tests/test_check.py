@@ -493,6 +493,13 @@ BUILT = [(name, "gds") for name in sizing.CELLS] + [(name, "prim") for name in
                                                      ("pair", "mirror", "hbt_array", "pseudores", "mim", "res")]
 
 
+def leaves(sizes):
+    """The sizes of every cell that a block holds, through the blocks among its instances."""
+    if sizes["kind"] != "block":
+        return [sizes]
+    return [leaf for entry in sizes["instances"] for leaf in leaves(entry["sizes"])]
+
+
 @pytest.mark.parametrize("name, folder", BUILT)
 def test_built_cells_pass(built, name, folder):
     sizes = built / ("sizes" if folder == "gds" else "prim") / f"{name}.json"
@@ -502,7 +509,7 @@ def test_built_cells_pass(built, name, folder):
     assert all(result.passed for result in found), [result.line() for result in found if not result.passed]
     assert {"map", "order", "ring.diffusion", "ring.contact", "ring.metal", "ring.tie"} <= checks
     described = json.loads(sizes.read_text())
-    parts = [entry["sizes"] for entry in described["instances"]] if described["kind"] == "block" else [described]
+    parts = leaves(described)
     assert "centroid" in checks or not any(part["centroid"] for part in parts)
     assert ("bulk" in checks) == any(cell.KINDS[part["kind"]] == "mos" for part in parts)
 

@@ -16,7 +16,7 @@ def test_quad_devices():
     assert (sizes["mos"], sizes["bulk"]) == ("nmos", "vss")
     assert sorted(devices) == ["M1a", "M1b", "M2a", "M2b"]
     for entry in devices.values():
-        assert (entry["w"], entry["l"], entry["s"]) == (96.0, 1.0, "tail")
+        assert (entry["w"], entry["l"], entry["s"]) == (sizing.HALF_INPUT_W, sizing.HALF_INPUT_L, "tail")
     assert devices["M1a"]["g"] == devices["M1b"]["g"] == "inp"
     assert devices["M2a"]["g"] == devices["M2b"]["g"] == "inn"
 

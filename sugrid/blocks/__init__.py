@@ -6,7 +6,7 @@ from .. import prims
 
 TERMINALS = ("d", "g", "s", "b", "c", "e", "top", "bottom", "plus", "minus", "bulk")
 NET_KEYS = ("ring", "bulk", "substrate")
-KINDS = ("mos_row", "servo", "hbt_array", "res_serpentine")
+KINDS = ("mos_row", "servo", "hbt_array", "res_serpentine", "mim_row", "block")
 
 
 def rename(sizes, cell, nets):
@@ -16,6 +16,14 @@ def rename(sizes, cell, nets):
 
     def net(name):
         return nets.get(name, name)
+
+    if renamed["kind"] == "block":
+        for instance in renamed["instances"]:
+            instance["sizes"] = rename(instance["sizes"], instance["sizes"]["cell"], nets)
+        renamed["ports"] = list(dict.fromkeys(net(port) for port in renamed["ports"]))
+        renamed["ring"] = net(renamed["ring"])
+        renamed["joined"] = joined(renamed)
+        return renamed
 
     dummies = renamed.get("dummies") or {}
     for entry in renamed["devices"] + dummies.get("left", []) + dummies.get("right", []):

@@ -123,20 +123,29 @@ def read_block(path):
         sizes = json.loads(pathlib.Path(path).read_text())
     except (OSError, json.JSONDecodeError, UnicodeDecodeError) as error:
         raise extract.InputError(f"{path}: not a JSON sizes file ({error})") from None
+    validate_block(sizes, str(path))
+    return sizes
+
+
+def validate_block(sizes, where):
+    """A block's description, with its instances and the blocks among them, or InputError."""
     if not isinstance(sizes, dict):
-        raise extract.InputError(f"{path}: a sizes file holds one JSON object")
+        raise extract.InputError(f"{where}: a sizes file holds one JSON object")
     missing = [key for key in ("cell", "ports", "ring", "instances") if key not in sizes]
     if missing:
-        raise extract.InputError(f"{path}: keys {', '.join(missing)} are missing")
+        raise extract.InputError(f"{where}: keys {', '.join(missing)} are missing")
     if not isinstance(sizes["ring"], str):
-        raise extract.InputError(f"{path}: \"ring\" must be a net name")
+        raise extract.InputError(f"{where}: \"ring\" must be a net name")
     instances = sizes["instances"]
     if not isinstance(instances, list) or not instances or not all(
             isinstance(entry, dict) and isinstance(entry.get("sizes"), dict) for entry in instances):
-        raise extract.InputError(f"{path}: \"instances\" must be a list of instances, each with its sizes")
+        raise extract.InputError(f"{where}: \"instances\" must be a list of instances, each with its sizes")
     for entry in instances:
-        validate(entry["sizes"], f"{path}: instance {entry.get('name')}")
-    return sizes
+        inner = f"{where}: instance {entry.get('name')}"
+        if entry["sizes"].get("kind") == "block":
+            validate_block(entry["sizes"], inner)
+        else:
+            validate(entry["sizes"], inner)
 
 
 def _check_block(layout, sizes, results):
@@ -156,7 +165,10 @@ def _check_block(layout, sizes, results):
         alone = db.Layout()
         alone.dbu = layout.dbu
         alone.create_cell(inner["cell"]).copy_tree(source)
-        _check_layout(alone, inner, results)
+        if inner.get("kind") == "block":
+            _check_block(alone, inner, results)
+        else:
+            _check_layout(alone, inner, results)
 
     extraction = extract.Extraction(layout)
     _label_checks(extraction, result)

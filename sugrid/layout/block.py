@@ -1,18 +1,19 @@
 import pya
 
-from . import array, draw, hbt, resistor, ring, servo, tech
+from . import array, draw, hbt, mim, resistor, ring, servo, tech
 
 GENERATORS = {
     "mos_row": array.build,
     "hbt_array": hbt.build,
     "res_serpentine": resistor.build,
     "servo": servo.build,
+    "mim_row": mim.build,
 }
 TEXT_LAYERS = {spec[2]: (name, spec[0]) for name, spec in tech.PIN_LAYERS.items()}
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4"]
 CUTS = {"Metal1": tech.VIA1, "Metal2": tech.VIA2, "Metal3": tech.VIA3}
 METALS = {"Metal1": tech.METAL1, "Metal2": tech.METAL2, "Metal3": tech.METAL3, "Metal4": tech.METAL4,
-          "Metal5": tech.METAL5}
+          "Metal5": tech.METAL5, "TopMetal1": tech.TOPMETAL1}
 INSTANCE_GAP = 4000
 ROW_GAP = 4000
 TRUNK_PITCH = 1000
@@ -35,7 +36,17 @@ def pins(cell):
 
 
 def stack(cell, x, y, low, high="Metal4"):
-    """Vias with their pads from metal low up to metal high at (x, y)."""
+    """Vias with their pads from metal low up to metal high at (x, y); from Metal5 or TopMetal1
+    they go down to Metal4."""
+    if low == "TopMetal1":
+        half = tech.TOPVIA1_SIZE // 2
+        draw.box(cell, tech.TOPVIA1, x - half, y - half, x + half, y + half)
+        outer = half + tech.METAL5_TOPVIA1_ENCLOSURE
+        draw.box(cell, tech.METAL5, x - outer, y - outer, x + outer, y + outer)
+        low = "Metal5"
+    if low == "Metal5":
+        pad(cell, x, y, tech.METAL4, tech.METAL5, tech.VIA4)
+        return
     for index in range(STACK.index(low), STACK.index(high)):
         lower, upper = STACK[index], STACK[index + 1]
         pad(cell, x, y, METALS[lower], METALS[upper], CUTS[lower])
@@ -62,7 +73,8 @@ def build(layout, sizes):
     instances = {entry["name"]: entry["sizes"] for entry in sizes["instances"]}
     ring_net = sizes["ring"]
 
-    cells = {name: GENERATORS[inner["kind"]](layout, inner) for name, inner in instances.items()}
+    cells = {name: (build if inner["kind"] == "block" else GENERATORS[inner["kind"]])(layout, inner)
+             for name, inner in instances.items()}
 
     # rows, top first, each left to right
     joined = sizes["joined"]
@@ -86,6 +98,9 @@ def build(layout, sizes):
                     bounds.top + RING_MARGIN)
     outer = ring.guard_ring(top, f"{sizes['cell']}_ring", inner, "ptap")
 
+    # Metal4 of the instances themselves, which blocks among them carry, is kept clear by every drop
+    fourth = pya.Region(top.begin_shapes_rec(draw.layer(layout, tech.METAL4))).merged()
+
     # every label of a joined net in each instance
     ends = {net: [] for net in joined}
     for name, cell in cells.items():
@@ -102,7 +117,8 @@ def build(layout, sizes):
         trunk_y = trunk_top - (index + 1) * TRUNK_PITCH
         points = []
         for metal, point, name in ends[net]:
-            foot = _foot(cells[name], net, metal, point, placed[name], trunk_y, drops)
+            foot = _foot(cells[name], net, metal, point, placed[name], trunk_y, drops, fourth,
+                         ring_label=net == instances[name]["ring"] and metal == "Metal1")
             points.append((metal, foot))
             drops.append((net, foot.x, min(foot.y, trunk_y), max(foot.y, trunk_y)))
         if net == ring_net:
@@ -113,7 +129,13 @@ def build(layout, sizes):
         if len(points) < 2:
             continue
         xs = [point.x for _, point in points]
-        draw.box(top, tech.METAL5, min(xs) - half, trunk_y - half, max(xs) + half, trunk_y + half)
+        left, right = min(xs) - half, max(xs) + half
+        if net in sizes["ports"]:
+            # a port's trunk spans the channel and carries its label, so that a block above this
+            # one can land a drop anywhere along it
+            left, right = min(left, bounds.left), max(right, bounds.right)
+            labels[net] = ("Metal5", pya.Point(left + PAD_LONG, trunk_y))
+        draw.box(top, tech.METAL5, left, trunk_y - half, right, trunk_y + half)
         landed = []
         for metal, point in points:
             stack(top, point.x, point.y, metal)
@@ -121,8 +143,9 @@ def build(layout, sizes):
             # drops of one net that meet the trunk side by side share one cut, bridged on Metal4
             near = [other for other in landed if abs(point.x - other) < tech.VIA_SIZE + tech.VIA_SPACE]
             if near:
-                draw.box(top, tech.METAL4, min(point.x, near[0]), trunk_y - PAD_SHORT, max(point.x, near[0]),
-                         trunk_y + PAD_SHORT)
+                # as wide and as tall as the pad, so that drops from both sides leave no notch
+                draw.box(top, tech.METAL4, min(point.x, near[0]) - PAD_SHORT, trunk_y - PAD_LONG,
+                         max(point.x, near[0]) + PAD_SHORT, trunk_y + PAD_LONG)
             else:
                 pad(top, point.x, trunk_y, tech.METAL4, tech.METAL5, tech.VIA4)
                 landed.append(point.x)
@@ -137,10 +160,10 @@ def build(layout, sizes):
     return top
 
 
-def _foot(cell, net, metal, point, shift, trunk_y, drops):
+def _foot(cell, net, metal, point, shift, trunk_y, drops, fourth, ring_label=False):
     """A point in the cell on the metal under the label at point, for the foot of a drop: clear of
-    the cell's metals above the label's, which the stack passes, and of the drops placed so far.
-    Returns the drop's (x, y) in the block."""
+    the cell's metals above the label's, which the stack passes, of the instances' Metal4 along the
+    drop, and of the drops placed so far. Returns the drop's (x, y) in the block."""
     layout = cell.layout()
     under = []
     shapes = cell.begin_shapes_rec_touching(draw.layer(layout, METALS[metal]), pya.Box(point, point))
@@ -153,10 +176,14 @@ def _foot(cell, net, metal, point, shift, trunk_y, drops):
         raise ValueError(f"{cell.name}: no {metal} under the label at {point}")
     span = max(under, key=lambda box: max(box.width(), box.height()))
 
-    # metals that the stack passes, less the piece of this net that the label stands on
+    # metals that the stack passes, less the piece of this net that the label stands on; a
+    # TopMetal1 label needs a Metal5 pad of its own under it
     obstacles = pya.Region()
-    for above in STACK[STACK.index(metal) + 1:STACK.index("Metal4")]:
-        obstacles += pya.Region(cell.begin_shapes_rec(draw.layer(layout, METALS[above])))
+    if metal == "TopMetal1":
+        obstacles += pya.Region(cell.begin_shapes_rec(draw.layer(layout, tech.METAL5)))
+    elif metal != "Metal5":
+        for above in STACK[STACK.index(metal) + 1:STACK.index("Metal4")]:
+            obstacles += pya.Region(cell.begin_shapes_rec(draw.layer(layout, METALS[above])))
     obstacles.merge()
     if metal == "Metal2":
         # a column of this net meets its track through a Via2 on it
@@ -168,22 +195,48 @@ def _foot(cell, net, metal, point, shift, trunk_y, drops):
         obstacles -= same
 
     clearance = PAD_SHORT + tech.METALN_SPACE + 20
+    if metal == "TopMetal1":
+        clearance = tech.TOPVIA1_SIZE // 2 + tech.METAL5_TOPVIA1_ENCLOSURE + tech.METALN_SPACE + 20
     gap = WIRE + tech.METALN_SPACE + 100
     step = 20
-    along_x = span.width() >= span.height()
-    low, high = (span.left, span.right) if along_x else (span.bottom, span.top)
-    start = point.x if along_x else point.y
-    offsets = sorted(set(range(low + PAD_SHORT - start, high - PAD_SHORT - start + 1, step)) | {high - PAD_SHORT - start, 0},
-                     key=abs)
-    for offset in offsets:
-        foot = pya.Point(point.x + offset, point.y) if along_x else pya.Point(point.x, point.y + offset)
-        keep = pya.Region(pya.Box(foot, foot).enlarged(clearance))
-        if not (obstacles & keep).is_empty():
-            continue
-        block = shift.trans(foot)
-        low_y, high_y = min(block.y, trunk_y), max(block.y, trunk_y)
-        if any(other_net != net and abs(block.x - other) < gap and low_y < other_high + gap
-               and other_low < high_y + gap for other_net, other, other_low, other_high in drops):
-            continue
-        return block
+    margin = PAD_SHORT
+    if metal == "TopMetal1":
+        margin = tech.TOPVIA1_SIZE // 2 + tech.TOPMETAL1_TOPVIA1_ENCLOSURE
+    elif metal == "Metal5":
+        margin = PAD_LONG
+
+    # a ring label also offers the ring's top and bottom sides, where the drop can move across
+    spans = [span]
+    if ring_label:
+        loop = same.bbox()
+        width = min(span.width(), span.height())
+        spans += [pya.Box(loop.left, loop.bottom, loop.right, loop.bottom + width),
+                  pya.Box(loop.left, loop.top - width, loop.right, loop.top)]
+    for side in spans:
+        along_x = side.width() >= side.height()
+        low, high = (side.left, side.right) if along_x else (side.bottom, side.top)
+        centre = side.center()
+        start = point.x if along_x else point.y
+        offsets = sorted(set(range(low + margin - start, high - margin - start + 1, step))
+                         | {high - margin - start, 0}, key=abs)
+        for offset in offsets:
+            if along_x:
+                foot = pya.Point(point.x + offset, point.y if side is span else centre.y)
+            else:
+                foot = pya.Point(point.x if side is span else centre.x, point.y + offset)
+            if not side.contains(foot):
+                continue
+            keep = pya.Region(pya.Box(foot, foot).enlarged(clearance))
+            if not (obstacles & keep).is_empty():
+                continue
+            block = shift.trans(foot)
+            low_y, high_y = min(block.y, trunk_y), max(block.y, trunk_y)
+            path = pya.Box(block.x - PAD_LONG - tech.METALN_SPACE, low_y - PAD_LONG - tech.METALN_SPACE,
+                           block.x + PAD_LONG + tech.METALN_SPACE, high_y + PAD_LONG + tech.METALN_SPACE)
+            if not (fourth & pya.Region(path)).is_empty():
+                continue
+            if any(other_net != net and abs(block.x - other) < gap and low_y < other_high + gap
+                   and other_low < high_y + gap for other_net, other, other_low, other_high in drops):
+                continue
+            return block
     raise ValueError(f"{cell.name}: no room for a drop from the label at {point}")

@@ -25,16 +25,19 @@ Two commands do all the set-up on a machine that has the tools below:
 
 | Cell | Contents | Sizes |
 | --- | --- | --- |
-| `rfc_quad` | input quad of the recycling folded cascode, M1a and M1b on inp, M2a and M2b on inn, common-centroid order ABCDDCBA | four halves, W = 96 um, L = 1 um, 16 fingers each |
-| `rfc_mirror` | recycling mirrors M3a : M3b and M4a : M4b at 3 : 1, each diode closed through its cascode MX or MY, one interdigitated array | unit W = 16 um, L = 5 um; cascodes W = 8 um, L = 0.5 um |
+| `rfc_quad` | input quad of the recycling folded cascode, M1a and M1b on inp, M2a and M2b on inn, common-centroid order ABCDDCBA | four halves, W = 128 um, L = 1 um, 16 fingers each |
+| `rfc_mirror` | recycling mirrors M3a : M3b and M4a : M4b at 3 : 1, each diode closed through its cascode MX or MY, one interdigitated array | unit W = 12 um, L = 5 um; cascodes W = 8 um, L = 1 um |
 | `ptat_hbt` | npn13G2 diodes of the PTAT core at 1 : 8, a 3 x 3 array with the single unit QU in the centre, collector on base, emitters on vss | nine npn13G2, emitter 0.07 um x 0.9 um |
 | `ptat_res` | R of the PTAT core, rsil segments in series | 21.5 kOhm, w = 1 um, 40 segments of 77.01 um |
-| `cvc_rb` | both pseudo-resistors, inp to outn and inn to outp, each two anti-parallel chains of diode-connected sg13_lv_pmos, the devices of each chain in one NWell on vcm with a tap under every device | ends 0.25 um / 0.5 um, 8 big devices of 0.5 um / 10 um in each chain |
+| `cvc_rb` | both pseudo-resistors, inp to outn and inn to outp, each two anti-parallel chains of diode-connected sg13_lv_pmos, the devices of each chain in one NWell on vcm with a tap under every device | ends 0.15 um / 0.5 um, 8 big devices of 0.5 um / 10 um in each chain |
 | `cvc_cfb` | CFBp (inp to outn) and CFBn (inn to outp), cmim units in the order ABBA between one dummy unit at each end, bottom plates on the outputs | 50 fF each, two units of 4.03 um square |
 | `in_servo` | input servo: two NMOS sense amplifiers on the input common mode against vcm, one tripping nVT ln 2 above VCM and driving a PMOS sink on each input through an inverter, the other tripping nVT ln 2 below and driving an NMOS pull-up on each input through an inverter, each pull limited to 20 nA; and the differential DC path, a PMOS pair on outp and outn whose drains feed inp and inn from a tail mirrored from the replica on pbias | sense 1 um / 2 um; tails, limits, loads and inverters 1 um / 4 um; sinks 0.3 um / 10 um in wells on vcm; pull-ups 1 um / 1 um; pair 0.15 um / 8 um; tail 0.15 um / 10 um; replica 10 um / 2 um |
 | `bias_gen` | the bias generator, a block of six instances in one substrate ring: `bias_gen_core` (the core PMOS sources, the amplifier loads, tail and compensation, the start-up, the cascode biases and the cascoded outputs), `bias_gen_pair` (the core amplifier pair MA1 and MA2, ABBA with one dummy at each end), `bias_gen_divider` (the long-L divider mirrors), `bias_gen_hbt` (the npn13G2 diodes at 1 : 8), `bias_gen_res` (R in rsil) and `bias_gen_vcm` (R_rppd); the instances are joined on Metal5 trunks and Metal4 drops | R 21.5 kOhm; R_rppd 240 kOhm, w = 0.5 um; amplifier pair 80 um / 10 um in four fingers each, loads 20 um / 10 um; core and output unit 8 um / 2 um at I / 2; compensation 80 um / 10 um of PMOS gate; divider fingers 0.4 um / 10 um and 0.15 um / 10 um |
+| `rfc_ota` | the recycling folded cascode, a block of five instances: `rfc_ota_top` (start currents, output cascodes M5 and M6, the NMOS cascodes MCASA and MCASB on M1a and M2a, the cascode biases), `rfc_ota_mirror` and `rfc_ota_quad` (the two cells above on the block's nets), `rfc_ota_sinks` (the fixed and controlled sinks, the cascodes M7 and M8, the tail reference) and `rfc_ota_tail` (M0 and the shift diode of the input cascodes) | IT = 20 uA at tt; M0 64 um / 4 um; sinks M9, M10 16 um / 6 um; M5, M6 16 um / 1 um; MCASA, MCASB 32 um / 0.5 um; start currents 1 uA |
+| `dda_cmfb` | the common-mode feedback: two NMOS pairs on outp and outn against vcm into one PMOS load, whose copy of the outputs' side is cmfb_out, and a cmim from each output to cmfb_out | pairs 4 um / 2 um on tails of 1.25 uA; loads 10 um / 4 um; capacitors 500 fF each |
+| `cvc_amp` | the amplifier, a block of three blocks: `cvc_amp_bias` (`bias_gen` with its servo outputs named nbias and pbias), `rfc_ota` and `dda_cmfb` | as its blocks |
 
-Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. `rfc_quad` and `rfc_mirror` are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above. `in_servo` is the remedy that the input leakage study chose, and it takes its two bias currents from the bias generator. `bias_gen` is a block: its sizes file holds the sizes of each instance, renamed to the block's nets, and the rows of its floor plan.
+Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. `rfc_quad` and `rfc_mirror` are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above. `in_servo` is the remedy that the input leakage study chose, and it takes its two bias currents from the bias generator. `bias_gen`, `rfc_ota`, `dda_cmfb` and `cvc_amp` are blocks: a block's sizes file holds the sizes of each instance, renamed to the block's nets, and the rows of its floor plan, and an instance may itself be a block. The nets between the instances of a block run on Metal5 trunks in the channel under its first row, with a Metal4 drop from each instance's label of the net, and a port's trunk spans the channel and carries the port's label, so that a block above can land its own drops on it.
 
 ### Ports
 
@@ -68,6 +71,23 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | | pbias | 1 nA out of the PMOS replica diode |
 | | vdd | loads, pull-up limits, pair, replica and their wells |
 | | vss | guard ring and substrate |
+| `rfc_ota` | inp, inn | gates of the quad |
+| | outp, outn | outputs |
+| | cmfb_in | gate line of the controlled sinks, the diode MCMFB |
+| | ota_tail | 1.25 uA into the tail reference |
+| | ota_start | 1.25 uA out of the start-current reference |
+| | vdd, vss | supply, and rings and substrate |
+| `dda_cmfb` | outp, outn | the outputs it senses, and the bottom plates of the feedforward capacitors |
+| | vcm | the reference of both pairs |
+| | cmfb_tail | 1.25 uA into the tail reference |
+| | cmfb_out | the copy of the sensing side, and the top plates of the feedforward capacitors |
+| | vdd, vss | supply, and rings and substrate |
+| `cvc_amp` | inp, inn, outp, outn | amplifier inputs and outputs |
+| | cmfb_out, cmfb_in | the common-mode loop, which `cvc` joins |
+| | nbias, pbias | the bias currents of `in_servo` |
+| | vcm | VCM, for the wells of `cvc_rb` and for `in_servo` |
+| | itest | the reference's spare output |
+| | vdd, vss | supply, and rings and substrate |
 
 The outputs of `bias_gen` are currents, set by the mirror ratios in `sugrid/sizing.py` from the core current I = VT ln 8 / R = 2.50 uA at 27 C. The divider fingers of 0.4 um and 0.15 um width carry about 1.3 times their W/L share of the current in simulation, so their lengths were chosen for the targets below rather than from the ratio alone. The document "Bias generator" gives the simulated values at every corner.
 
@@ -97,6 +117,7 @@ The divider row ends about 39 um short of the ring, room for one more finger on 
 | `sugrid prim res --type rsil --value 21.5k` | an rsil or rppd resistor of straight segments in series; `--w` (default 1u) and `--segments` |
 | `sugrid check build/gds/CELL.gds [--sizes FILE]` | the layout checks of one cell, one line for each check and item, exit status 1 on any failure |
 | `sugrid wells CELL` | the cell's schematic netlist with one kit `ddnwpsub` for each drawn NWell, on the bulk net of the devices in it, at its drawn area and perimeter, in `build/wells/CELL.spice`, and a table of the wells |
+| `sugrid size` (`make size`) | the predicted input-referred noise at 20 kHz of each noise source of the amplifier at ss_hot_low, from one-device ngspice runs at the design currents, against the budget of 45 % of the noise power for the quad, 40 % for the mirrors and 15 % for the rest; the command fails when the total exceeds the noise row |
 | `sugrid check --all build` | the layout checks of every built cell (`make layout-check`); a block is checked instance by instance against each instance's sizes, and then whole for its labels and its ring |
 | `make cell-CELL` | one cell built by the package of this tree rather than the installed one, as the faults that change sizes need |
 | `sugrid sim BENCH --corners tt,ss_cold_low --mc 20 --seed 1` | a testbench of `benches/` at corners of the locked table, nominal and with mismatch samples, one ngspice process and one thread a run; the table of figures is printed and written to `build/sim/BENCH/results.csv` with the worst value of each figure against its row |
@@ -143,8 +164,10 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 | `benches/in_cm_replica.sp` | `rfc_quad`, replica-biased chains | attempt 3 of the study |
 | `benches/in_cm_servo.sp` | `rfc_quad`, `cvc_rb`, `in_servo` | attempts 4 and 5 of the study, with the servo's current into each input at balance and 50 mV either side of VCM, and `balance_pa`, the net current into a settled input |
 | `benches/quad_noise.sp` | one half input device | noise at 20 kHz and gm at ss_hot_low |
+| `benches/ota_ac.sp` | `cvc_amp` | `a0_20k_db`, `a0_20k_phase_deg`, `ugf_mhz`: the open-loop gain with cmfb_out on cmfb_in, the DC loop closed by 1 GH inductors from each output to the opposite input and 2 pF + 50 fF on each output; `out_cm_shift_mv`, `gate_inp_pa`, `gate_inn_pa` and `idd_ua` at the operating point; a run with the sense reversed stops |
+| `benches/ota_noise.sp` | `cvc_amp` | `vn_20k_nv`, the input-referred noise at 20 kHz in the circuit of `ota_ac`, and `out_cm_shift_mv` |
 
-`signoff run` measures rows rb, ref_start, ref_hold and ref_drift on the extracted cells at every corner, and `signoff sim signoff/cvc.toml ref_line --corner CORNER` prints the outputs of `bias_gen`. The file `benches/crossings.toml` adds the crossings of the specification's ranges that the corner table leaves out, for `sugrid sim --limits benches/crossings.toml`. The row carries a reason in the specification because `cvc_rb` has no supply, so the deck takes no `{vdd}`. The study testbenches run under `sugrid sim`, and `benches/input_leakage/` holds the candidate cells and the further testbenches of attempts 3 and 4, and the cells of attempt 4 as built, behind the ports of the redesigned cells, with and without their wells. The file `benches/input_network.toml` holds the limits of the input network's own testbenches, for `sugrid sim --limits benches/input_network.toml`.
+`signoff run` measures rows rb, ref_start, ref_hold, ref_drift, ota_a0, ota_ugf, noise and ota_a0_mc, and the project's own row ota_cm, on the extracted cells at every corner, and `signoff sim signoff/cvc.toml ref_line --corner CORNER` prints the outputs of `bias_gen`. The file `benches/crossings.toml` adds the crossings of the specification's ranges that the corner table leaves out, for `sugrid sim --limits benches/crossings.toml`. The row carries a reason in the specification because `cvc_rb` has no supply, so the deck takes no `{vdd}`. The study testbenches run under `sugrid sim`, and `benches/input_leakage/` holds the candidate cells and the further testbenches of attempts 3 and 4, and the cells of attempt 4 as built, behind the ports of the redesigned cells, with and without their wells. The file `benches/input_network.toml` holds the limits of the input network's own testbenches, for `sugrid sim --limits benches/input_network.toml`.
 
 ## Documents
 
@@ -157,3 +180,4 @@ The folder `doc` holds these documents.
 | Input common mode under gate leakage | the study of where the inputs settle under the gate leakage of the quad, four attempts at every corner and under mismatch, and the choice |
 | Simulation runner | the command `sugrid sim` |
 | Bias generator | the design of `bias_gen`, its ports, and its figures at every corner and at the crossings of the specification's ranges |
+| Amplifier | the design of `rfc_ota`, `dda_cmfb` and `cvc_amp`, their sizing and noise budget, their figures at every corner, the choice of the cascodes on M1a and M2a, and the faults |
