@@ -1,9 +1,9 @@
-import csv
-import dataclasses
 import math
 import pathlib
 
+import bench_run
 import pytest
+from bench_run import assert_failed, passed
 from conftest import ROOT
 
 from sugrid import cli
@@ -35,45 +35,8 @@ def steering(conductance):
     return f"gsteerp vss inp outn outp {half}", f"gsteern vss inn outp outn {half}"
 
 
-@dataclasses.dataclass
-class Result:
-    code: int
-    figures: dict
-    meets: dict
-    reason: str
-
-
-def sim(folder, monkeypatch, netlist):
-    """sugrid sim of the bench at tt on one in_servo netlist, read back from its results.csv."""
-    if not isinstance(netlist, pathlib.Path):
-        path = folder / "in_servo.spice"
-        path.write_text(netlist)
-        netlist = path
-
-    # the limits table includes signoff/cvc.limits.toml by a path from the project root
-    monkeypatch.chdir(ROOT)
-    out = folder / "sim"
-    code = cli.main(["sim", str(BENCH), "--netlist", str(netlist), "--limits", str(LIMITS), "--out", str(out),
-                     "--jobs", "1", "--spice", str(folder / "spice")])
-
-    with open(out / "dm_path" / "results.csv", newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    passing = [row for row in rows if row["status"] == "passed"]
-    return Result(code, {row["figure"]: float(row["value"]) for row in passing},
-                  {row["figure"]: row["meets"] for row in passing},
-                  "; ".join(row["reason"] for row in rows if row["status"] == "failed"))
-
-
-def passed(result):
-    assert result.code == 0, result.reason
-    assert not result.reason
-    return result.figures
-
-
-def assert_failed(result, reason):
-    assert result.code == 1
-    assert not result.figures
-    assert reason in result.reason, result.reason
+def sim(folder, netlist):
+    return bench_run.run(folder, BENCH, netlist, "in_servo", LIMITS)
 
 
 def assembled(folder, bench, netlist, expected):
@@ -85,8 +48,8 @@ def assembled(folder, bench, netlist, expected):
 # flat conductance and the limits
 
 @pytest.mark.parametrize("picosiemens, meets", [(24, "no"), (26, "yes")])
-def test_dc_either_side_of_the_limit(tmp_path, monkeypatch, picosiemens, meets):
-    result = sim(tmp_path, monkeypatch, servo(*steering(picosiemens * 1e-12)))
+def test_dc_either_side_of_the_limit(tmp_path, picosiemens, meets):
+    result = sim(tmp_path, servo(*steering(picosiemens * 1e-12)))
     figures = passed(result)
     assert figures["g_dc_ps"] == pytest.approx(picosiemens, rel=1e-4)
     assert result.meets["g_dc_ps"] == meets
@@ -94,8 +57,8 @@ def test_dc_either_side_of_the_limit(tmp_path, monkeypatch, picosiemens, meets):
 
 
 @pytest.mark.parametrize("nanosiemens, meets", [(0.62, "yes"), (0.64, "no")])
-def test_band_either_side_of_the_limit(tmp_path, monkeypatch, nanosiemens, meets):
-    result = sim(tmp_path, monkeypatch, servo(*steering(nanosiemens * 1e-9)))
+def test_band_either_side_of_the_limit(tmp_path, nanosiemens, meets):
+    result = sim(tmp_path, servo(*steering(nanosiemens * 1e-9)))
     figures = passed(result)
     assert figures["g_2k_ns"] == pytest.approx(nanosiemens, rel=1e-4)
     assert figures["g_20k_ns"] == pytest.approx(nanosiemens, rel=1e-4)
@@ -103,8 +66,8 @@ def test_band_either_side_of_the_limit(tmp_path, monkeypatch, nanosiemens, meets
     assert result.meets["g_dc_ps"] == "yes"
 
 
-def test_linear_path(tmp_path, monkeypatch):
-    figures = passed(sim(tmp_path, monkeypatch, CASES / "dm_path_linear.spice"))
+def test_linear_path(tmp_path):
+    figures = passed(sim(tmp_path, CASES / "dm_path_linear.spice"))
     assert figures["g_dc_ps"] == pytest.approx(100, rel=1e-4)
     assert figures["dm_100mv_pa"] == pytest.approx(10, rel=0.01)
     assert figures["cross_ff"] == pytest.approx(0, abs=1e-6)
@@ -112,16 +75,16 @@ def test_linear_path(tmp_path, monkeypatch):
 
 
 # 10 pA tanh(vd / 100 mV) has 100 pS at the origin and 7.62 pA at 100 mV
-def test_large_signal_is_its_own_operating_point(tmp_path, monkeypatch):
+def test_large_signal_is_its_own_operating_point(tmp_path):
     swing = "5p * tanh((v(outp) - v(outn)) / 0.1)"
     cell = servo(f"bsteerp inp vss i = {swing}", f"bsteern vss inn i = {swing}")
-    figures = passed(sim(tmp_path, monkeypatch, cell))
+    figures = passed(sim(tmp_path, cell))
     assert figures["g_dc_ps"] == pytest.approx(100, rel=1e-3)
     assert figures["dm_100mv_pa"] == pytest.approx(10 * math.tanh(1), rel=1e-3)
 
 
-def test_wrong_sense(tmp_path, monkeypatch):
-    result = sim(tmp_path, monkeypatch, CASES / "dm_path_reversed.spice")
+def test_wrong_sense(tmp_path):
+    result = sim(tmp_path, CASES / "dm_path_reversed.spice")
     assert_failed(result, "dm_path: the path does not steer the inputs apart")
 
 
@@ -144,14 +107,14 @@ def conductance(frequency, rising):
 
 
 @pytest.mark.parametrize("case, end", [("dm_path_pole_low", "low"), ("dm_path_pole_high", "high")])
-def test_pole_largest_value_in_the_band(tmp_path, monkeypatch, case, end):
+def test_pole_largest_value_in_the_band(tmp_path, case, end):
     band = [frequency for frequency in frequencies() if frequency >= 2e3]
     values = [conductance(frequency, RISING[case]) for frequency in band]
     largest = max(values)
     assert values.index(largest) == (0 if end == "low" else len(band) - 1)
     assert largest > 1.5 * min(values[0], values[-1])
 
-    result = sim(tmp_path, monkeypatch, CASES / f"{case}.spice")
+    result = sim(tmp_path, CASES / f"{case}.spice")
     figures = passed(result)
     assert figures["g_dc_ps"] == pytest.approx(STEERED * 1e12, rel=1e-3)
     assert figures["g_2k_ns"] == pytest.approx(largest * 1e9, rel=1e-3)
@@ -170,16 +133,16 @@ def test_pole_largest_value_in_the_band(tmp_path, monkeypatch, case, end):
     (("ccross outp inn 10f",), 5.0),
     (("csamep outp inp 10f", "csamen outn inn 10f"), -10.0),
 ])
-def test_capacitance_beside_the_path(tmp_path, monkeypatch, lines, femtofarad):
-    figures = passed(sim(tmp_path, monkeypatch, servo(*steering(100e-12), *lines)))
+def test_capacitance_beside_the_path(tmp_path, lines, femtofarad):
+    figures = passed(sim(tmp_path, servo(*steering(100e-12), *lines)))
     assert figures["cross_ff"] == pytest.approx(femtofarad, rel=0.02)
     assert figures["g_dc_ps"] == pytest.approx(100, rel=1e-4)
     assert figures["g_2k_ns"] == pytest.approx(0.1, rel=1e-4)
     assert figures["g_20k_ns"] == pytest.approx(0.1, rel=1e-4)
 
 
-def test_capacitance_alone_has_no_conductance(tmp_path, monkeypatch):
-    result = sim(tmp_path, monkeypatch, servo("csame outp inp 10f"))
+def test_capacitance_alone_has_no_conductance(tmp_path):
+    result = sim(tmp_path, servo("csame outp inp 10f"))
     assert_failed(result, "dm_path: the path does not steer the inputs apart")
 
 
@@ -205,20 +168,20 @@ def test_missing_cell_in_the_deck(tmp_path):
     assert "unknown subckt" in (tmp_path / "run" / "run.log").read_text()
 
 
-def test_garbled_cell_line(tmp_path, monkeypatch):
+def test_garbled_cell_line(tmp_path):
     cell = servo("gsteerp vss inp outn outp 50p", "gsteern vss inn outp outn")
-    assert_failed(sim(tmp_path, monkeypatch, cell), "not enough parameters in line")
+    assert_failed(sim(tmp_path, cell), "not enough parameters in line")
 
 
 # a second source on inp at 0.5 V against the bench's 0.6 V leaves no operating point
-def test_no_operating_point(tmp_path, monkeypatch):
-    result = sim(tmp_path, monkeypatch, servo(*steering(100e-12), "vclamp inp vss 0.5"))
+def test_no_operating_point(tmp_path):
+    result = sim(tmp_path, servo(*steering(100e-12), "vclamp inp vss 0.5"))
     assert_failed(result, "dm_path: no ac solution")
     assert "The operating point could not be simulated" in result.reason
 
 
-def test_missing_pair_device(tmp_path, monkeypatch):
-    result = sim(tmp_path, monkeypatch, servo(*steering(100e-12), pair=()))
+def test_missing_pair_device(tmp_path):
+    result = sim(tmp_path, servo(*steering(100e-12), pair=()))
     assert_failed(result, "no such device or model name n.xservo.xmdiffp.nsg13_lv_pmos")
 
 
@@ -244,8 +207,8 @@ def agrees_with_hand(conductance_ps, pair_pa):
     return abs(conductance_ps / hand_conductance_ps(pair_pa) - 1) <= 0.3
 
 
-def test_built_cell_against_hand_calculation(tmp_path, monkeypatch, built_servo):
-    figures = passed(sim(tmp_path, monkeypatch, built_servo))
+def test_built_cell_against_hand_calculation(tmp_path, built_servo):
+    figures = passed(sim(tmp_path, built_servo))
     assert figures["pair_pa"] > 0
     assert agrees_with_hand(figures["g_dc_ps"], figures["pair_pa"])
     assert not agrees_with_hand(2 * figures["g_dc_ps"], figures["pair_pa"])
@@ -281,6 +244,6 @@ def test_small_signal_deck_on_a_known_path(tmp_path):
     assert small_signal_ps(tmp_path, CASES / "dm_path_linear.spice") == pytest.approx(100, rel=1e-4)
 
 
-def test_built_cell_against_small_signal_definition(tmp_path, monkeypatch, built_servo):
-    figures = passed(sim(tmp_path / "bench", monkeypatch, built_servo))
+def test_built_cell_against_small_signal_definition(tmp_path, built_servo):
+    figures = passed(sim(tmp_path / "bench", built_servo))
     assert figures["g_dc_ps"] == pytest.approx(small_signal_ps(tmp_path / "small", built_servo), rel=0.01)

@@ -1,10 +1,10 @@
 import cmath
-import csv
-import dataclasses
 import math
 import pathlib
 
+import bench_run
 import pytest
+from bench_run import assert_failed, passed
 from conftest import ROOT
 
 from sugrid import cli, sizing
@@ -43,42 +43,8 @@ def shifted(shift, *lines):
     return (f"vshift shift vcm {shift}", *lines)
 
 
-@dataclasses.dataclass
-class Result:
-    code: int
-    figures: dict
-    meets: dict
-    reason: str
-
-
 def sim(folder, bench, netlist):
-    """sugrid sim of a bench at tt on one cvc_amp netlist, read back from its results.csv."""
-    if not isinstance(netlist, pathlib.Path):
-        path = folder / "cvc_amp.spice"
-        path.write_text(netlist)
-        netlist = path
-    out = folder / "sim"
-    code = cli.main(["sim", str(bench), "--netlist", str(netlist), "--limits", str(LIMITS), "--out", str(out),
-                     "--jobs", "1", "--seed", "1", "--spice", str(folder / "spice")])
-
-    with open(out / bench.stem / "results.csv", newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    passing = [row for row in rows if row["status"] == "passed"]
-    return Result(code, {row["figure"]: float(row["value"]) for row in passing},
-                  {row["figure"]: row["meets"] for row in passing},
-                  "; ".join(row["reason"] for row in rows if row["status"] == "failed"))
-
-
-def passed(result):
-    assert result.code == 0, result.reason
-    assert not result.reason
-    return result.figures
-
-
-def assert_failed(result, reason):
-    assert result.code == 1
-    assert not result.figures
-    assert reason in result.reason, result.reason
+    return bench_run.run(folder, bench, netlist, "cvc_amp", LIMITS, "--seed", "1")
 
 
 def assert_caught(result):

@@ -20,3 +20,15 @@ def test_cascoded_quad_resizes_only_the_halves(tmp_path):
 
     circuit = read_spice(path.read_text())["rfc_quad"]
     assert circuit["ports"] == built["ports"]
+
+
+def test_uncascoded_amplifier_drains_the_halves_on_the_folding_nodes(tmp_path):
+    path = study_leakage.write("uncascoded", tmp_path)
+    circuits = read_spice(path.read_text())
+
+    assert circuits["cvc_amp"]["ports"] == sizing.AMPLIFIER_PORTS
+    quad = circuits["rfc_ota_quad"]["instances"]
+    assert quad["M1a"]["nets"][0] == "a" and quad["M2a"]["nets"][0] == "b"
+    names = {name for circuit in circuits.values() for name in circuit["instances"]}
+    assert not {"MCASA", "MCASB", "MSHIFT", "MSHIFTFEED"} & names
+    assert {"M5", "M6", "M0", "MPCAS"} <= names
