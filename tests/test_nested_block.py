@@ -28,6 +28,8 @@ def test_rename_reaches_every_instance_of_a_block():
     assert "nbias" in renamed["ports"] and "servo_nbias" not in renamed["ports"]
     assert "nbias" in nets(renamed) and "servo_nbias" not in nets(renamed)
     assert "nbias" in renamed["joined"]
+    assert [entry["sizes"]["cell"] for entry in renamed["instances"]] == [
+        f"renamed_bias_{entry['name']}" for entry in renamed["instances"]]
 
 
 def test_amplifier_keeps_its_blocks_whole():

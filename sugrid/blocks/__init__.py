@@ -18,8 +18,10 @@ def rename(sizes, cell, nets):
         return nets.get(name, name)
 
     if renamed["kind"] == "block":
+        # the instances take names of their own, so that a renamed copy and the block itself can
+        # stand in one layout or one netlist
         for instance in renamed["instances"]:
-            instance["sizes"] = rename(instance["sizes"], instance["sizes"]["cell"], nets)
+            instance["sizes"] = rename(instance["sizes"], f"{cell}_{instance['name']}", nets)
         renamed["ports"] = list(dict.fromkeys(net(port) for port in renamed["ports"]))
         renamed["ring"] = net(renamed["ring"])
         renamed["joined"] = joined(renamed)

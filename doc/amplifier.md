@@ -35,7 +35,7 @@ The gates of the controlled sinks make a pole near 1.7 MHz, and the common-mode 
 
 ### cvc_amp
 
-`cvc_amp` is a block of three blocks: the bias generator as `cvc_amp_bias`, whose servo outputs are renamed nbias and pbias, `rfc_ota` and `dda_cmfb`. Each block keeps its own substrate ring, and the ports of a block are labelled on Metal5 trunks that span its channel, so that the block above lands its Metal4 drops anywhere along them.
+`cvc_amp` is a block of three blocks: the bias generator as `cvc_amp_bias`, whose servo outputs are renamed nbias and pbias and whose instances are named after it (`cvc_amp_bias_core` and so on), `rfc_ota` and `dda_cmfb`. Each block keeps its own substrate ring, and the ports of a block are labelled on Metal5 trunks that span its channel, so that the block above lands its Metal4 drops anywhere along them.
 
 | Port | Direction | Function |
 | --- | --- | --- |
