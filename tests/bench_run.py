@@ -47,3 +47,13 @@ def assert_failed(result, reason):
     assert result.code == 1
     assert not result.figures
     assert reason in result.reason, result.reason
+
+
+def built_netlist(tmp_path_factory, cell):
+    """build/spice/CELL.spice of make build, or a fresh build of that cell alone when it is missing."""
+    built = ROOT / "build" / "spice" / f"{cell}.spice"
+    if built.is_file():
+        return built
+    folder = tmp_path_factory.mktemp("build")
+    assert cli.main(["build", cell, "--out", str(folder)]) == 0
+    return folder / "spice" / f"{cell}.spice"

@@ -12,7 +12,6 @@ from sugrid.sim import corners, deck, ngspice
 BENCH = ROOT / "benches" / "dm_path.sp"
 LIMITS = ROOT / "benches" / "input_network.toml"
 CASES = ROOT / "tests" / "cases" / "input_network"
-BUILT = ROOT / "build" / "spice" / "in_servo.spice"
 TT = corners.Corner("tt", "tt", 1.2, 27)
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -189,12 +188,7 @@ def test_missing_pair_device(tmp_path):
 
 @pytest.fixture(scope="module")
 def built_servo(tmp_path_factory):
-    """build/spice/in_servo.spice, or a fresh build of in_servo alone when it is missing."""
-    if BUILT.is_file():
-        return BUILT
-    folder = tmp_path_factory.mktemp("build")
-    assert cli.main(["build", "in_servo", "--out", str(folder)]) == 0
-    return folder / "spice" / "in_servo.spice"
+    return bench_run.built_netlist(tmp_path_factory, "in_servo")
 
 
 def hand_conductance_ps(pair_pa, celsius=27.0):

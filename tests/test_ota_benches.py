@@ -14,7 +14,6 @@ AC_BENCH = ROOT / "benches" / "ota_ac.sp"
 NOISE_BENCH = ROOT / "benches" / "ota_noise.sp"
 # the sign-off configuration, for the project's own row ota_cm beside the locked rows
 LIMITS = ROOT / "signoff" / "cvc.toml"
-BUILT = ROOT / "build" / "spice" / "cvc_amp.spice"
 TT = corners.Corner("tt", "tt", 1.2, 27)
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -226,12 +225,7 @@ def test_noise_common_mode_away_from_vcm(tmp_path):
 
 @pytest.fixture(scope="module")
 def built_amplifier(tmp_path_factory):
-    """build/spice/cvc_amp.spice, or a fresh build of cvc_amp alone when it is missing."""
-    if BUILT.is_file():
-        return BUILT
-    folder = tmp_path_factory.mktemp("build")
-    assert cli.main(["build", "cvc_amp", "--out", str(folder)]) == 0
-    return folder / "spice" / "cvc_amp.spice"
+    return bench_run.built_netlist(tmp_path_factory, "cvc_amp")
 
 
 # the signal path to outp: M2a through MCASB and M1b through the mirror M4b, M4a into
