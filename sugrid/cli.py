@@ -2,7 +2,7 @@ import argparse
 import re
 import sys
 
-from . import build, netlist, passives, prims, size_report, sizing, wells
+from . import build, coupling, netlist, passives, prims, size_report, sizing, wells
 from .check import cell as check_cell
 from .check import command as check_command
 from .sim import command as sim_command
@@ -117,6 +117,12 @@ def parser():
     size.add_argument("--out", default="build/size", help="run root, one folder for each device run")
     size.add_argument("--kit", default=prims.KIT)
 
+    coupling_command = commands.add_parser("coupling", help="capacitance of nets to every other net, from an "
+                                                            "extracted netlist")
+    coupling_command.add_argument("netlist", help="an extracted netlist, such as build/extracted/cvc.spice")
+    coupling_command.add_argument("--nets", required=True, help="comma-separated nets, such as inp,inn")
+    coupling_command.add_argument("--to", help="comma-separated nets to list (default: every net)")
+
     for command in (pair, mirror, hbt, pseudores, mim, res):
         command.add_argument("--name", default=None, help="cell name (default: the primitive's)")
         command.add_argument("--out", default="build/prim")
@@ -206,6 +212,8 @@ def main(argv=None):
         return wells.run(args)
     if args.command == "size":
         return size_report.run(args)
+    if args.command == "coupling":
+        return coupling.run(args)
     try:
         return run(args)
     except (prims.SizeError, UsageError, build.BuildError, netlist.NetlistError) as error:

@@ -376,7 +376,7 @@ DDA_PAIRS = [("MSENSEP", "MREFP"), ("MREFN", "MSENSEN"), ("MLOADSENSE", "MLOADRE
 DDA_PORTS = ["vdd", "vss", "outp", "outn", "vcm", "cmfb_tail", "cmfb_out"]
 # each output couples to cmfb_out through a cmim, which carries the common-mode loop past the
 # slow pole at the gates of the controlled sinks; the bottom plates face the outputs
-FEEDFORWARD_CAPACITANCE = 500.0
+FEEDFORWARD_CAPACITANCE = 750.0
 
 
 def rfc_ota():
@@ -417,6 +417,23 @@ def cvc_amp():
     bias = blocks.rename(bias_gen(), "cvc_amp_bias", {"servo_nbias": "nbias", "servo_pbias": "pbias"})
     return blocks.block("cvc_amp", AMPLIFIER_PORTS, [("bias", bias), ("ota", rfc_ota()), ("dda", dda_cmfb())],
                         [["bias"], ["ota"], ["dda"]])
+
+
+CVC_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn"]
+# the input trunks lie next to the first row, apart from each other and from the outputs and
+# vdd, with vcm and vss between them
+CVC_TRUNKS = ["inp", "vcm", "inn", "vss", "nbias", "pbias", "cmfb", "outn", "vdd", "outp"]
+CVC_TRUNK_PITCH = 2000
+
+
+def cvc():
+    """The CVC: the amplifier with its common-mode loop strapped, the feedback capacitors, the
+    pseudo-resistors and the input servo; the reference's spare output stays open."""
+    amplifier = {"nets": {"cmfb_out": "cmfb", "cmfb_in": "cmfb"}, "open": ["itest"]}
+    return blocks.block("cvc", CVC_PORTS, [("rb", cvc_rb()), ("cfb", cvc_cfb()), ("servo", in_servo()),
+                                           ("amp", cvc_amp(), amplifier)],
+                        [["rb", "cfb", "servo"], ["amp"]], trunks=CVC_TRUNKS, quiet=["inp", "inn", "outp", "outn"],
+                        pitch=CVC_TRUNK_PITCH, compact=True)
 
 
 SENSOR_CAPACITANCE = 2.5e-12
@@ -539,6 +556,7 @@ CELLS = {
     "rfc_ota": rfc_ota,
     "dda_cmfb": dda_cmfb,
     "cvc_amp": cvc_amp,
+    "cvc": cvc,
 }
 
 

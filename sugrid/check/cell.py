@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .. import blocks, prims
 from . import bulk, extract, placement, ring
 
 KINDS = {"mos_row": "mos", "pseudores": "mos", "hbt_array": "hbt", "mim_row": "mim", "res_serpentine": "res",
@@ -140,6 +141,10 @@ def validate_block(sizes, where):
     if not isinstance(instances, list) or not instances or not all(
             isinstance(entry, dict) and isinstance(entry.get("sizes"), dict) for entry in instances):
         raise extract.InputError(f"{where}: \"instances\" must be a list of instances, each with its sizes")
+    try:
+        blocks.check(sizes)
+    except prims.SizeError as error:
+        raise extract.InputError(f"{where}: {error}") from None
     for entry in instances:
         inner = f"{where}: instance {entry.get('name')}"
         if entry["sizes"].get("kind") == "block":
@@ -171,7 +176,7 @@ def _check_block(layout, sizes, results):
             _check_layout(alone, inner, results)
 
     extraction = extract.Extraction(layout)
-    _label_checks(extraction, result)
+    _label_checks(extraction, result, _straps(sizes))
     units = []
     # the instances' own checks report the devices that fail to extract
     for family in ("mos", "hbt", "res"):
@@ -183,12 +188,27 @@ def _check_block(layout, sizes, results):
     ring.check(extraction, sizes, db.Region([unit.box for unit in units]), result)
 
 
-def _label_checks(extraction, result):
+def _straps(sizes):
+    """Sets of port labels that a block, or a block inside it, wires to one net of its own."""
+    ports = {}
+    found = []
+    for entry in sizes["instances"]:
+        for port, net in blocks.connections(entry).items():
+            if net is not None:
+                ports.setdefault(net, set()).add(port)
+        if entry["sizes"].get("kind") == "block":
+            found += _straps(entry["sizes"])
+    return [frozenset(group) for group in ports.values() if len(group) > 1] + found
+
+
+def _label_checks(extraction, result, straps=()):
     for text, metal, point in extraction.stray_labels:
         result("label", text, False, f"label at {point} is on no {metal}")
     nets_of = {}
     for key, names in extraction.labels.items():
-        if len(names) > 1:
+        if len(names) > 1 and frozenset(names) in straps:
+            result("label", "+".join(sorted(names)), True, "these labels sit on one net, which the block straps")
+        elif len(names) > 1:
             result("label", "+".join(sorted(names)), False, "these labels sit on one net, which shorts the ports")
         for name in names:
             nets_of.setdefault(name, []).append(key)

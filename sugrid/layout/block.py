@@ -1,6 +1,7 @@
 import pya
 
-from . import array, draw, hbt, mim, resistor, ring, servo, tech
+from .. import blocks
+from . import array, draw, hbt, mim, pseudores, resistor, ring, servo, tech
 
 GENERATORS = {
     "mos_row": array.build,
@@ -8,6 +9,7 @@ GENERATORS = {
     "res_serpentine": resistor.build,
     "servo": servo.build,
     "mim_row": mim.build,
+    "pseudores": pseudores.build,
 }
 TEXT_LAYERS = {spec[2]: (name, spec[0]) for name, spec in tech.PIN_LAYERS.items()}
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4"]
@@ -21,6 +23,8 @@ WIRE = 300
 PAD_SHORT = 155
 PAD_LONG = 250
 RING_MARGIN = 1500
+QUIET_GAP = 4000
+QUIET_RUN = 5000
 
 
 def pins(cell):
@@ -78,7 +82,8 @@ def build(layout, sizes):
 
     # rows, top first, each left to right
     joined = sizes["joined"]
-    channel = (len(joined) + 1) * TRUNK_PITCH
+    pitch = sizes.get("pitch", TRUNK_PITCH)
+    channel = (len(joined) + 1) * pitch
     placed = {}
     y = 0
     for index, row in enumerate(sizes["rows"]):
@@ -101,24 +106,38 @@ def build(layout, sizes):
     # Metal4 of the instances themselves, which blocks among them carry, is kept clear by every drop
     fourth = pya.Region(top.begin_shapes_rec(draw.layer(layout, tech.METAL4))).merged()
 
-    # every label of a joined net in each instance
+    # every label of a joined net in each instance, under the block's name of its net
     ends = {net: [] for net in joined}
+    wiring = {entry["name"]: blocks.connections(entry) for entry in sizes["instances"]}
     for name, cell in cells.items():
-        for net, found in pins(cell).items():
+        for port, found in pins(cell).items():
+            net = wiring[name].get(port, port)
             if net in ends:
                 metal, point = found[0]
                 ends[net].append((metal, point, name))
 
-    # trunks and drops
+    # trunks and drops; the drops of quiet nets keep QUIET_GAP from those of other nets that run
+    # beside them for more than QUIET_RUN
+    quiet = set(sizes.get("quiet", []))
     drops = []
     labels = {}
     half = WIRE // 2
-    for index, net in enumerate(joined):
-        trunk_y = trunk_top - (index + 1) * TRUNK_PITCH
+    # quiet nets find their drops last, so that they can move aside from the rest
+    for index, net in sorted(enumerate(joined), key=lambda pair: pair[1] in quiet):
+        trunk_y = trunk_top - (index + 1) * pitch
         points = []
+        # a drop that may move along its label's metal moves toward the net's other labels
+        spread = sorted(placed[name].trans(point).x for _, point, name in ends[net])
+        toward = spread[len(spread) // 2] if spread and sizes.get("compact") else None
         for metal, point, name in ends[net]:
-            foot = _foot(cells[name], net, metal, point, placed[name], trunk_y, drops, fourth,
-                         ring_label=net == instances[name]["ring"] and metal == "Metal1")
+            foot, jog = _foot(cells[name], net, metal, point, placed[name], trunk_y, drops, fourth,
+                              ring_label=net == instances[name]["ring"] and metal == "Metal1", quiet=quiet,
+                              toward=toward)
+            if jog is not None:
+                pad(top, jog.x, jog.y, tech.METAL1, tech.METAL2, tech.VIA1)
+                draw.box(top, tech.METAL2, min(jog.x, foot.x) - PAD_LONG, jog.y - PAD_SHORT,
+                         max(jog.x, foot.x) + PAD_LONG, jog.y + PAD_SHORT)
+                metal = "Metal2"
             points.append((metal, foot))
             drops.append((net, foot.x, min(foot.y, trunk_y), max(foot.y, trunk_y)))
         if net == ring_net:
@@ -130,11 +149,13 @@ def build(layout, sizes):
             continue
         xs = [point.x for _, point in points]
         left, right = min(xs) - half, max(xs) + half
-        if net in sizes["ports"]:
+        if net in sizes["ports"] and not sizes.get("compact"):
             # a port's trunk spans the channel and carries its label, so that a block above this
             # one can land a drop anywhere along it
             left, right = min(left, bounds.left), max(right, bounds.right)
             labels[net] = ("Metal5", pya.Point(left + PAD_LONG, trunk_y))
+        elif net in sizes["ports"]:
+            labels[net] = ("Metal5", pya.Point((left + right) // 2, trunk_y))
         draw.box(top, tech.METAL5, left, trunk_y - half, right, trunk_y + half)
         landed = []
         for metal, point in points:
@@ -160,7 +181,7 @@ def build(layout, sizes):
     return top
 
 
-def _foot(cell, net, metal, point, shift, trunk_y, drops, fourth, ring_label=False):
+def _foot(cell, net, metal, point, shift, trunk_y, drops, fourth, ring_label=False, quiet=(), toward=None):
     """A point in the cell on the metal under the label at point, for the foot of a drop: clear of
     the cell's metals above the label's, which the stack passes, of the instances' Metal4 along the
     drop, and of the drops placed so far. Returns the drop's (x, y) in the block."""
@@ -205,6 +226,21 @@ def _foot(cell, net, metal, point, shift, trunk_y, drops, fourth, ring_label=Fal
     elif metal == "Metal5":
         margin = PAD_LONG
 
+    def clear(block):
+        low_y, high_y = min(block.y, trunk_y), max(block.y, trunk_y)
+        path = pya.Box(block.x - PAD_LONG - tech.METALN_SPACE, low_y - PAD_LONG - tech.METALN_SPACE,
+                       block.x + PAD_LONG + tech.METALN_SPACE, high_y + PAD_LONG + tech.METALN_SPACE)
+        if net in quiet:
+            path = path.enlarged(QUIET_GAP - gap, 0)
+        if not (fourth & pya.Region(path)).is_empty():
+            return False
+        for other_net, other, other_low, other_high in drops:
+            beside = min(high_y, other_high) - max(low_y, other_low)
+            apart = QUIET_GAP if (net in quiet or other_net in quiet) and beside > QUIET_RUN else gap
+            if other_net != net and abs(block.x - other) < apart and low_y < other_high + gap and other_low < high_y + gap:
+                return False
+        return True
+
     # a ring label also offers the ring's top and bottom sides, where the drop can move across
     spans = [span]
     if ring_label:
@@ -217,8 +253,12 @@ def _foot(cell, net, metal, point, shift, trunk_y, drops, fourth, ring_label=Fal
         low, high = (side.left, side.right) if along_x else (side.bottom, side.top)
         centre = side.center()
         start = point.x if along_x else point.y
+        nearest = abs
+        if toward is not None and along_x and side is span:
+            def nearest(offset):
+                return abs(point.x + offset + shift.disp.x - toward)
         offsets = sorted(set(range(low + margin - start, high - margin - start + 1, step))
-                         | {high - margin - start, 0}, key=abs)
+                         | {high - margin - start, 0}, key=nearest)
         for offset in offsets:
             if along_x:
                 foot = pya.Point(point.x + offset, point.y if side is span else centre.y)
@@ -230,13 +270,48 @@ def _foot(cell, net, metal, point, shift, trunk_y, drops, fourth, ring_label=Fal
             if not (obstacles & keep).is_empty():
                 continue
             block = shift.trans(foot)
-            low_y, high_y = min(block.y, trunk_y), max(block.y, trunk_y)
-            path = pya.Box(block.x - PAD_LONG - tech.METALN_SPACE, low_y - PAD_LONG - tech.METALN_SPACE,
-                           block.x + PAD_LONG + tech.METALN_SPACE, high_y + PAD_LONG + tech.METALN_SPACE)
-            if not (fourth & pya.Region(path)).is_empty():
-                continue
-            if any(other_net != net and abs(block.x - other) < gap and low_y < other_high + gap
-                   and other_low < high_y + gap for other_net, other, other_low, other_high in drops):
-                continue
-            return block
+            if clear(block):
+                return block, None
+    if metal == "Metal1":
+        jogged = _jog(cell, span, point, shift, same, clear, margin)
+        if jogged is not None:
+            return jogged
     raise ValueError(f"{cell.name}: no room for a drop from the label at {point}")
+
+
+def _jog(cell, span, point, shift, same, clear, margin):
+    """A foot on Metal2 beside a Metal1 label's column, reached by a Metal2 jog from the column,
+    for a column that another net's drop already runs down. The foot stays inside the cell's
+    bounds, clear of the cell's Metal2 and Metal3. Returns the drop's (x, y) and the jog's start,
+    both in the block."""
+    layout = cell.layout()
+    bounds = cell.bbox()
+    half = WIRE // 2
+    second = pya.Region(cell.begin_shapes_rec(draw.layer(layout, tech.METAL2))).merged()
+    third = pya.Region(cell.begin_shapes_rec(draw.layer(layout, tech.METAL3))).merged()
+    first = pya.Region(cell.begin_shapes_rec(draw.layer(layout, tech.METAL1))).merged() - same
+    along_x = span.width() >= span.height()
+    low, high = (span.left, span.right) if along_x else (span.bottom, span.top)
+    start_at = point.x if along_x else point.y
+    step = 250
+    starts = sorted(range(low + margin - start_at, high - margin - start_at + 1, 20), key=abs)
+    shifts = sorted((value for value in range(-bounds.width(), bounds.width() + 1, step) if abs(value) >= 1000), key=abs)
+    for offset in starts:
+        start = pya.Point(point.x + offset, point.y) if along_x else pya.Point(point.x, point.y + offset)
+        cut = pya.Box(start, start).enlarged(PAD_LONG + tech.METAL1_SPACE, PAD_SHORT + tech.METAL1_SPACE)
+        if not (first & pya.Region(cut)).is_empty():
+            continue
+        for move in shifts:
+            foot = pya.Point(start.x + move, start.y)
+            if not bounds.enlarged(-PAD_LONG - tech.METALN_SPACE).contains(foot):
+                continue
+            wire = pya.Box(min(start.x, foot.x) - PAD_LONG, start.y - PAD_LONG, max(start.x, foot.x) + PAD_LONG,
+                           start.y + PAD_LONG).enlarged(tech.METALN_SPACE)
+            if not (second & pya.Region(wire)).is_empty():
+                continue
+            if not (third & pya.Region(pya.Box(foot, foot).enlarged(PAD_LONG + tech.METALN_SPACE))).is_empty():
+                continue
+            block = shift.trans(foot)
+            if clear(block):
+                return block, shift.trans(start)
+    return None

@@ -34,10 +34,11 @@ Two commands do all the set-up on a machine that has the tools below:
 | `in_servo` | input servo: two NMOS sense amplifiers on the input common mode against vcm, one tripping nVT ln 2 above VCM and driving a PMOS sink on each input through an inverter, the other tripping nVT ln 2 below and driving an NMOS pull-up on each input through an inverter, each pull limited to 20 nA; and the differential DC path, a PMOS pair on outp and outn whose drains feed inp and inn from a tail mirrored from the replica on pbias | sense 1 um / 2 um; tails, limits, loads and inverters 1 um / 4 um; sinks 0.3 um / 10 um in wells on vcm; pull-ups 1 um / 1 um; pair 0.15 um / 8 um; tail 0.15 um / 10 um; replica 10 um / 2 um |
 | `bias_gen` | the bias generator, a block of six instances in one substrate ring: `bias_gen_core` (the core PMOS sources, the amplifier loads, tail and compensation, the start-up, the cascode biases and the cascoded outputs), `bias_gen_pair` (the core amplifier pair MA1 and MA2, ABBA with one dummy at each end), `bias_gen_divider` (the long-L divider mirrors), `bias_gen_hbt` (the npn13G2 diodes at 1 : 8), `bias_gen_res` (R in rsil) and `bias_gen_vcm` (R_rppd); the instances are joined on Metal5 trunks and Metal4 drops | R 21.5 kOhm; R_rppd 240 kOhm, w = 0.5 um; amplifier pair 80 um / 10 um in four fingers each, loads 20 um / 10 um; core and output unit 8 um / 2 um at I / 2; compensation 80 um / 10 um of PMOS gate; divider fingers 0.4 um / 10 um and 0.15 um / 10 um |
 | `rfc_ota` | the recycling folded cascode, a block of five instances: `rfc_ota_top` (start currents, output cascodes M5 and M6, the NMOS cascodes MCASA and MCASB on M1a and M2a, the cascode biases), `rfc_ota_mirror` and `rfc_ota_quad` (the two cells above on the block's nets), `rfc_ota_sinks` (the fixed and controlled sinks, the cascodes M7 and M8, the tail reference) and `rfc_ota_tail` (M0 and the shift diode of the input cascodes) | IT = 20 uA at tt; M0 64 um / 4 um; sinks M9, M10 16 um / 6 um; M5, M6 16 um / 1 um; MCASA, MCASB 32 um / 0.5 um; start currents 1 uA |
-| `dda_cmfb` | the common-mode feedback: two NMOS pairs on outp and outn against vcm into one PMOS load, whose copy of the outputs' side is cmfb_out, and a cmim from each output to cmfb_out | pairs 4 um / 2 um on tails of 1.25 uA; loads 10 um / 4 um; capacitors 500 fF each |
+| `dda_cmfb` | the common-mode feedback: two NMOS pairs on outp and outn against vcm into one PMOS load, whose copy of the outputs' side is cmfb_out, and a cmim from each output to cmfb_out | pairs 4 um / 2 um on tails of 1.25 uA; loads 10 um / 4 um; capacitors 750 fF each |
 | `cvc_amp` | the amplifier, a block of three blocks: `cvc_amp_bias` (`bias_gen` with its servo outputs named nbias and pbias), `rfc_ota` and `dda_cmfb` | as its blocks |
+| `cvc` | the CVC, a block of `cvc_rb`, `cvc_cfb` and `in_servo` in its first row and `cvc_amp` below, with cmfb_out strapped to cmfb_in and itest left open | as its cells; 369.6 um x 384.5 um |
 
-Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. `rfc_quad` and `rfc_mirror` are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above. `in_servo` is the remedy that the input leakage study chose, and it takes its two bias currents from the bias generator. `bias_gen`, `rfc_ota`, `dda_cmfb` and `cvc_amp` are blocks: a block's sizes file holds the sizes of each instance, renamed to the block's nets, and the rows of its floor plan, and an instance may itself be a block. The nets between the instances of a block run on Metal5 trunks in the channel under its first row, with a Metal4 drop from each instance's label of the net, and a port's trunk spans the channel and carries the port's label, so that a block above can land its own drops on it.
+Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. `rfc_quad` and `rfc_mirror` are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above. `in_servo` is the remedy that the input leakage study chose, and it takes its two bias currents from the bias generator. `bias_gen`, `rfc_ota`, `dda_cmfb`, `cvc_amp` and `cvc` are blocks: a block's sizes file holds the sizes of each instance, renamed to the block's nets, and the rows of its floor plan, and an instance may itself be a block. The nets between the instances of a block run on Metal5 trunks in the channel under its first row, with a Metal4 drop from each instance's label of the net, and a port's trunk spans the channel and carries the port's label, so that a block above can land its own drops on it. An instance may wire a port to a net of another name, as `cvc` straps cmfb_out and cmfb_in of `cvc_amp` to one net, or leave a port open, as `cvc` leaves itest. A block may also set the order of its trunks and name quiet nets, whose drops keep 4 um from the drops and the Metal4 of other nets. Where a Metal1 label's column is already taken by the drop of another net, the drop starts from a short Metal2 jog beside the column.
 
 ### Ports
 
@@ -88,6 +89,9 @@ Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. 
 | | vcm | VCM, for the wells of `cvc_rb` and for `in_servo` |
 | | itest | the reference's spare output |
 | | vdd, vss | supply, and rings and substrate |
+| `cvc` | inp, inn | sensor inputs, virtual grounds at VCM |
+| | outp, outn | differential output, common mode at VCM |
+| | vdd, vss | supply, and rings and substrate |
 
 The outputs of `bias_gen` are currents, set by the mirror ratios in `sugrid/sizing.py` from the core current I = VT ln 8 / R = 2.50 uA at 27 C. The divider fingers of 0.4 um and 0.15 um width carry about 1.3 times their W/L share of the current in simulation, so their lengths were chosen for the targets below rather than from the ratio alone. The document "Bias generator" gives the simulated values at every corner.
 
@@ -103,6 +107,33 @@ The outputs of `bias_gen` are currents, set by the mirror ratios in `sugrid/sizi
 | servo_pbias | output, sunk | out of the pbias replica of `in_servo`, two copies of one ndiv finger in series | 1 nA |
 
 The divider row ends about 39 um short of the ring, room for one more finger on pdiv and one on ndiv, which the next version of the input servo may need. pdiv and ndiv can drive them without change.
+
+### Inputs of `cvc`
+
+The inputs of `cvc` are high-impedance nodes that carry picoamperes. Their trunks lie next to the first row with the vcm trunk between them, the trunks of the outputs and of vdd lie farthest from them, and their drops keep 4 um from the drops and the Metal4 of other nets wherever two drops run side by side for more than 5 um. The table below is the output of `sugrid coupling build/extracted/cvc.spice --nets inp,inn --to inn,inp,outp,outn,vdd,vss,vcm,nbias,pbias,cmfb` on the netlist that `signoff extract` wrote from the layout of this issue's commit. Of each input's total, about 100 fF lies inside the four cells, and the rest is the wiring of `cvc` itself. The coupling to outn of inp, and to outp of inn, adds to CFB.
+
+| Net | To | fF |
+| --- | --- | --- |
+| inp | vss | 61.85 |
+| inp | inn | 28.67 |
+| inp | vcm | 8.14 |
+| inp | vdd | 3.06 |
+| inp | outn | 2.99 |
+| inp | cmfb | 2.35 |
+| inp | pbias | 2.30 |
+| inp | outp | 1.10 |
+| inp | nbias | 0.71 |
+| inp | all nets | 132.67 |
+| inn | vss | 75.09 |
+| inn | inp | 28.67 |
+| inn | vcm | 7.93 |
+| inn | nbias | 4.32 |
+| inn | vdd | 2.89 |
+| inn | outp | 2.85 |
+| inn | outn | 1.19 |
+| inn | pbias | 0.93 |
+| inn | cmfb | 0.10 |
+| inn | all nets | 144.03 |
 
 ## Commands
 
@@ -120,6 +151,7 @@ The divider row ends about 39 um short of the ring, room for one more finger on 
 | `sugrid size` (`make size`) | the predicted input-referred noise at 20 kHz of each noise source of the amplifier at ss_hot_low, from one-device ngspice runs at the design currents, against the budget of 45 % of the noise power for the quad, 40 % for the mirrors and 15 % for the rest; the command fails when the total exceeds the noise row |
 | `sugrid check --all build` | the layout checks of every built cell (`make layout-check`); a block is checked instance by instance against each instance's sizes, and then whole for its labels and its ring |
 | `make cell-CELL` | one cell built by the package of this tree rather than the installed one, as the faults that change sizes need |
+| `sugrid coupling NETLIST --nets inp,inn [--to NETS]` | the capacitance of each named net to every other net (or to the nets of `--to`) and in all, in fF, from the wiring capacitors of an extracted netlist, largest first |
 | `sugrid sim BENCH --corners tt,ss_cold_low --mc 20 --seed 1` | a testbench of `benches/` at corners of the locked table, nominal and with mismatch samples, one ngspice process and one thread a run; the table of figures is printed and written to `build/sim/BENCH/results.csv` with the worst value of each figure against its row |
 
 Each `sugrid prim` command prints the layout checks of the cell it wrote and exits with status 1 when one fails. Widths and lengths are given in um, with an optional `u` or `n`. Capacitance and resistance are SPICE numbers (50f, 21.5k, 1.2meg), in which m is milli. A bad value is refused with a message before anything is written. Lengths must lie within the kit model's range of 0.13 um to 10 um.
@@ -166,8 +198,11 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 | `benches/quad_noise.sp` | one half input device | noise at 20 kHz and gm at ss_hot_low |
 | `benches/ota_ac.sp` | `cvc_amp` | `a0_20k_db`, `a0_20k_phase_deg`, `ugf_mhz`: the open-loop gain with cmfb_out on cmfb_in, the DC loop closed by 1 GH inductors from each output to the opposite input and 2 pF + 50 fF on each output; `out_cm_shift_mv`, `gate_inp_pa`, `gate_inn_pa` and `idd_ua` at the operating point; a run with the sense reversed stops |
 | `benches/ota_noise.sp` | `cvc_amp` | `vn_20k_nv`, the input-referred noise at 20 kHz in the circuit of `ota_ac`, and `out_cm_shift_mv` |
+| `benches/cvc_loop.sp` | `cvc_amp`, `cvc_cfb`, `cvc_rb`, `in_servo`, and `cvc` | `pm_deg`, `fc_khz`: the differential loop gain of the assembled CVC in the sensor model with 2 pF on each output, from a Tian probe in each amplifier output driven in antiphase; `match_db`, the largest difference of the closed-loop gain of the assembly and of `cvc` from 20 kHz to twice the crossover |
+| `benches/cm_loop.sp` | `cvc_amp`, `cvc_cfb`, `cvc_rb`, `in_servo`, and `cvc` | `pm_deg`, `fc_khz`: the common-mode loop gain from a Tian probe between cmfb_out and cmfb_in; `match_db`, the largest difference of the output common mode of the assembly and of `cvc` for equal currents into both outputs, up to twice the common-mode crossover |
+| `benches/cvc_servo.sp` | `cvc` | `settled`, `overshoot_pct`, `move_mv`: the input common mode after 10 pA into both inputs; `dm_settled`, `dm_overshoot_pct`, `dm_move_mv`: the output difference after 10 pA into inp alone; `in_cm_mv`, `out_cm_mv` before the steps |
 
-`signoff run` measures rows rb, ref_start, ref_hold, ref_drift, ota_a0, ota_ugf, noise and ota_a0_mc, and the project's own row ota_cm, on the extracted cells at every corner, and `signoff sim signoff/cvc.toml ref_line --corner CORNER` prints the outputs of `bias_gen`. The file `benches/crossings.toml` adds the crossings of the specification's ranges that the corner table leaves out, for `sugrid sim --limits benches/crossings.toml`. The row carries a reason in the specification because `cvc_rb` has no supply, so the deck takes no `{vdd}`. The study testbenches run under `sugrid sim`, and `benches/input_leakage/` holds the candidate cells and the further testbenches of attempts 3 and 4, and the cells of attempt 4 as built, behind the ports of the redesigned cells, with and without their wells. The file `benches/input_network.toml` holds the limits of the input network's own testbenches, for `sugrid sim --limits benches/input_network.toml`.
+`signoff run` measures rows rb, ref_start, ref_hold, ref_drift, ota_a0, ota_ugf, noise, ota_a0_mc, loop_pm, loop_match, cm_loop_pm, cm_match and servo_step, and the project's own row ota_cm, on the extracted cells at every corner, and `signoff sim signoff/cvc.toml ref_line --corner CORNER` prints the outputs of `bias_gen`. The file `benches/crossings.toml` adds the crossings of the specification's ranges that the corner table leaves out, for `sugrid sim --limits benches/crossings.toml`. The row carries a reason in the specification because `cvc_rb` has no supply, so the deck takes no `{vdd}`. The study testbenches run under `sugrid sim`, and `benches/input_leakage/` holds the candidate cells and the further testbenches of attempts 3 and 4, and the cells of attempt 4 as built, behind the ports of the redesigned cells, with and without their wells. The file `benches/input_network.toml` holds the limits of the input network's own testbenches, for `sugrid sim --limits benches/input_network.toml`.
 
 ## Documents
 
@@ -181,3 +216,4 @@ The folder `doc` holds these documents.
 | Simulation runner | the command `sugrid sim` |
 | Bias generator | the design of `bias_gen`, its ports, and its figures at every corner and at the crossings of the specification's ranges |
 | Amplifier | the design of `rfc_ota`, `dda_cmfb` and `cvc_amp`, their sizing and noise budget, their figures at every corner, the choice of the cascodes on M1a and M2a, and the faults |
+| Loops | the top cell `cvc`, the loop benches, and the differential, common-mode and servo loops at every corner |

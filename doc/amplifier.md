@@ -31,7 +31,7 @@ The controlled sinks are 6 um long because their flicker noise was 15 % of the a
 
 Two NMOS pairs compare outp and outn with vcm. The devices on outp and outn share the diode MLOADSENSE, and the devices on vcm share the diode MLOADREF. MOUT copies MLOADSENSE into cmfb_out, which `cvc` joins to cmfb_in, so the controlled sinks rise with the output common mode. Each tail carries 1.25 uA from cmfb_tail.
 
-The gates of the controlled sinks make a pole near 1.7 MHz, and the common-mode loop crossed over near 3 MHz with no phase margin left in a study deck that injected current at cmfb_in. Each output is therefore coupled to cmfb_out through a cmim of 500 fF (CFFP, CFFN, bottom plates on the outputs), which carries the loop past that pole. The common-mode phase margin is row cm_loop_pm, measured by the bench `cm_loop`, which is not built yet. The study deck is not part of the repository, so its figures are not quoted here.
+The gates of the controlled sinks make a pole near 1.7 MHz, and the common-mode loop crossed over near 3 MHz with no phase margin left in a study deck that injected current at cmfb_in. Each output is therefore coupled to cmfb_out through a cmim (CFFP, CFFN, bottom plates on the outputs), which carries the loop past that pole. The capacitors were 500 fF when the figures of this document were taken. The bench `cm_loop` on the closed CVC then gave 43.2 degrees of common-mode phase margin at ff_hot_low against the 45 degrees of row cm_loop_pm, and the capacitors are now 750 fF each (document "Loops", section "Common-mode loop"). The study deck is not part of the repository, so its figures are not quoted here.
 
 ### cvc_amp
 
