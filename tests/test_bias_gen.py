@@ -237,7 +237,7 @@ def pdiv_brought_out(sizes):
 REFUSED = {
     "no rows": (without("rows"), "keys rows are missing"),
     "no ring": (without("ring"), "keys ring are missing"),
-    "pseudo-resistor instance": (instance_of("rb", sizing.cvc_rb()), "is of kind 'pseudores'"),
+    "instance of an unknown kind": (instance_of("rb", {**sizing.cvc_rb(), "kind": "nokind"}), "is of kind 'nokind'"),
     "two instances named core": (instance_of("core", sizing.ptat_hbt()), "instance names repeat"),
     "rows leave vcm out": (rows([["pair", "core"], ["hbt", "res"], ["divider"]]), "must place every instance once"),
     "rows place hbt twice": (rows([["pair", "core", "hbt"], ["hbt", "res", "vcm"], ["divider"]]),
