@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .. import blocks, prims
+from .. import blocks
 from . import bulk, extract, placement, ring
 
 KINDS = {"mos_row": "mos", "pseudores": "mos", "hbt_array": "hbt", "mim_row": "mim", "res_serpentine": "res",
@@ -141,10 +141,6 @@ def validate_block(sizes, where):
     if not isinstance(instances, list) or not instances or not all(
             isinstance(entry, dict) and isinstance(entry.get("sizes"), dict) for entry in instances):
         raise extract.InputError(f"{where}: \"instances\" must be a list of instances, each with its sizes")
-    try:
-        blocks.check(sizes)
-    except prims.SizeError as error:
-        raise extract.InputError(f"{where}: {error}") from None
     for entry in instances:
         inner = f"{where}: instance {entry.get('name')}"
         if entry["sizes"].get("kind") == "block":
