@@ -1,12 +1,10 @@
 """Capacitance of named nets to every other net, from an extracted netlist."""
 
 import pathlib
-import re
 import sys
 
+from . import passives, prims
 from .sim import deck
-
-SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class InputError(Exception):
@@ -14,10 +12,10 @@ class InputError(Exception):
 
 
 def value(text, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)[fF]?", text)
-    if match is None:
-        raise InputError(f"{where}: {text!r} is not a capacitance")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2).lower(), 1.0)
+    try:
+        return passives.parse_value(text, "capacitance")
+    except prims.SizeError:
+        raise InputError(f"{where}: {text!r} is not a capacitance") from None
 
 
 def read(path):

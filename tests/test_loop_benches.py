@@ -251,23 +251,17 @@ def test_common_margin_against_hand(tmp_path):
         assert figures[name] == pytest.approx(0, abs=0.05)
 
 
-@pytest.mark.parametrize("degrees, meets", [(49.5, "no"), (50.5, "yes")])
-def test_differential_margin_either_side_of_the_limit(tmp_path, degrees, meets):
-    loop = tuned(lambda hertz: Loop(pole_hz=hertz), degrees, 100e3, 10e6, differential_margin)
-    assert differential_margin(loop) == pytest.approx(degrees, abs=1e-3)
+@pytest.mark.parametrize("bench, knob, low, high, margin, degrees, meets", [
+    (LOOP_BENCH, "pole_hz", 100e3, 10e6, differential_margin, 49.5, "no"),
+    (LOOP_BENCH, "pole_hz", 100e3, 10e6, differential_margin, 50.5, "yes"),
+    (CM_BENCH, "dda_hz", 3e6, 300e6, common_margin, 44.5, "no"),
+    (CM_BENCH, "dda_hz", 3e6, 300e6, common_margin, 45.5, "yes"),
+])
+def test_margin_either_side_of_the_limit(tmp_path, bench, knob, low, high, margin, degrees, meets):
+    loop = tuned(lambda hertz: Loop(**{knob: hertz}), degrees, low, high, margin)
+    assert margin(loop) == pytest.approx(degrees, abs=1e-3)
 
-    result = sim(tmp_path, LOOP_BENCH, cells(loop))
-    figures = passed(result)
-    assert figures["pm_deg"] == pytest.approx(degrees, abs=0.1)
-    assert result.meets["pm_deg"] == meets
-
-
-@pytest.mark.parametrize("degrees, meets", [(44.5, "no"), (45.5, "yes")])
-def test_common_margin_either_side_of_the_limit(tmp_path, degrees, meets):
-    loop = tuned(lambda hertz: Loop(dda_hz=hertz), degrees, 3e6, 300e6, common_margin)
-    assert common_margin(loop) == pytest.approx(degrees, abs=1e-3)
-
-    result = sim(tmp_path, CM_BENCH, cells(loop))
+    result = sim(tmp_path, bench, cells(loop))
     figures = passed(result)
     assert figures["pm_deg"] == pytest.approx(degrees, abs=0.1)
     assert result.meets["pm_deg"] == meets
