@@ -8,9 +8,14 @@ vnbias nbias 0 dc 0.35
 vpbias pbias 0 dc 0.6
 vitest itest 0 dc 0.6
 
-* DC loop closed from each output to the opposite input, open above a few uHz
-lfbp outp inn 1e9
-lfbn outn inp 1e9
+* DC loop closed from each output to the opposite input, open above a few uHz, with the
+* input common mode held at vcm as in_servo holds it in cvc; vcm is copied first, because
+* Newton's steps through the inductors pull the bias generator's vcm away otherwise
+ecopy copy 0 vcm 0 1
+efbp fbp copy outp outn 0.5
+efbn fbn copy outn outp 0.5
+lfbp fbp inn 1e9
+lfbn fbn inp 1e9
 cinp inp drivep 1
 cinn inn driven 1
 edrivep drivep 0 drive 0 0.5
@@ -32,7 +37,7 @@ echo idd_ua = $&idd_ua
 let out_cm_shift_mv = 1000 * abs(outcm - common)
 echo out_cm_shift_mv = $&out_cm_shift_mv
 
-* the gate current of inp and of inn comes through the inductor from the opposite output
+* the gate current of inp and of inn comes through its inductor
 let gate_inp_pa = 1e12 * i(lfbn)
 let gate_inn_pa = 1e12 * i(lfbp)
 echo gate_inp_pa = $&gate_inp_pa

@@ -133,6 +133,26 @@ def test_common_mode_away_from_vcm(tmp_path, shift):
     assert result.meets["out_cm_shift_mv"] == "no"
 
 
+def gated(reference, shift=0.04):
+    """The stand-in of test_one_pole_either_side_of_the_limits with its outputs resting shift above vcm, whose
+    transconductance falls a hundredfold unless the input common mode lies within 1 mV of v(reference)."""
+    value = "100e-6 * (v(inp) - v(inn)) * (abs((v(inp) + v(inn)) / 2 - v({}) ) < 1e-3 ? 1 : 0.01)".format(reference)
+    return amplifier(f"vshift shift vcm {shift}", f"bp shift outp i = {value}", f"bn outn shift i = {value}",
+                     "rp outp shift 1.04e6", "rn outn shift 1.04e6", "bcm cm vss v = (v(outp) + v(outn)) / 2")
+
+
+def test_inputs_held_at_vcm(tmp_path):
+    figures = passed(sim(tmp_path, AC_BENCH, gated("vcm")))
+    assert_one_pole(figures, 100e-6, 1.04e6)
+    assert figures["out_cm_shift_mv"] == pytest.approx(40, abs=1e-3)
+
+
+def test_inputs_not_at_the_output_common_mode(tmp_path):
+    result = sim(tmp_path, AC_BENCH, gated("cm"))
+    assert passed(result)["a0_20k_db"] < 46
+    assert result.meets["a0_20k_db"] == "no"
+
+
 def test_wrong_sense(tmp_path):
     result = sim(tmp_path, AC_BENCH, one_pole(100e-6, 1.04e6, sense=("inn", "inp")))
     assert result.code == 1
@@ -212,6 +232,23 @@ def test_noise_common_mode_inside_the_band(tmp_path):
     assert figures["out_cm_shift_mv"] == pytest.approx(49, abs=1e-3)
     assert figures["vn_20k_nv"] == pytest.approx(thermal_nv(10e3), rel=0.02)
     assert result.meets["vn_20k_nv"] == "yes"
+
+
+# the gated stand-in's only noise is the thermal noise of its two output resistors
+def gated_noise_nv(resistance=1.04e6, transconductance=100e-6):
+    return math.sqrt(2 * 4 * BOLTZMANN * CORNER_KELVIN / resistance) / (2 * transconductance) * 1e9
+
+
+def test_noise_inputs_held_at_vcm(tmp_path):
+    result = sim(tmp_path, NOISE_BENCH, gated("vcm"))
+    assert passed(result)["vn_20k_nv"] == pytest.approx(gated_noise_nv(), rel=0.02)
+    assert result.meets["vn_20k_nv"] == "yes"
+
+
+def test_noise_inputs_not_at_the_output_common_mode(tmp_path):
+    result = sim(tmp_path, NOISE_BENCH, gated("cm"))
+    assert passed(result)["vn_20k_nv"] == pytest.approx(100 * gated_noise_nv(), rel=0.02)
+    assert result.meets["vn_20k_nv"] == "no"
 
 
 @pytest.mark.xfail(strict=True, reason="sugrid:miss:ota_noise_common_mode ota_noise prints out_cm_shift_mv = 51 "

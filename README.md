@@ -196,7 +196,7 @@ Each `sugrid prim` command prints the layout checks of the cell it wrote and exi
 | `benches/in_cm_replica.sp` | `rfc_quad`, replica-biased chains | attempt 3 of the study |
 | `benches/in_cm_servo.sp` | `rfc_quad`, `cvc_rb`, `in_servo` | attempts 4 and 5 of the study, with the servo's current into each input at balance and 50 mV either side of VCM, and `balance_pa`, the net current into a settled input |
 | `benches/quad_noise.sp` | one half input device | noise at 20 kHz and gm at ss_hot_low |
-| `benches/ota_ac.sp` | `cvc_amp` | `a0_20k_db`, `a0_20k_phase_deg`, `ugf_mhz`: the open-loop gain with cmfb_out on cmfb_in, the DC loop closed by 1 GH inductors from each output to the opposite input and 2 pF + 50 fF on each output; `out_cm_shift_mv`, `gate_inp_pa`, `gate_inn_pa` and `idd_ua` at the operating point; a run with the sense reversed stops |
+| `benches/ota_ac.sp` | `cvc_amp` | `a0_20k_db`, `a0_20k_phase_deg`, `ugf_mhz`: the open-loop gain with cmfb_out on cmfb_in, the DC loop closed by 1 GH inductors from each output to the opposite input with the input common mode held at vcm, and 2 pF + 50 fF on each output; `out_cm_shift_mv`, `gate_inp_pa`, `gate_inn_pa` and `idd_ua` at the operating point; a run with the sense reversed stops |
 | `benches/ota_noise.sp` | `cvc_amp` | `vn_20k_nv`, the input-referred noise at 20 kHz in the circuit of `ota_ac`, and `out_cm_shift_mv` |
 | `benches/cvc_loop.sp` | `cvc_amp`, `cvc_cfb`, `cvc_rb`, `in_servo`, and `cvc` | `pm_deg`, `fc_khz`: the differential loop gain of the assembled CVC in the sensor model with 2 pF on each output, from a Tian probe in each amplifier output driven in antiphase; `match_db`, the largest difference of the closed-loop gain of the assembly and of `cvc` from 20 kHz to twice the crossover |
 | `benches/cm_loop.sp` | `cvc_amp`, `cvc_cfb`, `cvc_rb`, `in_servo`, and `cvc` | `pm_deg`, `fc_khz`: the common-mode loop gain from a Tian probe between cmfb_out and cmfb_in; `match_db`, the largest difference of the output common mode of the assembly and of `cvc` for equal currents into both outputs, up to twice the common-mode crossover |

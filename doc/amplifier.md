@@ -82,7 +82,7 @@ The figures below come from `signoff run signoff/cvc.toml` at commit c9df988 (th
 
 ### Open loop
 
-`ota_ac` closes the DC loop through 1 GH inductors from each output to the opposite input and drives the inputs through 1 F. `ota_noise` runs `.noise` on outp - outn in the same circuit. gate_inp_pa is the current into the gates of inp at the operating point, and out_cm_shift_mv the distance of the output common mode from vcm (row ota_cm, the project's own).
+`ota_ac` closes the DC loop through 1 GH inductors from each output to the opposite input and drives the inputs through 1 F. The figures below were taken with the inputs at the output common mode, before the bench held them at vcm as `in_servo` holds them in `cvc`. `ota_noise` runs `.noise` on outp - outn in the same circuit. gate_inp_pa is the current into the gates of inp at the operating point, and out_cm_shift_mv the distance of the output common mode from vcm (row ota_cm, the project's own).
 
 | Corner | a0_20k_db | a0_20k_phase_deg | ugf_mhz | vn_20k_nv | out_cm_shift_mv | gate_inp_pa | idd_ua |
 | --- | --- | --- | --- | --- | --- | --- | --- |
