@@ -26,9 +26,20 @@ vdrive drive 0 dc 0 ac 1
 clp outp 0 2.05p
 cln outn 0 2.05p
 
+* Newton from 0 V stops at some mismatch samples on the bias generator's npn13G2 self-heating limit,
+* and the transient fallback then holds the inputs on their inductors, so the outputs, vcm and cmfb
+* start near their operating point and the run stops where the inductors do not close the DC loop
+.nodeset v(outp)=0.6 v(outn)=0.6 v(vcm)=0.6 v(cmfb)=0.3
+
 .control
 set num_threads=1
 op
+let loop_error = 1
+let loop_error = max(abs(v(inp) - v(fbn)), abs(v(inn) - v(fbp)))
+if loop_error > 1e-6
+  echo ota_ac: the inductors do not close the DC loop, so this is no operating point
+  quit 1
+end
 let outcm = 0
 let outcm = (v(outp) + v(outn)) / 2
 let common = v(vcm)

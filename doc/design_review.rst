@@ -19,12 +19,12 @@ First review
      - Noise at ss, 125 °C, res wcs with the recycling mirrors at L = 2 um: 29 to 35 nV/sqrt(Hz) against 25.
      - serious
      - Budget taken at the worst corner, split 45 % quad, 40 % mirrors, 15 % rest. The recycling mirrors are drawn at L = 5 um (``rfc_mirror``), with degeneration and IT as further knobs.
-     - ``tests/test_sizes.py`` holds the mirror length at 5 um. ``sugrid size`` predicts each source's noise at ss_hot_low from one-device runs, 23.14 nV/sqrt(Hz) in all, with the quad at 41.7 % and the mirrors at 37.4 % of the power of 25 nV/sqrt(Hz). Row noise is met on the extracted ``cvc_amp`` at every corner, worst 23.70 nV/sqrt(Hz) at ss_hot_low (``signoff run`` at commit c9df988, document "Amplifier").
+     - ``tests/test_sizes.py`` holds the mirror length at 5 um. ``sugrid size`` predicts each source's noise at ss_hot_low from one-device runs, 23.22 nV/sqrt(Hz) in all, with the quad at 41.7 % and the mirrors at 39.2 % of the power of 25 nV/sqrt(Hz). Row noise is met on the extracted ``cvc_amp`` at every corner, worst 23.64 nV/sqrt(Hz) at ss_hot_low (``signoff run`` on the headroom repair of ``rfc_ota``, document "Amplifier").
    * - 2
      - Eq. (8) of the reference paper used with a real open-loop gain, so a factor of 2 in A could not be caught at 20 kHz.
      - serious
      - ``ota_ac`` prints the phase at 20 kHz; eq. (8) takes the complex A and CT from the operating point, and is compared again near the loop crossover.
-     - ``ota_ac`` prints a0_20k_phase_deg, -34.8 to -62.1 degrees over the corners on the extracted ``cvc_amp`` (commit c9df988), and ``sugrid/sizing.py`` holds eq. (8) in its complex form with tests against a hand calculation. The comparison with ``cvc_ac`` is proof ``sugrid:proof:gain_equation`` (pending).
+     - ``ota_ac`` prints a0_20k_phase_deg, -61.1 to -70.2 degrees over the corners on the extracted ``cvc_amp`` (the same run), and ``sugrid/sizing.py`` holds eq. (8) in its complex form with tests against a hand calculation. The comparison with ``cvc_ac`` is proof ``sugrid:proof:gain_equation`` (pending).
    * - 3
      - The loop benches held other cells than their rows named, and a gain comparison at 20 kHz cannot see a second pole at the crossover.
      - serious
@@ -33,13 +33,13 @@ First review
    * - 4
      - A mirror ratio of 1 : 1 set in the sizes makes the output branch current zero, and the sizing crashes instead of starving the branch.
      - serious
-     - The fault patch draws and netlists M3a and M4a with one unit (two fingers) instead of three and keeps every other size. Each unit of the ratio is two fingers in the sizes file, so the patch changes finger counts only.
-     - The ``[[fault]]`` entry mirror_ratio_1to1. Dry-run on a copy, it keeps ota_a0 at 53.1 dB or more, because the start currents keep 1 uA in each output branch, so it is caught by the project's row ota_cm instead, the outputs 59 mV to 232 mV from vcm at every corner (``signoff run`` at commit c9df988).
+     - The fault patch draws and netlists M3a and M4a with one unit (four fingers) instead of three and keeps every other size. Each unit of the ratio is four fingers in the sizes file, so the patch changes finger counts only.
+     - The ``[[fault]]`` entry mirror_ratio_1to1. Dry-run on a copy, it keeps ota_a0 at 54.3 dB or more at eight corners, because the start currents keep 0.7 uA in each output branch, so it is caught by the project's row ota_cm instead, the outputs 112 mV to 638 mV from vcm at every corner (``signoff run`` on the headroom repair of ``rfc_ota``).
    * - 5
      - VCM at its lowest, res wcs and -40 °C, leaves the tail M0 about 0.18 V with a 3 mV core amplifier offset.
      - serious
      - VCM of 0.6 V nominal, headroom taken at VCM = 0.52 V, core amplifier offset under 1 mV at 3 sigma.
-     - Rows at ss_cold_low and ss_cold_low_bcs, one mismatch set at ss_cold_low outside CI. The bias generator is built: ``signoff sim signoff/cvc.toml ref_line`` gives VCM 0.533 V at ss_cold_low (commit 472070c), and its 20 mismatch samples there give the core amplifier an offset of 0.77 mV at 3 sigma (commit d258367, the same cell). The same samples take VCM down to 0.477 V, below the 0.52 V of the budget, a listed miss (``sugrid:miss:vcm_spread``). ``rfc_ota`` is built, and ``ota_ac`` meets ota_a0 and ota_ugf at ss_cold_low and ss_cold_low_bcs on the extracted ``cvc_amp`` (61.47 dB and 9.90 MHz at ss_cold_low, commit c9df988).
+     - Rows at ss_cold_low and ss_cold_low_bcs, one mismatch set at ss_cold_low outside CI. The bias generator is built: ``signoff sim signoff/cvc.toml ref_line`` gives VCM 0.533 V at ss_cold_low (commit 472070c), and its 20 mismatch samples there give the core amplifier an offset of 0.77 mV at 3 sigma (commit d258367, the same cell). The same samples take VCM down to 0.477 V, below the 0.52 V of the budget, a listed miss (``sugrid:miss:vcm_spread``). ``rfc_ota`` is built, and ``ota_ac`` meets ota_a0 and ota_ugf at ss_cold_low and ss_cold_low_bcs on the extracted ``cvc_amp`` (62.76 dB and 8.95 MHz at ss_cold_low, on the headroom repair of ``rfc_ota``).
    * - 6
      - The RFC has an all-low DC state, in which idd would pass on a dead circuit.
      - serious
@@ -133,6 +133,18 @@ Minor findings of the same review:
      - Every testbench with wells sets gmin 1e-20 S; ``tests/test_wells.py`` reads 23.76 pA at 1e-20 S and 2.40 pA at 1e-12 S for one 1.5 um x 1.5 um well at 125 °C.
    * - The false operating point of pbias above vdd was guarded in one study bench only.
      - ``in_cm_servo``, ``servo_step`` and ``dm_path`` set pbias to 0.8 V in their ``.nodeset``; ``cvc_supply`` and ``cvc_start`` wait for ``cvc``.
+
+Findings on the built cells
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Finding
+     - Covered by
+   * - At ff_hot_low under mismatch, the amplifier's gain fell below 46 dB: M1b, M2b, their cascodes, M5 and M6 lacked headroom.
+     - Row ota_a0_mc_hot, inputs held at vcm; cascodes on all four halves and wider M5, M6 and mirrors (document "Amplifier").
 
 Layout of the cells
 -------------------

@@ -45,22 +45,26 @@ def spread(first, first_count, second, second_count):
     return units
 
 
-def mirrors(groups, interdigitate, cascodes=()):
+def mirrors(groups, interdigitate, cascodes=(), fingers=2, cascode_fingers=2):
     """Mirrors in one row, each group (output, reference, output units, reference units).
 
-    Every unit becomes two fingers, one in each mirrored half of the row, so every
-    device keeps its centroid in the middle. Cascode devices take two fingers each,
-    one at each end.
+    Every unit becomes fingers fingers, half of them in each mirrored half of the row, so
+    every device keeps its centroid in the middle. Each cascode device takes cascode_fingers
+    fingers, half at each end. Both counts must be even.
     """
+    for name, count in (("fingers", fingers), ("cascode_fingers", cascode_fingers)):
+        if not isinstance(count, int) or count <= 0 or count % 2:
+            raise OrderError(f"{name} of a mirror row must be a positive even number, got {count!r}")
     if interdigitate:
         lines = [spread(output, out_units, reference, ref_units) for output, reference, out_units, ref_units in groups]
         half = [line[index] for index in range(max(map(len, lines))) for line in lines if index < len(line)]
-        row = half + half[::-1]
+        row = (half + half[::-1]) * (fingers // 2)
     else:
         row = []
         for output, reference, out_units, ref_units in groups:
-            row += [output] * (2 * out_units) + [reference] * (2 * ref_units)
-    return list(cascodes) + row + list(cascodes)[::-1]
+            row += [output] * (fingers * out_units) + [reference] * (fingers * ref_units)
+    ends = list(cascodes) * (cascode_fingers // 2)
+    return ends + row + ends[::-1]
 
 
 def is_common_centroid(row, tolerance=1e-9):

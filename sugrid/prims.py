@@ -149,12 +149,14 @@ def mirror(cell, mos, w, l, ratio, cascode, interdigitate, dummy_count, cascode_
                         cascode_w or w, cascode_l or l, ports=None, rail=rail)
 
 
-def mirror_array(cell, mos, w, l, groups, interdigitate, dummy_count, cascode_w, cascode_l, ports=None, rail=None):
+def mirror_array(cell, mos, w, l, groups, interdigitate, dummy_count, cascode_w, cascode_l, ports=None, rail=None,
+                 fingers=2, cascode_fingers=2):
     """Mirrors that share one row; each group is (nets, output units, reference units).
 
     nets names the devices (output, reference, and optionally reference_cascode and
     output_cascode) and the nets in (reference input), out (output) and, where the
-    names differ from the defaults, the inner nets.
+    names differ from the defaults, the inner nets. Each unit is drawn in fingers
+    fingers and each cascode in cascode_fingers, both even.
     """
     rail = rail or _mos(mos)
     devices = []
@@ -169,20 +171,26 @@ def mirror_array(cell, mos, w, l, groups, interdigitate, dummy_count, cascode_w,
         output_drain = nets["out"]
         if "reference_cascode" in nets:
             reference_drain = nets.get("reference_inner", f"x{nets['reference'].lower()}")
-            devices.append(device(nets["reference_cascode"], cascode_w, cascode_l, 2, nets["in"], "vcas", reference_drain))
+            devices.append(device(nets["reference_cascode"], cascode_w, cascode_l, cascode_fingers, nets["in"], "vcas",
+                                  reference_drain))
             cascodes.append(nets["reference_cascode"])
         if "output_cascode" in nets:
             output_drain = nets.get("output_inner", f"x{nets['output'].lower()}")
-            devices.append(device(nets["output_cascode"], cascode_w, cascode_l, 2, nets["out"], "vcas", output_drain))
+            devices.append(device(nets["output_cascode"], cascode_w, cascode_l, cascode_fingers, nets["out"], "vcas",
+                                  output_drain))
             cascodes.append(nets["output_cascode"])
-        devices.append(device(nets["output"], output_units * w, l, 2 * output_units, output_drain, gate, rail))
-        devices.append(device(nets["reference"], reference_units * w, l, 2 * reference_units, reference_drain, gate, rail))
+        devices.append(device(nets["output"], output_units * w, l, fingers * output_units, output_drain, gate, rail))
+        devices.append(device(nets["reference"], reference_units * w, l, fingers * reference_units, reference_drain, gate,
+                              rail))
         row_groups.append((nets["output"], nets["reference"], output_units, reference_units))
         port_list += [nets["in"], nets["out"]]
     if cascodes:
         port_list.append("vcas")
     port_list.append(rail)
-    row = order.mirrors(row_groups, interdigitate, cascodes)
+    try:
+        row = order.mirrors(row_groups, interdigitate, cascodes, fingers, cascode_fingers)
+    except order.OrderError as error:
+        raise SizeError(str(error)) from None
     return _sizes(cell, mos, devices, row, dummy_count, ports or port_list)
 
 

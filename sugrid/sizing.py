@@ -16,9 +16,13 @@ HALF_INPUT_L = 1.0
 HALF_INPUT_FINGERS = 16
 QUAD_PATTERN = "ABCDDCBA"
 
-MIRROR_UNIT_W = 12.0
+# MX and MY run at the current density of M5 and M6, so that M3b and M3a see one drain voltage and
+# the ratio stays K. Units and cascodes are drawn in four fingers, so that the row is no taller than
+# the quad beside it.
+MIRROR_UNIT_W = 20.0
 MIRROR_L = 5.0
-CASCODE_W = 8.0
+MIRROR_FINGERS = 4
+CASCODE_W = 20.0
 CASCODE_L = 1.0
 DUMMIES = 2
 
@@ -95,6 +99,8 @@ def rfc_mirror():
         CASCODE_W,
         CASCODE_L,
         ports=["a", "b", "mirror3", "mirror4", "vcas", "vdd"],
+        fingers=MIRROR_FINGERS,
+        cascode_fingers=MIRROR_FINGERS,
     )
 
 
@@ -318,28 +324,35 @@ def bias_gen():
 # rfc_ota: (name, type, w, l, fingers, drain, gate, source, bulk) in three rows; the NMOS unit is
 # 2 um / 4 um at ota_tail / 2 and the PMOS unit 2 um / 4 um at ota_start / 5. M0 and its reference
 # MTAILREF share a finger of 4 um, because the narrow-width shift of a 2 um finger put M0 24 %
-# over its ratio at ff, -40 C.
+# over its ratio at ff, -40 C. MCAS3 and MCAS4 put M2b and M1b on vcasin like M1a and M2a, so that all
+# four halves share one drain voltage wherever the supply leaves room and the mirrors copy no more
+# than their share of the tail; at 1.1 V and 125 C they drop into triode and leave M1b and M2b the
+# room between the diodes and the tail. M5 and M6 have no well tap of their own, so each sits
+# between tapped devices rather than beside the other, within the latch-up reach of a tap.
 OTA_TOP = [
     ("MSTARTREF", "pmos", 10.0, 4.0, 5, "ota_start", "ota_start", "vdd", "vdd"),
     ("MNCASFEED", "pmos", 4.0, 4.0, 2, "ncascode", "ota_start", "vdd", "vdd"),
-    ("MSTARTA", "pmos", 8.0, 4.0, 4, "a", "ota_start", "vdd", "vdd"),
-    ("MSTARTB", "pmos", 8.0, 4.0, 4, "b", "ota_start", "vdd", "vdd"),
-    ("M5", "pmos", 16.0, 1.0, 4, "outn", "pcascode", "a", "vdd"),
-    ("M6", "pmos", 16.0, 1.0, 4, "outp", "pcascode", "b", "vdd"),
-    ("MPCAS", "pmos", 0.5, 6.0, 1, "pcascode", "pcascode", "vdd", "vdd"),
+    ("M5", "pmos", 48.0, 1.0, 16, "outn", "pcascode", "a", "vdd"),
+    ("MSTARTA", "pmos", 5.6, 4.0, 4, "a", "ota_start", "vdd", "vdd"),
+    ("MSTARTB", "pmos", 5.6, 4.0, 4, "b", "ota_start", "vdd", "vdd"),
+    ("M6", "pmos", 48.0, 1.0, 16, "outp", "pcascode", "b", "vdd"),
+    ("MPCAS", "pmos", 1.0, 6.0, 1, "pcascode", "pcascode", "vdd", "vdd"),
     ("MSHIFTFEED", "pmos", 4.0, 4.0, 2, "vcasin", "ota_start", "vdd", "vdd"),
-    ("MCASA", "nmos", 32.0, 0.5, 8, "a", "vcasin", "drain1a", "vss"),
-    ("MCASB", "nmos", 32.0, 0.5, 8, "b", "vcasin", "drain2a", "vss"),
+    ("MCASA", "nmos", 32.0, 0.5, 10, "a", "vcasin", "drain1a", "vss"),
+    ("MCASB", "nmos", 32.0, 0.5, 10, "b", "vcasin", "drain2a", "vss"),
+    ("MCAS3", "nmos", 32.0, 0.5, 10, "mirror3", "vcasin", "drain2b", "vss"),
+    ("MCAS4", "nmos", 32.0, 0.5, 10, "mirror4", "vcasin", "drain1b", "vss"),
 ]
-OTA_TOP_PAIRS = [("MSTARTA", "MSTARTB"), ("M5", "M6"), ("MCASA", "MCASB")]
-OTA_TOP_PORTS = ["vdd", "vss", "a", "b", "outn", "outp", "ota_start", "pcascode", "ncascode", "vcasin", "drain1a", "drain2a"]
+OTA_TOP_PAIRS = [("MSTARTA", "MSTARTB"), ("MCASA", "MCASB"), ("MCAS3", "MCAS4")]
+OTA_TOP_PORTS = ["vdd", "vss", "a", "b", "outn", "outp", "ota_start", "pcascode", "ncascode", "vcasin", "drain1a", "drain2a",
+                 "mirror3", "mirror4", "drain1b", "drain2b"]
 # the controlled sinks M9 and M10 are long for their flicker noise; the feedforward capacitors
 # of dda_cmfb carry the common-mode loop past the slow pole at their gates
 OTA_SINKS = [
     ("MTAILREF", "nmos", 4.0, 4.0, 1, "ota_tail", "ota_tail", "vss", "vss"),
     ("MPCASFEED", "nmos", 2.0, 4.0, 1, "pcascode", "ota_tail", "vss", "vss"),
-    ("MFIXEDN", "nmos", 2.0, 4.0, 1, "sinkn", "ota_tail", "vss", "vss"),
-    ("MFIXEDP", "nmos", 2.0, 4.0, 1, "sinkp", "ota_tail", "vss", "vss"),
+    ("MFIXEDN", "nmos", 1.6, 4.0, 1, "sinkn", "ota_tail", "vss", "vss"),
+    ("MFIXEDP", "nmos", 1.6, 4.0, 1, "sinkp", "ota_tail", "vss", "vss"),
     ("M9", "nmos", 16.0, 6.0, 8, "sinkn", "cmfb_in", "vss", "vss"),
     ("M10", "nmos", 16.0, 6.0, 8, "sinkp", "cmfb_in", "vss", "vss"),
     ("MCMFB", "nmos", 2.0, 6.0, 1, "cmfb_in", "cmfb_in", "vss", "vss"),
@@ -349,7 +362,7 @@ OTA_SINKS = [
 ]
 OTA_SINKS_PAIRS = [("MFIXEDN", "MFIXEDP"), ("M9", "M10"), ("M7", "M8")]
 OTA_SINKS_PORTS = ["vss", "outn", "outp", "cmfb_in", "ota_tail", "ncascode", "pcascode"]
-# MSHIFT holds the cascode gates of M1a and M2a a fixed overdrive above the tail, so that the
+# MSHIFT holds the gates of the input cascodes a fixed overdrive above the tail, so that the
 # halves keep their drain voltage as the input common mode and the temperature move
 OTA_TAIL = [
     ("MSHIFT", "nmos", 0.5, 6.0, 1, "vcasin", "vcasin", "tail", "vss"),
@@ -375,15 +388,18 @@ DDA_DEVICES = [
 DDA_PAIRS = [("MSENSEP", "MREFP"), ("MREFN", "MSENSEN"), ("MLOADSENSE", "MLOADREF")]
 DDA_PORTS = ["vdd", "vss", "outp", "outn", "vcm", "cmfb_tail", "cmfb_out"]
 # each output couples to cmfb_out through a cmim, which carries the common-mode loop past the
-# slow pole at the gates of the controlled sinks; the bottom plates face the outputs
+# slow pole at the gates of the controlled sinks; the bottom plates face the outputs, and each
+# capacitor is drawn in two units to keep its row low
 FEEDFORWARD_CAPACITANCE = 750.0
+FEEDFORWARD_UNITS = 2
 
 
 def rfc_ota():
     """The recycling folded cascode: the quad, the recycling mirrors, and rows of cascodes, sinks,
     start currents, the tail and their bias."""
     cell = "rfc_ota"
-    quad = blocks.rename(rfc_quad(), f"{cell}_quad", {"a": "drain1a", "b": "drain2a"})
+    quad = blocks.rename(rfc_quad(), f"{cell}_quad", {"a": "drain1a", "b": "drain2a", "mirror3": "drain2b",
+                                                      "mirror4": "drain1b"})
     mirror = blocks.rename(rfc_mirror(), f"{cell}_mirror", {"vcas": "pcascode"})
     top = servo.cell(f"{cell}_top", OTA_TOP, [row[0] for row in OTA_TOP], OTA_TOP_PORTS, pairs=OTA_TOP_PAIRS)
     sinks = servo.cell(f"{cell}_sinks", OTA_SINKS, [row[0] for row in OTA_SINKS], OTA_SINKS_PORTS,
@@ -399,7 +415,7 @@ def dda_cmfb():
     """The common-mode feedback amplifier and its feedforward capacitors."""
     cell = "dda_cmfb"
     pairs = servo.cell(f"{cell}_pairs", DDA_DEVICES, [row[0] for row in DDA_DEVICES], DDA_PORTS, pairs=DDA_PAIRS)
-    capacitors = [(f"feedforward_{side}", passives.mim_row(f"{cell}_feedforward_{side}", FEEDFORWARD_CAPACITANCE, 1,
+    capacitors = [(f"feedforward_{side}", passives.mim_row(f"{cell}_feedforward_{side}", FEEDFORWARD_CAPACITANCE, FEEDFORWARD_UNITS,
                                                            FEEDBACK_DUMMIES, [(f"CFF{side.upper()}", "cmfb_out", f"out{side}")],
                                                            ["cmfb_out", f"out{side}", "vss"]))
                   for side in ("p", "n")]

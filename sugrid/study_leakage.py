@@ -19,12 +19,15 @@ def cascoded_quad():
 
 
 def uncascoded_amplifier():
-    """cvc_amp without the NMOS cascodes on M1a and M2a: the halves drain into the folding nodes."""
-    top_devices = [row for row in sizing.OTA_TOP if row[0] not in ("MCASA", "MCASB", "MSHIFTFEED")]
-    top_ports = [net for net in sizing.OTA_TOP_PORTS if net not in ("vss", "vcasin", "drain1a", "drain2a")]
+    """cvc_amp without the NMOS cascodes on the input halves: M1a and M2a drain into the folding nodes, and M1b
+    and M2b into the diodes."""
+    cascodes = ("MCASA", "MCASB", "MCAS3", "MCAS4")
+    top_devices = [row for row in sizing.OTA_TOP if row[0] not in cascodes + ("MSHIFTFEED",)]
+    top_ports = [net for net in sizing.OTA_TOP_PORTS
+                 if net not in ("vss", "vcasin", "drain1a", "drain2a", "drain1b", "drain2b", "mirror3", "mirror4")]
     # the candidate is a netlist only; its top row keeps no NMOS, so its ring net is vdd
     top = servo.cell("rfc_ota_top", top_devices, [row[0] for row in top_devices], top_ports, ring="vdd",
-                     pairs=sizing.OTA_TOP_PAIRS[:-1])
+                     pairs=[pair for pair in sizing.OTA_TOP_PAIRS if pair[0] not in cascodes])
     tail_devices = [row for row in sizing.OTA_TAIL if row[0] != "MSHIFT"]
     tail = servo.cell("rfc_ota_tail", tail_devices, [row[0] for row in tail_devices], ["vss", "tail", "ota_tail"])
     ota = sizing.rfc_ota()

@@ -76,6 +76,30 @@ def test_interdigitated_mirrors_with_cascodes():
         assert row.count(reference) == 2 * reference_units
 
 
+@pytest.mark.parametrize("fingers, cascode_fingers", [(4, 4), (4, 2), (2, 4), (6, 2)])
+def test_mirror_fingers(fingers, cascode_fingers):
+    groups = [("M3a", "M3b", 3, 1), ("M4a", "M4b", 3, 1)]
+    row = order.mirrors(groups, True, ["MX", "MY"], fingers, cascode_fingers)
+
+    assert is_common_centroid(row)
+    assert row.count("MX") == row.count("MY") == cascode_fingers
+    assert row[:2] == ["MX", "MY"] and row[-2:] == ["MY", "MX"]
+    for output, reference, output_units, reference_units in groups:
+        assert row.count(output) == fingers * output_units
+        assert row.count(reference) == fingers * reference_units
+
+
+def test_mirror_fingers_not_interdigitated():
+    row = order.mirrors([("MO", "MR", 3, 1)], False, fingers=4)
+    assert row == ["MO"] * 12 + ["MR"] * 4
+
+
+@pytest.mark.parametrize("fingers, cascode_fingers", [(3, 2), (2, 3), (0, 2), (2, 0), (-2, 2), (2.0, 2), ("4", 2)])
+def test_mirror_fingers_must_be_even(fingers, cascode_fingers):
+    with pytest.raises(order.OrderError, match="positive even number"):
+        order.mirrors([("MO", "MR", 3, 1)], True, ["MX"], fingers, cascode_fingers)
+
+
 def test_quad_order():
     row = sizing.rfc_quad()["order"]
     centre = (len(row) - 1) / 2

@@ -153,6 +153,19 @@ def test_inputs_not_at_the_output_common_mode(tmp_path):
     assert result.meets["a0_20k_db"] == "no"
 
 
+# a deck whose inductor to inp is a 10 mV source stands in for the transient fallback that leaves
+# an inductor unsettled
+@pytest.mark.parametrize("bench", [AC_BENCH, NOISE_BENCH])
+def test_open_dc_loop_stops(tmp_path, bench):
+    text = bench.read_text()
+    assert "lfbn fbn inp 1e9" in text
+    broken = tmp_path / bench.name
+    broken.write_text(text.replace("lfbn fbn inp 1e9", "vbroken fbn inp dc 0.01"))
+    result = sim(tmp_path, broken, one_pole(100e-6, 1.04e6))
+    assert result.code == 1
+    assert "the inductors do not close the DC loop" in result.reason, result.reason
+
+
 def test_wrong_sense(tmp_path):
     result = sim(tmp_path, AC_BENCH, one_pole(100e-6, 1.04e6, sense=("inn", "inp")))
     assert result.code == 1
@@ -265,8 +278,8 @@ def built_amplifier(tmp_path_factory):
     return bench_run.built_netlist(tmp_path_factory, "cvc_amp")
 
 
-# the signal path to outp: M2a through MCASB and M1b through the mirror M4b, M4a into
-# node b, then the cascode M6, with the cascode M8 over the sinks M10 and MFIXEDP below
+# the signal path to outp: M2a through MCASB and M1b through MCAS4 and the mirror M4b, M4a
+# into node b, then the cascode M6, with the cascode M8 over the sinks M10 and MFIXEDP below
 DEVICES = {
     "m1a": "xota.xquad.xm1a.nsg13_lv_nmos",
     "m1b": "xota.xquad.xm1b.nsg13_lv_nmos",
@@ -276,6 +289,7 @@ DEVICES = {
     "m4b": "xota.xmirror.xm4b.nsg13_lv_pmos",
     "startb": "xota.xtop.xmstartb.nsg13_lv_pmos",
     "casb": "xota.xtop.xmcasb.nsg13_lv_nmos",
+    "cas4": "xota.xtop.xmcas4.nsg13_lv_nmos",
     "m6": "xota.xtop.xm6.nsg13_lv_pmos",
     "m8": "xota.xsinks.xm8.nsg13_lv_nmos",
     "m10": "xota.xsinks.xm10.nsg13_lv_nmos",
@@ -349,12 +363,10 @@ class HandModel:
         self.resistance = parallel(upper, lower)
         self.capacitance = values["c_out_f"]
 
-        # The mirror M4a works out of saturation at tt, so node b is a few tens of kOhm and takes
-        # part of the signal current away from M6. That division and those at the source of MCASB
-        # and at the diode M4b are each worth 0.5 to 2 dB, so they are kept.
+        # the current divisions at node b, at the source of MCASB and at the diode M4b
         source_casb = (drain["casb"] + self.node_b) / (1 + conductance["casb"] * drain["casb"])
         self.share_a = drain["m2a"] / (drain["m2a"] + source_casb)
-        diode = values["gm_m4b"] + values["gds_m1b"]
+        diode = values["gm_m4b"] + 1 / cascoded(conductance["cas4"], drain["cas4"], drain["m1b"])
         self.share_b = values["gm_m4b"] / diode
         into_m6 = conductance["m6"] + 1 / drain["m6"]
         self.share_out = into_m6 / (1 / self.node_b + into_m6)

@@ -41,6 +41,21 @@ def test_mirror_cascode_closes_the_diode(cascode, reference, diode):
     assert devices[reference]["d"] != diode
 
 
+def test_mirror_fingers():
+    devices = by_name(sizing.rfc_mirror())
+
+    for name in ("M3b", "M4b", "MX", "MY"):
+        assert devices[name]["fingers"] == sizing.MIRROR_FINGERS, name
+    for name in ("M3a", "M4a"):
+        assert devices[name]["fingers"] == sizing.MIRROR_RATIO * sizing.MIRROR_FINGERS, name
+
+
+def test_mirror_array_refuses_odd_fingers():
+    groups = [({"output": "MO", "reference": "MR", "in": "ref", "out": "out"}, 3, 1)]
+    with pytest.raises(prims.SizeError, match="even"):
+        prims.mirror_array("mirror", "nmos", 6.0, 1.0, groups, True, 2, 6.0, 1.0, fingers=3)
+
+
 def test_mirror_outputs():
     devices = by_name(sizing.rfc_mirror())
     assert (devices["M3a"]["d"], devices["M4a"]["d"]) == ("a", "b")

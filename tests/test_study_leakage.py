@@ -29,6 +29,7 @@ def test_uncascoded_amplifier_drains_the_halves_on_the_folding_nodes(tmp_path):
     assert circuits["cvc_amp"]["ports"] == sizing.AMPLIFIER_PORTS
     quad = circuits["rfc_ota_quad"]["instances"]
     assert quad["M1a"]["nets"][0] == "a" and quad["M2a"]["nets"][0] == "b"
+    assert quad["M1b"]["nets"][0] == "mirror4" and quad["M2b"]["nets"][0] == "mirror3"
     names = {name for circuit in circuits.values() for name in circuit["instances"]}
-    assert not {"MCASA", "MCASB", "MSHIFT", "MSHIFTFEED"} & names
+    assert not {"MCASA", "MCASB", "MCAS3", "MCAS4", "MSHIFT", "MSHIFTFEED"} & names
     assert {"M5", "M6", "M0", "MPCAS"} <= names

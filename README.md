@@ -26,17 +26,17 @@ Two commands do all the set-up on a machine that has the tools below:
 | Cell | Contents | Sizes |
 | --- | --- | --- |
 | `rfc_quad` | input quad of the recycling folded cascode, M1a and M1b on inp, M2a and M2b on inn, common-centroid order ABCDDCBA | four halves, W = 128 um, L = 1 um, 16 fingers each |
-| `rfc_mirror` | recycling mirrors M3a : M3b and M4a : M4b at 3 : 1, each diode closed through its cascode MX or MY, one interdigitated array | unit W = 12 um, L = 5 um; cascodes W = 8 um, L = 1 um |
+| `rfc_mirror` | recycling mirrors M3a : M3b and M4a : M4b at 3 : 1, each diode closed through its cascode MX or MY, one interdigitated array | unit W = 20 um, L = 5 um in four fingers; cascodes W = 20 um, L = 1 um in four fingers |
 | `ptat_hbt` | npn13G2 diodes of the PTAT core at 1 : 8, a 3 x 3 array with the single unit QU in the centre, collector on base, emitters on vss | nine npn13G2, emitter 0.07 um x 0.9 um |
 | `ptat_res` | R of the PTAT core, rsil segments in series | 21.5 kOhm, w = 1 um, 40 segments of 77.01 um |
 | `cvc_rb` | both pseudo-resistors, inp to outn and inn to outp, each two anti-parallel chains of diode-connected sg13_lv_pmos, the devices of each chain in one NWell on vcm with a tap under every device | ends 0.15 um / 0.5 um, 8 big devices of 0.5 um / 10 um in each chain |
 | `cvc_cfb` | CFBp (inp to outn) and CFBn (inn to outp), cmim units in the order ABBA between one dummy unit at each end, bottom plates on the outputs | 50 fF each, two units of 4.03 um square |
 | `in_servo` | input servo: two NMOS sense amplifiers on the input common mode against vcm, one tripping nVT ln 2 above VCM and driving a PMOS sink on each input through an inverter, the other tripping nVT ln 2 below and driving an NMOS pull-up on each input through an inverter, each pull limited to 20 nA; and the differential DC path, a PMOS pair on outp and outn whose drains feed inp and inn from a tail mirrored from the replica on pbias | sense 1 um / 2 um; tails, limits, loads and inverters 1 um / 4 um; sinks 0.3 um / 10 um in wells on vcm; pull-ups 1 um / 1 um; pair 0.15 um / 8 um; tail 0.15 um / 10 um; replica 10 um / 2 um |
 | `bias_gen` | the bias generator, a block of six instances in one substrate ring: `bias_gen_core` (the core PMOS sources, the amplifier loads, tail and compensation, the start-up, the cascode biases and the cascoded outputs), `bias_gen_pair` (the core amplifier pair MA1 and MA2, ABBA with one dummy at each end), `bias_gen_divider` (the long-L divider mirrors), `bias_gen_hbt` (the npn13G2 diodes at 1 : 8), `bias_gen_res` (R in rsil) and `bias_gen_vcm` (R_rppd); the instances are joined on Metal5 trunks and Metal4 drops | R 21.5 kOhm; R_rppd 240 kOhm, w = 0.5 um; amplifier pair 80 um / 10 um in four fingers each, loads 20 um / 10 um; core and output unit 8 um / 2 um at I / 2; compensation 80 um / 10 um of PMOS gate; divider fingers 0.4 um / 10 um and 0.15 um / 10 um |
-| `rfc_ota` | the recycling folded cascode, a block of five instances: `rfc_ota_top` (start currents, output cascodes M5 and M6, the NMOS cascodes MCASA and MCASB on M1a and M2a, the cascode biases), `rfc_ota_mirror` and `rfc_ota_quad` (the two cells above on the block's nets), `rfc_ota_sinks` (the fixed and controlled sinks, the cascodes M7 and M8, the tail reference) and `rfc_ota_tail` (M0 and the shift diode of the input cascodes) | IT = 20 uA at tt; M0 64 um / 4 um; sinks M9, M10 16 um / 6 um; M5, M6 16 um / 1 um; MCASA, MCASB 32 um / 0.5 um; start currents 1 uA |
-| `dda_cmfb` | the common-mode feedback: two NMOS pairs on outp and outn against vcm into one PMOS load, whose copy of the outputs' side is cmfb_out, and a cmim from each output to cmfb_out | pairs 4 um / 2 um on tails of 1.25 uA; loads 10 um / 4 um; capacitors 750 fF each |
+| `rfc_ota` | the recycling folded cascode, a block of five instances: `rfc_ota_top` (start currents, output cascodes M5 and M6, the NMOS cascodes MCASA, MCASB, MCAS4 and MCAS3 on M1a, M2a, M1b and M2b, the cascode biases), `rfc_ota_mirror` and `rfc_ota_quad` (the two cells above on the block's nets), `rfc_ota_sinks` (the fixed and controlled sinks, the cascodes M7 and M8, the tail reference) and `rfc_ota_tail` (M0 and the shift diode of the input cascodes) | IT = 20 uA at tt; M0 64 um / 4 um; sinks M9, M10 16 um / 6 um; M5, M6 48 um / 1 um; input cascodes 32 um / 0.5 um; start currents 0.7 uA |
+| `dda_cmfb` | the common-mode feedback: two NMOS pairs on outp and outn against vcm into one PMOS load, whose copy of the outputs' side is cmfb_out, and a cmim from each output to cmfb_out | pairs 4 um / 2 um on tails of 1.25 uA; loads 10 um / 4 um; capacitors 750 fF each, in two units |
 | `cvc_amp` | the amplifier, a block of three blocks: `cvc_amp_bias` (`bias_gen` with its servo outputs named nbias and pbias), `rfc_ota` and `dda_cmfb` | as its blocks |
-| `cvc` | the CVC, a block of `cvc_rb`, `cvc_cfb` and `in_servo` in its first row and `cvc_amp` below, with cmfb_out strapped to cmfb_in and itest left open | as its cells; 369.6 um x 384.5 um |
+| `cvc` | the CVC, a block of `cvc_rb`, `cvc_cfb` and `in_servo` in its first row and `cvc_amp` below, with cmfb_out strapped to cmfb_in and itest left open | as its cells; 385.0 um x 394.3 um |
 
 Every size comes from `sugrid/sizing.py`, which writes `build/sizes/CELL.json`. The netlist generator and the layout generator both read that file. Every cell sits inside a guard ring of substrate taps on vss, except `rfc_mirror`, whose ring of well taps carries vdd. `rfc_quad` and `rfc_mirror` are single rows of fingers between dummies, with source and drain nets on Metal2 tracks below the row and gate nets on tracks above. `in_servo` is the remedy that the input leakage study chose, and it takes its two bias currents from the bias generator. `bias_gen`, `rfc_ota`, `dda_cmfb`, `cvc_amp` and `cvc` are blocks: a block's sizes file holds the sizes of each instance, renamed to the block's nets, and the rows of its floor plan, and an instance may itself be a block. The nets between the instances of a block run on Metal5 trunks in the channel under its first row, with a Metal4 drop from each instance's label of the net, and a port's trunk spans the channel and carries the port's label, so that a block above can land its own drops on it. An instance may wire a port to a net of another name, as `cvc` straps cmfb_out and cmfb_in of `cvc_amp` to one net, or leave a port open, as `cvc` leaves itest. A block may also set the order of its trunks and name quiet nets, whose drops keep 4 um from the drops and the Metal4 of other nets. Where a Metal1 label's column is already taken by the drop of another net, the drop starts from a short Metal2 jog beside the column.
 
@@ -114,26 +114,25 @@ The inputs of `cvc` are high-impedance nodes that carry picoamperes. Their trunk
 
 | Net | To | fF |
 | --- | --- | --- |
-| inp | vss | 61.85 |
-| inp | inn | 28.67 |
-| inp | vcm | 8.14 |
-| inp | vdd | 3.06 |
-| inp | outn | 2.99 |
-| inp | cmfb | 2.35 |
-| inp | pbias | 2.30 |
-| inp | outp | 1.10 |
-| inp | nbias | 0.71 |
-| inp | all nets | 132.67 |
-| inn | vss | 75.09 |
-| inn | inp | 28.67 |
+| inp | vss | 67.09 |
+| inp | inn | 32.79 |
+| inp | vcm | 8.10 |
+| inp | vdd | 3.41 |
+| inp | outn | 2.69 |
+| inp | outp | 0.99 |
+| inp | nbias | 0.76 |
+| inp | pbias | 0.06 |
+| inp | all nets | 135.47 |
+| inn | vss | 72.67 |
+| inn | inp | 32.79 |
 | inn | vcm | 7.93 |
 | inn | nbias | 4.32 |
-| inn | vdd | 2.89 |
-| inn | outp | 2.85 |
-| inn | outn | 1.19 |
+| inn | outp | 2.54 |
+| inn | vdd | 2.08 |
+| inn | outn | 1.01 |
 | inn | pbias | 0.93 |
-| inn | cmfb | 0.10 |
-| inn | all nets | 144.03 |
+| inn | cmfb | 0.00 |
+| inn | all nets | 142.06 |
 
 ## Commands
 
@@ -215,5 +214,5 @@ The folder `doc` holds these documents.
 | Input common mode under gate leakage | the study of where the inputs settle under the gate leakage of the quad, four attempts at every corner and under mismatch, and the choice |
 | Simulation runner | the command `sugrid sim` |
 | Bias generator | the design of `bias_gen`, its ports, and its figures at every corner and at the crossings of the specification's ranges |
-| Amplifier | the design of `rfc_ota`, `dda_cmfb` and `cvc_amp`, their sizing and noise budget, their figures at every corner, the choice of the cascodes on M1a and M2a, and the faults |
+| Amplifier | the design of `rfc_ota`, `dda_cmfb` and `cvc_amp`, their sizing and noise budget, their figures at every corner, the choice of the input cascodes, and the faults |
 | Loops | the top cell `cvc`, the loop benches, and the differential, common-mode and servo loops at every corner |

@@ -2,7 +2,7 @@
 
 ## Top cell
 
-`cvc` is a block of four cells. `cvc_rb`, `cvc_cfb` and `in_servo` sit in the first row and `cvc_amp` below it, joined on Metal5 trunks in the channel between the rows. The block straps cmfb_out to cmfb_in of `cvc_amp` and leaves its itest open, so the reference's spare output is unloaded. The layout measures 369.6 um x 399.7 um.
+`cvc` is a block of four cells. `cvc_rb`, `cvc_cfb` and `in_servo` sit in the first row and `cvc_amp` below it, joined on Metal5 trunks in the channel between the rows. The block straps cmfb_out to cmfb_in of `cvc_amp` and leaves its itest open, so the reference's spare output is unloaded. The layout measures 385.0 um x 394.3 um.
 
 | Port | Direction | Function |
 | --- | --- | --- |
@@ -29,14 +29,14 @@ The loop gain is formed from the voltage and the current injection of the probe,
 
 ## Differential loop
 
-The figures below come from `signoff run signoff/cvc.toml` on the extracted cells, with the layout of this issue's commit (feedforward capacitors of 750 fF). The pin of one port label of `cvc` was moved onto its trunk after that run, which changes no extracted figure.
+The figures below come from `signoff run signoff/cvc.toml` on the extracted cells, with the layout of the headroom repair of `rfc_ota` (feedforward capacitors of 750 fF).
 
 | Row | Limit | Worst | Corner | Range over ten corners |
 | --- | --- | --- | --- | --- |
-| loop_pm | >= 50 deg | 88.2 deg | ff_cold_high | 88.2 to 101.1 deg |
-| loop_match | <= 0.2 dB | 0.134 dB | fs_hot_high | 0.119 to 0.134 dB |
+| loop_pm | >= 50 deg | 84.7 deg | ff_cold_high | 84.7 to 90.6 deg |
+| loop_match | <= 0.2 dB | 0.128 dB | ss_cold_low_bcs | 0.120 to 0.128 dB |
 
-The loop crosses over between 139 kHz (ff_hot_low) and 387 kHz (ff_cold_high), well below the recycling mirror pole, so the margin is set by the output pole alone. Before the trunks of `cvc` were shortened and the outputs made quiet, the wiring of `cvc` added about 100 fF to each output and 35 fF between them, and loop_match read 0.42 dB at tt.
+The loop crosses over between 189 kHz (ff_hot_low) and 380 kHz (ff_cold_high), 7.8 to 12.8 times below the recycling mirror pole (document "Amplifier", section "Limits"). Before the trunks of `cvc` were shortened and the outputs made quiet, the wiring of `cvc` added about 100 fF to each output and 35 fF between them, and loop_match read 0.42 dB at tt.
 
 ## Common-mode loop
 
@@ -46,26 +46,26 @@ The same signoff run gave:
 
 | Row | Limit | Worst | Corner | Range over ten corners |
 | --- | --- | --- | --- | --- |
-| cm_loop_pm | >= 45 deg | 59.7 deg | ff_hot_low | 59.7 to 81.7 deg |
-| cm_match | <= 0.2 dB | 0.216 dB | ss_cold_low_bcs | 0.046 to 0.216 dB |
+| cm_loop_pm | >= 45 deg | 58.5 deg | ff_hot_low | 58.5 to 76.0 deg |
+| cm_match | <= 0.2 dB | 0.108 dB | ss_cold_low | 0.046 to 0.108 dB |
 
-cm_match is not met at ss_cold_low_bcs and stays pending. The operating point of both copies is the state of a 2 ms transient, because Newton, gmin and source stepping all land on wrong points at -40 °C, and at the -40 °C corners the output difference of the two copies can still differ by tens of millivolts at that time.
+The operating point of both copies is the state of a 2 ms transient, because Newton, gmin and source stepping all land on wrong points at -40 °C, and at the -40 °C corners the output difference of the two copies can still differ by tens of millivolts at that time.
 
 ## Servo
 
-Row servo_step is not met. `sugrid sim cvc_servo --corners all` on the extracted cells gave:
+Row servo_step is not met. The same signoff run gave:
 
 | Corner | settled | Overshoot | Move of the input common mode |
 | --- | --- | --- | --- |
-| tt | 1 | 0.16 % | 42.97 mV |
-| ss_cold_low | 1 | 0.71 % | 33.72 mV |
+| tt | 1 | 0.18 % | 42.98 mV |
+| ss_cold_low | no figure | | |
 | ss_hot_low | 0 | 83.4 % | 0.086 mV |
-| ff_hot_high | 0 | 74.4 % | 0.059 mV |
-| ff_cold_high | no figure | | |
-| ff_hot_low | 1 | 0.01 % | 6.79 mV |
-| sf_cold_low | 0 | 302 % | 0.029 mV |
-| fs_hot_high | 0 | 72.0 % | 0.070 mV |
+| ff_hot_high | 1 | 8.3 % | 0.680 mV |
+| ff_cold_high | 0 | 285 % | 0.016 mV |
+| ff_hot_low | 1 | 0.01 % | 6.92 mV |
+| sf_cold_low | 0 | 290 % | 0.033 mV |
+| fs_hot_high | 0 | 72.4 % | 0.070 mV |
 | ss_cold_low_bcs | no figure | | |
-| ff_hot_high_wcs | 0 | 204 % | 0.017 mV |
+| ff_hot_high_wcs | 0 | 121 % | 0.038 mV |
 
-Where the inputs settle between the pull-up and the sink edges of the servo (tt, ss_cold_low), 10 pA slews them across the dead band and they settle without overshoot. Where they sit at an edge, the servo's loop is linear with a transconductance near 1 uS, and on the extracted netlist it rings with a period near 200 us and a damping near 0.15. The schematic settles at every corner that runs, so the extracted capacitance of the servo's high-impedance nodes is the likely cause. At ff_cold_high and ss_cold_low_bcs the transient stops with too small a time step in the bias generator's HBTs. No redesign of `in_servo` was tried in this issue.
+Where the inputs settle between the pull-up and the sink edges of the servo (tt, ff_hot_low), 10 pA slews them across the dead band and they settle without overshoot. Where they sit at an edge, the servo's loop is linear with a transconductance near 1 uS, and on the extracted netlist it rings. On the schematic netlists of the previous amplifier sizing the step settled at every corner that ran, so the extracted capacitance of the servo's high-impedance nodes is the likely cause; the schematic was not run on the present sizing. At ss_cold_low and ss_cold_low_bcs the transient stops with too small a time step in the bias generator's HBTs. No redesign of `in_servo` was tried.
