@@ -9,9 +9,11 @@
 | vdd | supply | 1.1 V to 1.4 V |
 | vss | ground | substrate, guard rings and every ground |
 | inp, inn | input | sensor inputs, virtual grounds at VCM |
-| outp, outn | output | differential output, common mode at VCM |
+| outp, outn | output | differential output, common mode near VCM, up to 40 mV below it at ff_hot_low |
 
 The inputs carry picoamperes, so their trunks lie next to the first row with the vcm trunk between them, and the trunks of the outputs and of vdd are the farthest from them. The inputs and outputs are quiet nets of the block: their drops keep 4 um from the drops and the Metal4 of other nets wherever two drops run side by side for more than 5 um. The trunks of `cvc` run only between their drops, at a pitch of 2 um. The coupling of each input as extracted is listed in the README, section "Inputs of cvc".
+
+After an overload that drives the outputs apart, the output difference decays only through the pseudo-resistors and the differential DC path of `in_servo`. No bench measures the recovery. A probe that forced the outputs of the extracted `cvc` 1.4 V apart for 1 ms (`sugrid sim` on a deck kept outside the repository) left them 80 mV apart at tt and 7 mV at sf_cold_low 6 ms later, with the gain at 20 kHz above row cl_gain; on the cells before the headroom repair of `rfc_ota`, overloads of another kind left the gain at 20 kHz below row cl_gain for milliseconds at -40 C.
 
 ## Benches
 
@@ -23,7 +25,7 @@ Both loop benches hold the extracted `cvc_amp`, `cvc_cfb`, `cvc_rb` and `in_serv
 | `cm_loop` | a Tian probe in the strap from cmfb_out to cmfb_in | pm_deg, fc_khz, match_db | cm_loop_pm, cm_match |
 | `cvc_servo` | none: 10 pA into both inputs of the extracted `cvc`, then into inp alone | settled, overshoot_pct, move_mv, dm_settled, dm_overshoot_pct, dm_move_mv | servo_step |
 
-The loop gain is formed from the voltage and the current injection of the probe, and the phase margin is 180 degrees plus its phase where its magnitude first falls through 1 above 20 kHz. A run stops with a reason where the loop gain is not positive at 1 kHz, where it is below 1 at 20 kHz, or where no crossover lies below 1 GHz. `cvc_loop` compares (outp - outn) / vs of the assembly and of `cvc` from 20 kHz to twice the crossover, and `cm_loop` compares the output common mode for equal currents into both outputs of each copy up to twice the common-mode crossover. The operating point of both copies is checked before the AC runs: an input more than 100 mV or the output common mode more than 50 mV from VCM, or pbias above vdd, stops the run.
+The loop gain is formed from the voltage and the current injection of the probe, and the phase margin is 180 degrees plus its phase where its magnitude first falls through 1 above 20 kHz. A run stops with a reason where the loop gain is not positive at 1 kHz, where it is below 1 at 20 kHz, or where no crossover lies below 1 GHz. `cvc_loop` compares (outp - outn) / vs of the assembly and of `cvc` from 20 kHz to twice the crossover, and `cm_loop` compares the output common mode for equal currents into both outputs of each copy up to twice the common-mode crossover. The operating point of both copies is checked before the AC runs: an input or the output common mode more than 100 mV from VCM, or pbias above vdd, stops the run.
 
 `cvc_servo` starts from the state 400 ms after power-up, because Newton does not find the operating point at the -40 °C corners and the inputs drift for up to 162 ms from the power-up fallback. The input common mode is judged from just before the step, and the figures use a floor of 5 uV on the inputs and 1 mV on the output difference below which the 10 % and 1 % limits fall under what the run resolves. The step into inp alone is made by releasing the step into inn in the same run, because a second transient from the operating point stopped in the bias generator's HBTs at three -40 °C corners.
 
