@@ -8,7 +8,7 @@
 
 The quad splits each input device in halves of IT / 4. Each half drains through an NMOS cascode on the gate line vcasin: M1a and M2a through MCASA and MCASB into the folding nodes a and b, and M1b and M2b through MCAS4 and MCAS3 into the diodes M4b and M3b of the recycling mirrors, which copy them three times into b and a. The PMOS output cascodes M5 and M6 carry the folded currents to outn and outp over the NMOS cascodes M7 and M8 and the sinks. Each output's sink is split into a fixed part (MFIXEDN, MFIXEDP, 0.5 uA) mirrored from ota_tail and a controlled part (M9, M10, about 10 uA) whose gate line cmfb_in is the diode MCMFB. The PMOS start currents MSTARTA and MSTARTB put 0.7 uA into a and b, more than the fixed sinks, so the all-low state has no DC solution.
 
-The input cascodes hold the drains of all four halves at one voltage near the tail rather than near vdd, so the halves share the tail evenly wherever the supply leaves room (within 2 % at tt), and the recycling mirrors copy no more than their share of it. vcasin is the tail plus the Vgs of the long diode MSHIFT, which carries 0.5 uA from MSHIFTFEED into the tail, so the halves keep their drain voltage as the input common mode and the temperature move. On 1.1 V at 125 C the diodes and the tail leave less room than the cascodes need: there MCAS3 and MCAS4 fall deep into triode, and M1b and M2b keep what room is left (see Limits). MX and MY run at the current density of M5 and M6, so that M3b and M3a see one drain voltage and the ratio stays K. M5 and M6 are wide enough to stay in saturation between the folding nodes and the outputs at 1.1 V and 125 C. The cascode biases pcascode (M5, M6, MX, MY) and ncascode (M7, M8) come from the diodes MPCAS and MNCAS, fed from ota_tail and ota_start.
+The input cascodes hold the drains of all four halves at one voltage near the tail rather than near vdd, so the halves share the tail evenly wherever the supply leaves room (within 3 % at tt), and the recycling mirrors copy no more than their share of it. vcasin is the tail plus the Vgs of the long diode MSHIFT, which carries 0.5 uA from MSHIFTFEED into the tail, so the halves keep their drain voltage as the input common mode and the temperature move. On 1.1 V at 125 C the diodes and the tail leave less room than the cascodes need: there MCAS3 and MCAS4 fall deep into triode, and M1b and M2b keep what room is left (see Limits). MX and MY run at the current density of M5 and M6, so that M3b and M3a see one drain voltage and the ratio stays K. M5 and M6 are wide enough to stay in saturation between the folding nodes and the outputs at 1.1 V and 125 C. The cascode biases pcascode (M5, M6, MX, MY) and ncascode (M7, M8) come from the diodes MPCAS and MNCAS, fed from ota_tail and ota_start.
 
 | Device | Type | W / L (um) | Fingers | Current at tt |
 | --- | --- | --- | --- | --- |
