@@ -16,7 +16,7 @@ HALF_INPUT_L = 1.0
 HALF_INPUT_FINGERS = 16
 QUAD_PATTERN = "ABCDDCBA"
 
-# MX and MY run at the current density of M5 and M6, so that M3b and M3a see one drain voltage and
+# MX and MY run near the current density of M5 and M6, so that M3b and M3a see one drain voltage and
 # the ratio stays K. Units and cascodes are drawn in four fingers, so that the row is no taller than
 # the quad beside it.
 MIRROR_UNIT_W = 20.0

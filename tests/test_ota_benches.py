@@ -153,17 +153,27 @@ def test_inputs_not_at_the_output_common_mode(tmp_path):
     assert result.meets["a0_20k_db"] == "no"
 
 
-# a deck whose inductor to inp is a 10 mV source stands in for the transient fallback that leaves
-# an inductor unsettled
-@pytest.mark.parametrize("bench", [AC_BENCH, NOISE_BENCH])
-def test_open_dc_loop_stops(tmp_path, bench):
+def loop_offset(folder, bench, offset):
+    """bench with a source of offset volts in series with its inductor to inp, which stands in for
+    the transient fallback that leaves an inductor unsettled."""
     text = bench.read_text()
     assert "lfbn fbn inp 1e9" in text
-    broken = tmp_path / bench.name
-    broken.write_text(text.replace("lfbn fbn inp 1e9", "vbroken fbn inp dc 0.01"))
-    result = sim(tmp_path, broken, one_pole(100e-6, 1.04e6))
+    broken = folder / bench.name
+    broken.write_text(text.replace("lfbn fbn inp 1e9", f"vbroken fbn loose dc {offset}\nlfbn loose inp 1e9"))
+    return sim(folder, broken, one_pole(100e-6, 1.04e6))
+
+
+@pytest.mark.parametrize("bench", [AC_BENCH, NOISE_BENCH])
+@pytest.mark.parametrize("offset", [2e-6, 0.01])
+def test_open_dc_loop_stops(tmp_path, bench, offset):
+    result = loop_offset(tmp_path, bench, offset)
     assert result.code == 1
     assert "the inductors do not close the DC loop" in result.reason, result.reason
+
+
+@pytest.mark.parametrize("bench", [AC_BENCH, NOISE_BENCH])
+def test_dc_loop_within_a_microvolt_runs(tmp_path, bench):
+    passed(loop_offset(tmp_path, bench, 0.5e-6))
 
 
 def test_wrong_sense(tmp_path):
