@@ -13,7 +13,7 @@
 
 The inputs carry picoamperes, so their trunks lie next to the first row with the vcm trunk between them, and the trunks of the outputs and of vdd are the farthest from them. The inputs and outputs are quiet nets of the block: their drops keep 4 um from the drops and the Metal4 of other nets wherever two drops run side by side for more than 5 um. The trunks of `cvc` run only between their drops, at a pitch of 2 um. The coupling of each input as extracted is listed in the README, section "Inputs of cvc".
 
-After an overload that drives the outputs apart, the output difference decays only through the pseudo-resistors and the differential DC path of `in_servo`. A probe that forced the outputs of the extracted `cvc` 1.4 V apart for 1 ms (`sugrid sim` on a deck kept outside the repository) left them 80 mV apart at tt and 7 mV at sf_cold_low 6 ms later, with the gain at 20 kHz above row cl_gain; on the present cells, probes of the same kind show that an overload that leaves the feedback capacitors charged with the outputs at opposite rails keeps the gain at 20 kHz below row cl_gain for milliseconds at 27 C and at -40 C, and that after a power-up some mismatch samples keep the outputs hundreds of millivolts apart, and the gain below row cl_gain, for milliseconds, longest at -40 C. No bench measures the recovery from an overload or from a power-up.
+After an overload that drives the outputs apart, the output difference decays only through the pseudo-resistors and the differential DC path of `in_servo`. A probe that forced the outputs of the extracted `cvc` 1.4 V apart for 1 ms (`sugrid sim` on a deck kept outside the repository) left them 80 mV apart at tt and 7 mV at sf_cold_low 6 ms later, with the gain at 20 kHz above row cl_gain; on the present cells, other probes on decks kept outside the repository show that an overload which leaves the feedback capacitors charged with the outputs at opposite rails keeps the gain at 20 kHz below row cl_gain for milliseconds at 27 C and at -40 C, and that after a power-up some mismatch samples keep the outputs hundreds of millivolts apart, and the gain below row cl_gain, for milliseconds, longest at -40 C. No bench measures the recovery from an overload or from a power-up.
 
 ## Benches
 
